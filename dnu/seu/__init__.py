@@ -1,0 +1,1 @@
+"""Strike runs and benches on the latch"""
