@@ -1,0 +1,107 @@
+"""Strike campaigns on the latch"""
+
+import itertools
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+from dnu.seu.spice import CORNERS, SpiceError
+from dnu.seu.strike import CLOCKS, NODES, Run, strike
+
+# pairs of the paper's four cases, with N2 N7 beside its mirror N1 Q
+BINDING_PAIRS = (
+    ("N1", "N2"),
+    ("N1", "nq"), ("N1", "N4"), ("N1", "N6"), ("N1", "N7"), ("N1", "N8"), ("N1", "N9"),
+    ("N2", "N4"), ("N2", "N6"), ("N2", "nq"), ("N2", "N8"), ("N2", "N9"), ("N2", "N7"),
+    ("N4", "N7"), ("N4", "nq"), ("N4", "N6"), ("N6", "N7"), ("N6", "nq"), ("N7", "N8"),
+    ("N7", "N9"), ("nq", "N8"), ("nq", "N9"),
+    ("N4", "N8"), ("N4", "N9"), ("N6", "N8"), ("N6", "N9"), ("N7", "nq"),
+)
+
+
+def report_name(node):
+    return "Q" if node == "nq" else node
+
+
+def key(nodes):
+    """Order-free key of a strike's nodes."""
+    return tuple(sorted(nodes, key=lambda node: NODES.index(node) if node in NODES else len(NODES)))
+
+
+def all_pairs():
+    return [key(pair) for pair in itertools.combinations(NODES, 2)]
+
+
+def binding(nodes):
+    """A single node or one of the 27 binding pairs."""
+    return len(nodes) == 1 or key(nodes) in {key(pair) for pair in BINDING_PAIRS}
+
+
+def strikes():
+    """The 10 nodes and 45 pairs, in report order."""
+    return [(node,) for node in NODES] + all_pairs()
+
+
+def label(nodes):
+    return " ".join(report_name(node) for node in nodes)
+
+
+def runs(pulse, strikes_list, corners=tuple(CORNERS), stored_values=(0, 1)):
+    return [Run(corner, stored, nodes, pulse)
+            for corner in corners for nodes in strikes_list for stored in stored_values]
+
+
+def campaign(netlist, run_list, root, workers, progress=sys.stdout):
+    """Run every strike in its own folder with up to workers at once.
+
+    Every run that fails in ngspice is collected, and the campaign then fails
+    with all of them, so that no failed run passes as a recovery.
+    """
+    if workers < 1:
+        raise SpiceError(f"worker count {workers} is below 1")
+    results = {}
+    failures = []
+    started = time.time()
+
+    def one(run_spec):
+        return strike(netlist, run_spec, os.path.join(root, run_spec.name))
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(one, run_spec): run_spec for run_spec in run_list}
+        for done, (future, run_spec) in enumerate(futures.items(), start=1):
+            try:
+                results[run_spec] = future.result()
+            except SpiceError as error:
+                failures.append(f"{run_spec.name}: {error}")
+            if progress and (done % 50 == 0 or done == len(futures)):
+                print(f"  {done}/{len(futures)} runs, {time.time() - started:.0f} s", file=progress, flush=True)
+    if failures:
+        raise SpiceError(f"{len(failures)} of {len(run_list)} strike runs failed:\n" + "\n".join(failures))
+    return [results[run_spec] for run_spec in run_list]
+
+
+def worse(first, second):
+    """The result of two stored values that ends further from its rails."""
+    if first.run.nodes != second.run.nodes or first.run.corner != second.run.corner:
+        raise SpiceError("only results of one strike at one corner can be compared")
+    if first.run.stored == second.run.stored:
+        raise SpiceError("the two results hold the same stored value")
+    return second if second.deviation > first.deviation else first
+
+
+def worst_by_strike(results):
+    """Worse stored value of every strike at every corner."""
+    grouped = {}
+    for result in results:
+        grouped.setdefault((result.run.corner, key(result.run.nodes)), []).append(result)
+    worst = {}
+    for place, found in grouped.items():
+        if len(found) != 2:
+            raise SpiceError(f"strike {label(place[1])} at {place[0]} has {len(found)} stored values, not 2")
+        worst[place] = worse(*found)
+    return worst
+
+
+def misses(results):
+    return [result for result in results if not result.recovered]

@@ -1,0 +1,173 @@
+"""Strike runs on the latch"""
+
+import os
+from dataclasses import dataclass
+
+from dnu.seu.spice import CORNERS, SpiceError, model_lines, run
+
+CELL = "dnu_dlhq_1"
+
+# nodes judged after a strike, as the cell names them
+NODES = ("N1", "N2", "N3", "N4", "N5", "N6", "N7", "N8", "N9", "nq")
+JUDGED = NODES + ("Q",)
+CLOCKS = ("clkb_a", "clkb_b")
+
+# value of every stored node while the pin Q holds 1
+STORED_ONE = {"N1": 0, "N2": 0, "N3": 1, "N4": 1, "N5": 1, "N6": 1, "N7": 0, "N8": 1, "N9": 1, "nq": 0, "Q": 1}
+
+# share of the supply a node may sit off its rail and still count as recovered
+RAIL_SHARE = 0.10
+
+STRIKE_AT_NS = 1.0
+JUDGE_AFTER_NS = 2.0
+SETTLED_AT_NS = 0.95
+
+
+@dataclass(frozen=True)
+class Pulse:
+    charge_fc: float
+    rise_ps: float
+    fall_ps: float
+
+
+@dataclass(frozen=True)
+class Run:
+    corner: str
+    stored: int
+    nodes: tuple
+    pulse: Pulse
+
+    @property
+    def name(self):
+        struck = "_".join(self.nodes)
+        return f"{self.corner}_s{self.stored}_{struck}_{self.pulse.charge_fc:g}fc"
+
+
+@dataclass(frozen=True)
+class Result:
+    run: Run
+    after: dict
+    off: tuple
+    deviation: float
+    clock_lows: dict
+
+    @property
+    def recovered(self):
+        return not self.off
+
+
+def levels(stored):
+    """Logic value of every judged node while the pin Q holds stored."""
+    if stored not in (0, 1):
+        raise SpiceError(f"stored value {stored!r} is neither 0 nor 1")
+    return {node: value if stored else 1 - value for node, value in STORED_ONE.items()}
+
+
+def node_value(stored, node):
+    for name, value in levels(stored).items():
+        if name.lower() == node.lower():
+            return value
+    if node in CLOCKS:
+        return 1
+    raise SpiceError(f"no stored value is known for node {node}")
+
+
+def source(name, node, value, pulse, delay_ns):
+    """Strike current source: out of a node at 1 into VSS, into a node at 0 from VDD."""
+    if pulse.fall_ps <= pulse.rise_ps:
+        raise SpiceError(f"fall time {pulse.fall_ps} ps must exceed rise time {pulse.rise_ps} ps")
+    peak = pulse.charge_fc * 1e-15 / ((pulse.fall_ps - pulse.rise_ps) * 1e-12)
+    delay = f"{delay_ns:g}n"
+    shape = f"EXP(0 {peak:.6e} {delay} {pulse.rise_ps:g}p {delay} {pulse.fall_ps:g}p)"
+    if value == 1:
+        return f"{name} {node} VSS {shape}"
+    if value == 0:
+        return f"{name} VDD {node} {shape}"
+    raise SpiceError(f"node {node} has no logic value to strike from")
+
+
+def breakpoints(pulse, delay_ns):
+    """A dummy source whose corners hold the time step to the rise time while the strike lasts.
+
+    ngspice sets no breakpoint for an exp source whose delays are equal, and
+    without one its time steps deliver about 2% less charge than asked.
+    """
+    count = int(round(6 * pulse.fall_ps / pulse.rise_ps))
+    corners = " ".join(f"{delay_ns * 1000 + index * pulse.rise_ps:g}p {index % 2}" for index in range(count + 1))
+    return [f"VSTEP step 0 PWL(0 0 {corners})", "RSTEP step 0 1meg"]
+
+
+def transient(window_ns):
+    return f".tran 1p {window_ns:g}n 0 10p"
+
+
+def judge(after, expected, vdd):
+    """Nodes off their rail and the largest deviation, as a share of the supply."""
+    off = []
+    deviation = 0.0
+    for node, value in expected.items():
+        if node not in after:
+            raise SpiceError(f"no voltage was measured on node {node}")
+        share = abs(after[node] - value * vdd) / vdd
+        deviation = max(deviation, share)
+        if share > RAIL_SHARE:
+            off.append(node)
+    return tuple(off), deviation
+
+
+def probe(node):
+    return "v(q)" if node == "Q" else f"v(x1.{node.lower()})"
+
+
+def deck(netlist, run_spec):
+    """Hold-mode deck of one strike on the schematic's text."""
+    corner = CORNERS[run_spec.corner]
+    expected = levels(run_spec.stored)
+    sources = [source(f"ISTRIKE{index}", node, node_value(run_spec.stored, node), run_spec.pulse, STRIKE_AT_NS)
+               for index, node in enumerate(run_spec.nodes)]
+
+    # add the strike sources inside the cell to reach its inner nodes
+    head, separator, tail = netlist.rpartition(".ends")
+    if not separator:
+        raise SpiceError("the latch netlist has no .ends")
+    cell = head + "\n".join(sources) + "\n" + separator + tail
+
+    # hold D at the opposite of the stored value, the worst case for a gate that opens
+    data = (1 - run_spec.stored) * corner.vdd
+    initial = " ".join(f"v(x1.{node.lower()})={value * corner.vdd:g}"
+                       for node, value in expected.items() if node != "Q")
+    window = STRIKE_AT_NS + JUDGE_AFTER_NS
+    lines = [f"* strike run of {CELL}, {run_spec.name}"]
+    lines += model_lines(corner)
+    lines += [cell,
+              f"VDD vdd 0 {corner.vdd:g}",
+              "VSS vss 0 0",
+              "VCLK clk 0 0",
+              f"VD d 0 {data:g}",
+              f"X1 q d clk vdd vss {CELL}"]
+    lines += breakpoints(run_spec.pulse, STRIKE_AT_NS)
+    lines += [f".ic {initial}", transient(window)]
+    for node in JUDGED:
+        lines.append(f".meas tran before_{node.lower()} find {probe(node)} at={SETTLED_AT_NS:g}n")
+        lines.append(f".meas tran after_{node.lower()} find {probe(node)} at={window:g}n")
+    for clock in CLOCKS:
+        lines.append(f".meas tran low_{clock} min v(x1.{clock}) from={STRIKE_AT_NS:g}n to={window:g}n")
+    lines += [".end", ""]
+    return "\n".join(lines)
+
+
+def strike(netlist, run_spec, folder):
+    """Run one strike and judge it; a latch that is off its rails before the strike fails."""
+    corner = CORNERS[run_spec.corner]
+    expected = levels(run_spec.stored)
+    names = [f"{when}_{node.lower()}" for node in JUDGED for when in ("before", "after")]
+    names += [f"low_{clock}" for clock in CLOCKS]
+    figures = run(deck(netlist, run_spec), folder, names)
+    before = {node: figures[f"before_{node.lower()}"] for node in JUDGED}
+    unsettled, _ = judge(before, expected, corner.vdd)
+    if unsettled:
+        raise SpiceError(f"{os.path.basename(folder)}: {', '.join(unsettled)} off the rail before the strike")
+    after = {node: figures[f"after_{node.lower()}"] for node in JUDGED}
+    off, deviation = judge(after, expected, corner.vdd)
+    lows = {clock: figures[f"low_{clock}"] for clock in CLOCKS}
+    return Result(run_spec, after, off, deviation, lows)

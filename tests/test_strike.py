@@ -1,0 +1,262 @@
+"""Strike source, judge, campaign and sizes"""
+
+import os
+
+import pytest
+
+from dnu.seu.campaign import BINDING_PAIRS, all_pairs, binding, campaign, key, strikes, worse, worst_by_strike
+from dnu.seu.qcrit import bisect
+from dnu.seu.sizes import FINGER_CAP, STARTING, devices, fold, group_of, resize, total_width
+from dnu.seu.sizing import score
+from dnu.seu.spice import SpiceError, run, schematic
+from dnu.seu.strike import (RAIL_SHARE, Pulse, Result, Run, breakpoints, deck, judge, levels, source, strike,
+                             transient)
+
+PULSE = Pulse(45, 5, 50)
+VDD = 1.2
+
+
+def result(stored, deviation, nodes=("N1", "nq"), corner="typ_1p20V_25C"):
+    off = ("N1",) if deviation > RAIL_SHARE else ()
+    return Result(Run(corner, stored, nodes, PULSE), {}, off, deviation, {})
+
+
+# judge
+
+@pytest.mark.parametrize("value", [0, 1])
+def test_judge_just_past_limit_fails(value):
+    print(f"checking that a node at {value} left 10.1% of the supply off its rail fails")
+    voltage = value * VDD + (-1 if value else 1) * 0.101 * VDD
+    off, deviation = judge({"N1": voltage}, {"N1": value}, VDD)
+    assert off == ("N1",)
+    assert deviation == pytest.approx(0.101)
+
+
+@pytest.mark.parametrize("value", [0, 1])
+def test_judge_just_inside_limit_recovers(value):
+    print(f"checking that a node at {value} left 9.9% of the supply off its rail recovers")
+    voltage = value * VDD + (-1 if value else 1) * 0.099 * VDD
+    off, _ = judge({"N1": voltage}, {"N1": value}, VDD)
+    assert off == ()
+
+
+def test_judge_missing_node_fails():
+    print("checking that a node with no measured voltage fails the judge")
+    with pytest.raises(SpiceError, match="N9"):
+        judge({"N1": 0.0}, {"N1": 0, "N9": 1}, VDD)
+
+
+def test_levels_are_complementary():
+    print("checking the stored nodes of both values")
+    one, zero = levels(1), levels(0)
+    assert one["nq"] == 0 and one["Q"] == 1 and one["N1"] == 0 and one["N4"] == 1
+    assert all(one[node] == 1 - zero[node] for node in one)
+    with pytest.raises(SpiceError):
+        levels(2)
+
+
+# source
+
+def test_polarity_follows_node_value():
+    print("checking that a node at 1 sinks to VSS and a node at 0 is fed from VDD")
+    assert source("I0", "N1", 1, PULSE, 1.0).startswith("I0 N1 VSS EXP(")
+    assert source("I0", "N1", 0, PULSE, 1.0).startswith("I0 VDD N1 EXP(")
+
+
+@pytest.mark.parametrize("stored,line", [(1, "ISTRIKE0 VDD N1 "), (0, "ISTRIKE0 N1 VSS ")])
+def test_polarity_swaps_with_stored_value(stored, line):
+    print(f"checking the strike source on N1 while the latch stores {stored}")
+    text = deck(".subckt dnu_dlhq_1 Q D CLK VDD VSS\n.ends\n", Run("typ_1p20V_25C", stored, ("N1",), PULSE))
+    assert line in text
+    assert f"VD d 0 {(1 - stored) * 1.2:g}" in text
+
+
+def test_source_has_equal_delays():
+    print("checking that both delays of the exp source are the strike time")
+    line = source("I0", "N1", 1, PULSE, 1.0)
+    fields = line[line.index("(") + 1:line.index(")")].split()
+    assert fields[2] == fields[4] == "1n"
+    assert float(fields[1]) == pytest.approx(45e-15 / 45e-12)
+
+
+def test_fall_not_above_rise_fails():
+    print("checking that a pulse whose fall time is not above its rise time is refused")
+    with pytest.raises(SpiceError):
+        source("I0", "N1", 1, Pulse(45, 50, 50), 1.0)
+
+
+def capacitor_deck(charge, value, measure, farads="10f"):
+    pulse = Pulse(charge, 5, 50)
+    return "\n".join([
+        f"* strike on a lone {farads} node",
+        "VDD VDD 0 1.2",
+        "VMETER VSS 0 0",
+        f"C1 n 0 {farads}",
+        source("ISTRIKE", "n", value, pulse, 1.0),
+        *breakpoints(pulse, 1.0),
+        f".ic v(n)={1.2 * value:g}",
+        transient(3.0),
+        measure,
+        ".end", ""])
+
+
+def test_charge_matches_integral(tmp_path):
+    print("checking that the strike source delivers its charge within 1%, with the strike runs' time steps")
+    measures = ".meas tran charge integ i(VMETER) from=0 to=3n\n.meas tran last find v(n) at=3n"
+    figures = run(capacitor_deck(45, 1, measures, "100f"), str(tmp_path), ["charge", "last"])
+    stored = 100e-15 * (1.2 - figures["last"])
+    print(f"  integral {abs(figures['charge']) * 1e15:.3f} fC, taken from the node {stored * 1e15:.3f} fC, for 45 fC")
+    assert abs(figures["charge"]) == pytest.approx(45e-15, rel=0.01)
+    assert stored == pytest.approx(45e-15, rel=0.01)
+
+
+@pytest.mark.parametrize("value,measure", [(1, "min"), (0, "max")])
+def test_strike_moves_node_off_its_rail(tmp_path, value, measure):
+    print(f"checking that a strike on a node at {value} moves it towards the other rail")
+    text = capacitor_deck(3, value, f".meas tran peak {measure} v(n) from=0 to=3n")
+    peak = run(text, str(tmp_path), ["peak"])["peak"]
+    # 3 fC on 10 fF moves the node 0.3 V
+    assert abs(peak - 1.2 * value) == pytest.approx(0.3, rel=0.05)
+
+
+# bisection and hand calculation
+
+def test_critical_charge_by_hand(tmp_path):
+    print("checking the charge that takes a lone 10 fF node past half the supply against C * VDD / 2")
+    count = iter(range(100))
+
+    def crosses(charge):
+        folder = os.path.join(str(tmp_path), f"run{next(count)}")
+        text = capacitor_deck(charge, 1, ".meas tran low min v(n) from=0 to=3n")
+        return run(text, folder, ["low"])["low"] < 0.6
+
+    found = bisect(crosses, 0.0, 30.0, 8, 0.25)
+    hand = 10e-15 * 1.2 / 2 * 1e15
+    print(f"  bisection {found:.2f} fC, hand {hand:.2f} fC")
+    assert hand / 1.5 <= found <= hand * 1.5
+
+
+def test_bisection_undecided_fails():
+    print("checking that a bisection that runs out of steps fails")
+    with pytest.raises(SpiceError, match="undecided"):
+        bisect(lambda charge: charge >= 6.0, 0.0, 30.0, 3, 0.25)
+
+
+@pytest.mark.parametrize("low,high", [(0.0, 5.0), (7.0, 30.0)])
+def test_bisection_without_crossing_fails(low, high):
+    print(f"checking that a bracket from {low} to {high} fC with no crossing fails")
+    with pytest.raises(SpiceError, match="no crossing"):
+        bisect(lambda charge: charge >= 6.0, low, high, 8, 0.25)
+
+
+def test_bisection_decides():
+    print("checking that a bisection within its count returns the crossing")
+    assert bisect(lambda charge: charge >= 6.0, 0.0, 30.0, 8, 0.25) == pytest.approx(6.0, abs=0.25)
+
+
+# failed runs
+
+def test_missing_measurement_fails(tmp_path):
+    print("checking that a measure ngspice did not print fails the run")
+    text = "* missing measure\nV1 a 0 1\nR1 a 0 1k\n.tran 1p 10p\n.meas tran va find v(a) at=5p\n.end\n"
+    with pytest.raises(SpiceError, match="vb"):
+        run(text, str(tmp_path), ["va", "vb"])
+
+
+def test_failed_ngspice_run_fails(tmp_path, case):
+    print("checking that a netlist ngspice can't read fails the strike, never recovers")
+    netlist = schematic(case("garbled_latch.spice"))
+    with pytest.raises(SpiceError):
+        strike(netlist, Run("typ_1p20V_25C", 1, ("N1",), PULSE), str(tmp_path))
+
+
+def test_missing_node_fails_strike(tmp_path, case):
+    print("checking that a strike whose node measure is missing fails")
+    netlist = schematic(case("latch_without_n9.spice"))
+    with pytest.raises(SpiceError):
+        strike(netlist, Run("typ_1p20V_25C", 1, ("N1",), PULSE), str(tmp_path))
+
+
+def test_campaign_fails_on_a_failed_run(tmp_path, case):
+    print("checking that a campaign with a failed run fails as a whole")
+    netlist = schematic(case("garbled_latch.spice"))
+    with pytest.raises(SpiceError, match="1 of 1"):
+        campaign(netlist, [Run("typ_1p20V_25C", 0, ("N1",), PULSE)], str(tmp_path), 1, progress=None)
+
+
+# worst of two stored values
+
+def test_worse_picks_larger_deviation_in_both_orders():
+    print("checking that the worse stored value wins whichever comes first")
+    low, high = result(0, 0.02), result(1, 0.40)
+    assert worse(low, high) is high
+    assert worse(high, low) is high
+
+
+def test_worst_by_strike_in_both_orders():
+    print("checking the per-strike worst over both stored values in both orders")
+    first = [result(0, 0.02), result(1, 0.40)]
+    for order in (first, first[::-1]):
+        worst = worst_by_strike(order)
+        assert worst[("typ_1p20V_25C", ("N1", "nq"))].run.stored == 1
+
+
+def test_worst_needs_both_stored_values():
+    print("checking that a strike with one stored value can't be judged")
+    with pytest.raises(SpiceError, match="1 stored"):
+        worst_by_strike([result(0, 0.02)])
+
+
+# pairs
+
+def test_pair_counts():
+    print("checking the 45 pairs, 27 binding pairs and 10 nodes")
+    assert len(all_pairs()) == 45
+    assert len({key(pair) for pair in BINDING_PAIRS}) == 27
+    assert len(strikes()) == 55
+    assert sum(1 for nodes in strikes() if binding(nodes)) == 37
+    assert binding(("N7", "N2")) and binding(("nq", "N1")) and not binding(("N3", "N5"))
+
+
+# sizes
+
+def test_fold_at_and_past_cap():
+    print("checking the folding of widths at and just past the finger caps")
+    assert fold(FINGER_CAP["nmos"], "nmos") == (1, 440)
+    assert fold(FINGER_CAP["nmos"] + 5, "nmos") == (2, 450)
+    assert fold(FINGER_CAP["pmos"], "pmos") == (1, 720)
+    assert fold(1600, "pmos") == (3, 1605)
+
+
+def test_every_device_in_one_group(root):
+    print("checking that each of the latch's 56 devices falls in exactly one size group")
+    with open(os.path.join(root, "cells", "dnu_dlhq_1.spice")) as handle:
+        text = handle.read()
+    found = devices(text)
+    assert len(found) == 56
+    for name, _ in found:
+        group_of(name)
+
+
+def test_resize_to_starting_sizes(root, case):
+    print("checking that the starting sizes give the plan's total width")
+    with open(os.path.join(root, "cells", "dnu_dlhq_1.spice")) as handle:
+        text = resize(handle.read(), STARTING)
+    assert total_width(text) == pytest.approx(42.87)
+    assert "MP3A ce3p N3 ce3pc VDD sg13_lv_pmos w=1.605u l=0.13u ng=3" in text
+
+
+def test_resize_refuses_text_without_devices():
+    print("checking that a netlist already turned into subcircuit calls can't be resized")
+    with pytest.raises(SpiceError, match="no M device"):
+        resize("XMN1 a b c d sg13_lv_nmos w=0.42u l=0.13u ng=1\n", STARTING)
+
+
+def test_score_prefers_fewer_misses_then_less_width():
+    print("checking the search's order of size sets in both orders")
+    failing = [result(1, 0.9)]
+    passing = [result(1, 0.0)]
+    assert score(passing, 50.0) < score(failing, 40.0)
+    assert not score(failing, 40.0) < score(passing, 50.0)
+    assert score(passing, 40.0) < score(passing, 50.0)
+    assert not score(passing, 50.0) < score(passing, 40.0)
