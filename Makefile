@@ -9,7 +9,10 @@ LAYOUT := $(wildcard dnu/layout/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/dnu_site.lef
 
-.PHONY: all gds lef views test pytest signoff clean
+# ngspice runs at once in the strike runs
+WORKERS ?= 2
+
+.PHONY: all gds lef views test pytest signoff clean sizing clock-strikes
 
 all: gds lef
 
@@ -45,6 +48,13 @@ pytest: all build/pylib/.installed
 
 signoff: all
 	signoff run signoff/dnu.toml
+
+# strike runs on the latch's schematic, outside make test
+sizing: build/pylib/.installed
+	$(PYTHON) -m dnu.seu.sizing --workers $(WORKERS)
+
+clock-strikes: build/pylib/.installed
+	$(PYTHON) -m dnu.seu.clock --workers $(WORKERS)
 
 clean:
 	rm -rf build/gds build/lef build/signoff build/extracted

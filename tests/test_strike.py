@@ -18,7 +18,7 @@ VDD = 1.2
 
 def result(stored, deviation, nodes=("N1", "nq"), corner="typ_1p20V_25C"):
     off = ("N1",) if deviation > RAIL_SHARE else ()
-    return Result(Run(corner, stored, nodes, PULSE), {}, off, deviation, {})
+    return Result(Run(corner, stored, nodes, PULSE), {}, off, deviation, {}, {})
 
 
 # judge
@@ -205,6 +205,15 @@ def test_worst_needs_both_stored_values():
     print("checking that a strike with one stored value can't be judged")
     with pytest.raises(SpiceError, match="1 stored"):
         worst_by_strike([result(0, 0.02)])
+
+
+def test_widest_swing_skips_struck_nodes():
+    print("checking that the widest swing is taken over the nodes not struck, in both orders")
+    pairs = [("N7", 0.68), ("N4", 0.20), ("N1", 0.95)]
+    for order in (pairs, pairs[::-1]):
+        swings = dict(order)
+        found = Result(Run("typ_1p20V_25C", 1, ("N1",), PULSE), {}, (), 0.0, {}, swings)
+        assert found.widest() == ("N7", 0.68)
 
 
 # pairs

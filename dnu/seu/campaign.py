@@ -21,7 +21,8 @@ BINDING_PAIRS = (
 
 
 def report_name(node):
-    return "Q" if node == "nq" else node
+    """Plan's name of a node: nq is the paper's Q, and the output pin is Q_pin."""
+    return {"nq": "Q", "Q": "Q_pin"}.get(node, node)
 
 
 def key(nodes):

@@ -50,6 +50,13 @@ class Result:
     off: tuple
     deviation: float
     clock_lows: dict
+    excursion: dict
+
+    def widest(self):
+        """Node not struck that swung furthest towards the other rail, and its share of the supply."""
+        spared = {node: share for node, share in self.excursion.items() if node not in self.run.nodes}
+        node = max(spared, key=lambda name: (spared[name], name))
+        return node, spared[node]
 
     @property
     def recovered(self):
@@ -150,6 +157,9 @@ def deck(netlist, run_spec):
     for node in JUDGED:
         lines.append(f".meas tran before_{node.lower()} find {probe(node)} at={SETTLED_AT_NS:g}n")
         lines.append(f".meas tran after_{node.lower()} find {probe(node)} at={window:g}n")
+    for node, value in expected.items():
+        extreme = "min" if value else "max"
+        lines.append(f".meas tran peak_{node.lower()} {extreme} {probe(node)} from={STRIKE_AT_NS:g}n to={window:g}n")
     for clock in CLOCKS:
         lines.append(f".meas tran low_{clock} min v(x1.{clock}) from={STRIKE_AT_NS:g}n to={window:g}n")
     lines += [".end", ""]
@@ -162,6 +172,7 @@ def strike(netlist, run_spec, folder):
     expected = levels(run_spec.stored)
     names = [f"{when}_{node.lower()}" for node in JUDGED for when in ("before", "after")]
     names += [f"low_{clock}" for clock in CLOCKS]
+    names += [f"peak_{node.lower()}" for node in JUDGED]
     figures = run(deck(netlist, run_spec), folder, names)
     before = {node: figures[f"before_{node.lower()}"] for node in JUDGED}
     unsettled, _ = judge(before, expected, corner.vdd)
@@ -170,4 +181,6 @@ def strike(netlist, run_spec, folder):
     after = {node: figures[f"after_{node.lower()}"] for node in JUDGED}
     off, deviation = judge(after, expected, corner.vdd)
     lows = {clock: figures[f"low_{clock}"] for clock in CLOCKS}
-    return Result(run_spec, after, off, deviation, lows)
+    excursion = {node: abs(figures[f"peak_{node.lower()}"] - expected[node] * corner.vdd) / corner.vdd
+                 for node in JUDGED}
+    return Result(run_spec, after, off, deviation, lows, excursion)
