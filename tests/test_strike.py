@@ -21,7 +21,7 @@ def result(stored, deviation, nodes=("N1", "nq"), corner="typ_1p20V_25C"):
     return Result(Run(corner, stored, nodes, PULSE), {}, off, deviation, {}, {})
 
 
-# judge
+# check the judge
 
 @pytest.mark.parametrize("value", [0, 1])
 def test_judge_just_past_limit_fails(value):
@@ -55,7 +55,7 @@ def test_levels_are_complementary():
         levels(2)
 
 
-# source
+# check the strike source
 
 def test_polarity_follows_node_value():
     print("checking that a node at 1 sinks to VSS and a node at 0 is fed from VDD")
@@ -119,7 +119,7 @@ def test_strike_moves_node_off_its_rail(tmp_path, value, measure):
     assert abs(peak - 1.2 * value) == pytest.approx(0.3, rel=0.05)
 
 
-# bisection and hand calculation
+# check the bisection against a hand calculation
 
 def test_critical_charge_by_hand(tmp_path):
     print("checking the charge that takes a lone 10 fF node past half the supply against C * VDD / 2")
@@ -154,7 +154,7 @@ def test_bisection_decides():
     assert bisect(lambda charge: charge >= 6.0, 0.0, 30.0, 8, 0.25) == pytest.approx(6.0, abs=0.25)
 
 
-# failed runs
+# fail on failed runs
 
 def test_missing_measurement_fails(tmp_path):
     print("checking that a measure ngspice did not print fails the run")
@@ -184,7 +184,7 @@ def test_campaign_fails_on_a_failed_run(tmp_path, case):
         campaign(netlist, [Run("typ_1p20V_25C", 0, ("N1",), PULSE)], str(tmp_path), 1, progress=None)
 
 
-# worst of two stored values
+# pick the worse stored value
 
 def test_worse_picks_larger_deviation_in_both_orders():
     print("checking that the worse stored value wins whichever comes first")
@@ -216,7 +216,7 @@ def test_widest_swing_skips_struck_nodes():
         assert found.widest() == ("N7", 0.68)
 
 
-# pairs
+# count the pairs
 
 def test_pair_counts():
     print("checking the 45 pairs, 27 binding pairs and 10 nodes")
@@ -227,7 +227,7 @@ def test_pair_counts():
     assert binding(("N7", "N2")) and binding(("nq", "N1")) and not binding(("N3", "N5"))
 
 
-# sizes
+# fold and group the devices
 
 def test_fold_at_and_past_cap():
     print("checking the folding of widths at and just past the finger caps")

@@ -69,12 +69,10 @@ def devices(text):
     return found
 
 
-def widths(groups):
-    """Requested width in nm of each group's NMOS and PMOS from a map of group to (NMOS, PMOS)."""
+def check_groups(groups):
     missing = sorted(set(GROUPS) - set(groups))
     if missing:
         raise SpiceError(f"no width for size groups {', '.join(missing)}")
-    return groups
 
 
 def microns(nanometres):
@@ -85,7 +83,7 @@ def microns(nanometres):
 
 def resize(text, groups):
     """Schematic text with every device set to its group's width, folded to the caps."""
-    widths(groups)
+    check_groups(groups)
     if not devices(text):
         raise SpiceError("the schematic holds no M device line to resize")
     lines = []
