@@ -31,8 +31,8 @@ Review of the plan
      - blocks sign-off
      - CE3, CE4, CE7 and CE8 start at twice the width; sizes are settled by a strike run on the
        schematic before the latch is drawn; spacing and sizing are separate goals
-     - Not built yet: the latch sizing run on the schematic, then the ``seu`` bench rows
-       ``dnu_N1_Q`` and ``dnu_N2_N7`` (pending)
+     - The sizing run on the schematic (``make sizing``, Hardening of the latch, Sizing at 45 fC),
+       then the ``seu`` bench rows ``dnu_N1_Q`` and ``dnu_N2_N7`` on the extracted latch (pending)
    * - 2
      - N2 N7 missing from the binding pairs
      - N2 N7 are both inputs of CE2, the mirror of N1 Q, and fail the same way
@@ -277,7 +277,7 @@ of findings 19 to 22 came after it and have had no reading of their own.
      - cosmetic
      - None in the cells. A project bench that simulates a schematic rewrites its ``M`` lines as the
        sign-off does
-     - The strike runs on the latch's schematic, not built yet
+     - The strike runs on the latch's schematic (``dnu.seu.spice.schematic``, ``tests/test_strike.py``)
 
 The same reading found that library pins were reached with a sideways Metal2 jog inside the cell
 more often than kit pins (47 to 52 % against 35 to 41 %), with every pin reached. That is not
