@@ -219,10 +219,11 @@ on the pending list:
 ## Run times
 
 One strike run of the schematic (3 ns window, one ngspice thread, N1 Q at either corner) took 1.5 s
-on an otherwise quiet machine, of which the breakpoints of the strike model take about half. The
-whole sizing run, 17 size sets at 45 fC and one at 100 fC (3,960 runs with 5 workers), took 1,032 s
-(`make sizing WORKERS=5`), and the clock strikes (92 runs with 5 workers) took 24 s
-(`make clock-strikes WORKERS=5`). Both were measured on a machine of 8 cores shared with other work.
+on an otherwise quiet machine, timed around the Python call. ngspice alone took 1.1 to 1.4 s, and
+0.7 to 0.9 s without the breakpoint source of the strike model. The whole sizing run, 17 size sets
+at 45 fC and one at 100 fC (3,960 runs with 5 workers), took 1,032 s (`make sizing WORKERS=5`), and
+the clock strikes (92 runs with 5 workers) took 24 s (`make clock-strikes WORKERS=5`). Both were
+measured on a machine of 8 cores shared with other work.
 
 ## Write margin
 
