@@ -12,7 +12,7 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/dnu_site.lef
 # ngspice runs at once in the strike runs
 WORKERS ?= 2
 
-.PHONY: all gds lef views test pytest signoff clean sizing clock-strikes
+.PHONY: all gds lef views test pytest signoff clean sizing clock-strikes margin
 
 all: gds lef
 
@@ -55,6 +55,9 @@ sizing: build/pylib/.installed
 
 clock-strikes: build/pylib/.installed
 	$(PYTHON) -m dnu.seu.clock --workers $(WORKERS)
+
+margin: build/pylib/.installed
+	$(PYTHON) -m dnu.seu.margin --workers $(WORKERS)
 
 clean:
 	rm -rf build/gds build/lef build/signoff build/extracted

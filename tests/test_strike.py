@@ -5,7 +5,7 @@ import os
 import pytest
 
 from dnu.seu.campaign import BINDING_PAIRS, all_pairs, binding, campaign, key, strikes, worse, worst_by_strike
-from dnu.seu.qcrit import bisect
+from dnu.seu.qcrit import bisect, least_failing
 from dnu.seu.sizes import FINGER_CAP, STARTING, devices, fold, group_of, resize, total_width
 from dnu.seu.sizing import score
 from dnu.seu.spice import SpiceError, run, schematic
@@ -152,6 +152,30 @@ def test_bisection_without_crossing_fails(low, high):
 def test_bisection_decides():
     print("checking that a bisection within its count returns the crossing")
     assert bisect(lambda charge: charge >= 6.0, 0.0, 30.0, 8, 0.25) == pytest.approx(6.0, abs=0.25)
+
+
+def test_least_failing_above_high_end():
+    print("checking that a pair that still recovers at the high end is reported as above it")
+    assert least_failing(lambda charge: charge >= 250.0, 45.0, 200.0, 6, 2.5) is None
+
+
+def test_least_failing_low_end_must_recover():
+    print("checking that a pair that already fails at the low end stops the search")
+    with pytest.raises(SpiceError, match="no crossing"):
+        least_failing(lambda charge: charge >= 30.0, 45.0, 200.0, 6, 2.5)
+
+
+def test_least_failing_runs_each_charge_once():
+    print("checking that the search runs the high end once and finds the crossing")
+    runs = []
+
+    def fails(charge):
+        runs.append(charge)
+        return charge >= 57.0
+
+    found = least_failing(fails, 45.0, 200.0, 6, 2.5)
+    assert 57.0 <= found <= 57.0 + 2.5
+    assert runs.count(200.0) == 1 and len(runs) == len(set(runs))
 
 
 # fail on failed runs

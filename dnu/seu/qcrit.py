@@ -25,3 +25,17 @@ def bisect(crosses, low, high, steps, resolution):
     if high - low > resolution:
         raise SpiceError(f"bisection undecided after {steps} steps: {low:g} to {high:g} fC")
     return high
+
+
+def least_failing(fails, low, high, steps, resolution):
+    """Least charge that fails, or None when the high end still recovers; the low end must recover."""
+    seen = {}
+
+    def judged(charge):
+        if charge not in seen:
+            seen[charge] = fails(charge)
+        return seen[charge]
+
+    if not judged(high):
+        return None
+    return bisect(judged, low, high, steps, resolution)

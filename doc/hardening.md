@@ -169,6 +169,29 @@ The failing runs end with every node on the other value, so the latch has flippe
 mirror of N1 Q, recovers at 100 fC. The two halves differ in the output inverter, which loads Q
 and not N7.
 
+## Margin of the binding pairs
+
+The least equal charge on both nodes of a binding pair that breaks recovery shows how far the
+chosen sizes are from 45 fC. You rerun it with
+
+    make margin WORKERS=5
+
+which runs `python -m dnu.seu.margin --workers 5` on the committed schematic and writes
+`doc/margin_pairs.csv`. For each binding pair, corner and stored value it strikes 200 fC first, and
+where that fails it bisects 6 times between 45 and 200 fC (5 ps rise, 50 ps fall), so each result is
+within 2.5 fC above the true least charge. The 45 fC end must recover, else the search fails, and
+the search assumes that a pair fails at every charge above the least failing one.
+
+| Pair | typ, stored 0 | typ, stored 1 | slow, stored 0 | slow, stored 1 |
+|---|---|---|---|---|
+| N1 Q | 57.1 fC | 49.8 fC | 98.3 fC | 54.7 fC |
+| N2 N6 | above 200 fC | above 200 fC | above 200 fC | 129.8 fC |
+| the other 25 binding pairs | above 200 fC | above 200 fC | above 200 fC | above 200 fC |
+
+Note that N1 Q fails from about 50 fC at the typical corner, stored 1, which is about 10% above the
+test charge. The extracted netlist adds wire capacitance to every node and can move this figure
+either way.
+
 ## Strikes on the inverted clocks
 
 Each half of the latch has its own clock inverter (`clkb_a` for half A, `clkb_b` for half B). With
@@ -213,6 +236,7 @@ on the pending list:
 | Item | Result |
 |---|---|
 | N1 Q at 100 fC | fails at both corners and both stored values |
+| N1 Q margin | fails from 49.8 fC at the typical corner, stored 1 |
 | clock pair | recovers at 45 fC, both corners and both stored values |
 | a clock with a node of its half | 17 misses, listed above |
 
