@@ -7,6 +7,7 @@ import pytest
 from dnu.seu.campaign import BINDING_PAIRS, all_pairs, binding, campaign, key, strikes, worse, worst_by_strike
 from dnu.seu.qcrit import bisect, least_failing
 from dnu.seu.sizes import FINGER_CAP, STARTING, devices, fold, group_of, resize, total_width
+from dnu.seu import sizing
 from dnu.seu.sizing import score
 from dnu.seu.spice import SpiceError, run, schematic
 from dnu.seu.strike import (RAIL_SHARE, Pulse, Result, Run, breakpoints, deck, judge, levels, source, strike,
@@ -285,11 +286,54 @@ def test_resize_refuses_text_without_devices():
         resize("XMN1 a b c d sg13_lv_nmos w=0.42u l=0.13u ng=1\n", STARTING)
 
 
-def test_score_prefers_fewer_misses_then_less_width():
-    print("checking the search's order of size sets in both orders")
-    failing = [result(1, 0.9)]
-    passing = [result(1, 0.0)]
-    assert score(passing, 50.0) < score(failing, 40.0)
-    assert not score(failing, 40.0) < score(passing, 50.0)
-    assert score(passing, 40.0) < score(passing, 50.0)
-    assert not score(passing, 50.0) < score(passing, 40.0)
+def fake_sizes(misses_at):
+    """Stand-in for a campaign that scores a size set by its rungs alone."""
+    calls = []
+
+    def try_sizes(root, number, rungs, workers):
+        calls.append(dict(rungs))
+        missed = misses_at(rungs)
+        width = float(sum(rungs.values()))
+        return {"try": number, "binding_misses": missed}, [], (missed, width), rungs, ""
+
+    return try_sizes, calls
+
+
+def test_search_shrinks_to_least_passing(monkeypatch):
+    print("checking that the search shrinks every group until a binding strike fails")
+    try_sizes, calls = fake_sizes(lambda rungs: int(rungs["plain"] < 1 or rungs["restoring"] < 3))
+    monkeypatch.setattr(sizing, "try_sizes", try_sizes)
+    rows, (_, sized, _, number) = sizing.search("unused", 1)
+    assert sized == {"plain": 1, "inverters": 0, "clock_gated": 0, "restoring": 3}
+    assert len(rows) == len(calls) <= sizing.MOST_TRIES
+    assert all(rows[index]["try"] == index + 1 for index in range(len(rows)))
+
+
+def test_search_grows_but_never_the_restoring_group(monkeypatch):
+    print("checking that a failing start grows groups, never CE7 and CE8, within the count")
+    try_sizes, calls = fake_sizes(lambda rungs: int(rungs["inverters"] < 4))
+    monkeypatch.setattr(sizing, "try_sizes", try_sizes)
+    rows, (_, sized, _, _) = sizing.search("unused", 1)
+    assert all(call["restoring"] <= sizing.START_RUNG for call in calls)
+    assert sized == {"plain": 0, "inverters": 4, "clock_gated": 0, "restoring": 0}
+    assert len(rows) <= sizing.MOST_TRIES
+
+
+def test_failing_set_must_lose_misses():
+    print("checking that a failing set is left only for one with fewer binding misses, in both orders")
+    assert sizing.better((1, 50.0), (2, 40.0))
+    assert not sizing.better((2, 40.0), (1, 50.0))
+    assert not sizing.better((2, 30.0), (2, 40.0))
+
+
+def test_passing_set_must_stay_passing_and_narrow():
+    print("checking that a passing set is left only for a narrower passing one, in both orders")
+    assert sizing.better((0, 40.0), (0, 50.0))
+    assert not sizing.better((0, 50.0), (0, 40.0))
+    assert not sizing.better((1, 30.0), (0, 40.0))
+
+
+def test_score_counts_binding_misses_only():
+    print("checking that the score counts binding misses and not stretch misses")
+    stretch = Result(Run("typ_1p20V_25C", 1, ("N3", "N5"), PULSE), {}, ("N3",), 0.9, {}, {})
+    assert score([result(1, 0.9), stretch, result(0, 0.0)], 30.0) == (1, 30.0)

@@ -20,6 +20,9 @@ HEAVY_PULSE = Pulse(100, 5, 50)
 # groups the search moves, in the order it tries them
 SEARCHED = ("plain", "inverters", "clock_gated", "restoring")
 
+# groups the search never grows, because they oppose the write
+ONLY_SHRUNK = ("restoring",)
+
 # shares of the starting widths, one rung per try
 LADDER = (0.375, 0.5, 0.75, 1.0, 1.5, 2.0)
 START_RUNG = 3
@@ -39,8 +42,18 @@ def groups_at(rungs):
 
 
 def score(results, width):
-    """Binding misses first, then total width: less is better."""
     return (sum(1 for result in misses(results) if binding(result.run.nodes)), width)
+
+
+def better(new, old):
+    """A failing set must lose binding misses; a passing one must stay passing and get narrower.
+
+    Keeping a failing set only for its width would let the search shrink away
+    from the groups that could repair it.
+    """
+    if old[0] > 0:
+        return new[0] < old[0]
+    return new[0] == 0 and new[1] < old[1]
 
 
 def describe(result):
@@ -72,7 +85,7 @@ def try_sizes(root, number, rungs, workers):
 
 
 def search(root, workers):
-    """Move one group a rung at a time and keep a move that scores better.
+    """Move one group a rung at a time and keep a move that is better.
 
     Shrinking is tried before growing, and growing only while a binding
     strike still fails. The search ends after a pass with no kept move or
@@ -91,7 +104,7 @@ def search(root, workers):
         moved = False
         for step in (-1, 1):
             for group in SEARCHED:
-                if len(rows) >= MOST_TRIES or (step > 0 and best[0] == 0):
+                if len(rows) >= MOST_TRIES or (step > 0 and (best[0] == 0 or group in ONLY_SHRUNK)):
                     continue
                 trial = dict(rungs, **{group: rungs[group] + step})
                 if not 0 <= trial[group] < len(LADDER) or tuple(trial.values()) in tried:
@@ -99,7 +112,7 @@ def search(root, workers):
                 number = len(rows) + 1
                 row, results, scored, sized, text = try_sizes(root, number, trial, workers)
                 tried[tuple(trial.values())] = scored
-                if scored < best:
+                if better(scored, best):
                     rungs, best, moved = trial, scored, True
                     chosen = (results, sized, text, number)
                     row["kept"] = "yes"
@@ -142,7 +155,9 @@ def main(argv=None):
     rows, (results, sized, text, number) = search(arguments.root, arguments.workers)
     write_csv(os.path.join(arguments.doc, "sizing_45fc.csv"), rows, command)
     write_csv(os.path.join(arguments.doc, "strikes_45fc.csv"), result_rows(results), command)
-    print(f"chosen: try {number}, total width {total_width(text):.3f} um", flush=True)
+    binding_misses = next(row["binding_misses"] for row in rows if row["try"] == number)
+    print(f"chosen: try {number}, total width {total_width(text):.3f} um, {binding_misses} binding misses",
+          flush=True)
 
     # strike the chosen sizes at 100 fC
     netlist = schematic(os.path.join(arguments.root, f"try{number:02d}", "dnu_dlhq_1.spice"))
