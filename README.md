@@ -20,6 +20,11 @@ make          # draws the layouts into build/gds and their LEF abstracts into bu
 make test     # unit tests, then the sign-off
 ```
 
+The strike runs that size `dnu_dlhq_1` on its schematic are not part of `make test`. `make sizing
+WORKERS=5` reruns the sizing and writes the chosen sizes into `cells/dnu_dlhq_1.spice`, and `make
+clock-strikes` and `make margin` rerun the strikes on the inverted clocks and the least failing
+charge of the binding pairs. The report "Hardening of the latch" in `doc/` gives their results.
+
 `make views` copies the built LEF abstracts into `lef/`, where they are committed. Run it after a
 layout change, because the sign-off checks that the committed views equal the rebuilt ones.
 
