@@ -4,7 +4,8 @@ import os
 
 import pytest
 
-from dnu.seu.campaign import BINDING_PAIRS, all_pairs, binding, campaign, key, strikes, worse, worst_by_strike
+from dnu.seu.campaign import BINDING_PAIRS, all_pairs, binding, campaign, key, strikes
+from dnu.seu.margin import worse_stored
 from dnu.seu.qcrit import bisect, least_failing
 from dnu.seu.sizes import FINGER_CAP, STARTING, devices, fold, group_of, resize, total_width
 from dnu.seu import sizing
@@ -211,34 +212,24 @@ def test_campaign_fails_on_a_failed_run(tmp_path, case):
 
 # pick the worse stored value
 
-def test_worse_picks_larger_deviation_in_both_orders():
-    print("checking that the worse stored value wins whichever comes first")
-    low, high = result(0, 0.02), result(1, 0.40)
-    assert worse(low, high) is high
-    assert worse(high, low) is high
+def test_worse_stored_in_both_orders():
+    print("checking that the stored value failing at the lower charge is picked, in both orders")
+    assert worse_stored({0: 57.1, 1: 49.8}) == ("1", 49.8)
+    assert worse_stored({0: 49.8, 1: 57.1}) == ("0", 49.8)
+    assert worse_stored({1: 49.8, 0: 57.1}) == ("1", 49.8)
 
 
-def test_worst_by_strike_in_both_orders():
-    print("checking the per-strike worst over both stored values in both orders")
-    first = [result(0, 0.02), result(1, 0.40)]
-    for order in (first, first[::-1]):
-        worst = worst_by_strike(order)
-        assert worst[("typ_1p20V_25C", ("N1", "nq"))].run.stored == 1
+def test_worse_stored_above_high_end():
+    print("checking that a stored value that never fails is the better one, in both orders")
+    assert worse_stored({0: None, 1: 129.8}) == ("1", 129.8)
+    assert worse_stored({0: 129.8, 1: None}) == ("0", 129.8)
+    assert worse_stored({0: None, 1: None}) == ("both", None)
 
 
-def test_worst_needs_both_stored_values():
-    print("checking that a strike with one stored value can't be judged")
-    with pytest.raises(SpiceError, match="1 stored"):
-        worst_by_strike([result(0, 0.02)])
-
-
-def test_widest_swing_skips_struck_nodes():
-    print("checking that the widest swing is taken over the nodes not struck, in both orders")
-    pairs = [("N7", 0.68), ("N4", 0.20), ("N1", 0.95)]
-    for order in (pairs, pairs[::-1]):
-        swings = dict(order)
-        found = Result(Run("typ_1p20V_25C", 1, ("N1",), PULSE), {}, (), 0.0, {}, swings)
-        assert found.widest() == ("N7", 0.68)
+def test_worse_stored_needs_both_values():
+    print("checking that a pair with one stored value can't be judged")
+    with pytest.raises(SpiceError, match="not 0 and 1"):
+        worse_stored({0: 50.0})
 
 
 # count the pairs

@@ -82,27 +82,5 @@ def campaign(netlist, run_list, root, workers, progress=sys.stdout):
     return [results[run_spec] for run_spec in run_list]
 
 
-def worse(first, second):
-    """The result of two stored values that ends further from its rails."""
-    if first.run.nodes != second.run.nodes or first.run.corner != second.run.corner:
-        raise SpiceError("only results of one strike at one corner can be compared")
-    if first.run.stored == second.run.stored:
-        raise SpiceError("the two results hold the same stored value")
-    return second if second.deviation > first.deviation else first
-
-
-def worst_by_strike(results):
-    """Worse stored value of every strike at every corner."""
-    grouped = {}
-    for result in results:
-        grouped.setdefault((result.run.corner, key(result.run.nodes)), []).append(result)
-    worst = {}
-    for place, found in grouped.items():
-        if len(found) != 2:
-            raise SpiceError(f"strike {label(place[1])} at {place[0]} has {len(found)} stored values, not 2")
-        worst[place] = worse(*found)
-    return worst
-
-
 def misses(results):
     return [result for result in results if not result.recovered]

@@ -20,6 +20,21 @@ STEPS = 6
 RESOLUTION_FC = 2.5
 
 
+def worse_stored(charges):
+    """Stored value that fails at the lower charge, and that charge; None is above the high end."""
+    if sorted(charges) != [0, 1]:
+        raise SpiceError(f"stored values {sorted(charges)} are not 0 and 1")
+    low = {stored: HIGH_FC + 1 if charge is None else charge for stored, charge in charges.items()}
+    if low[0] == low[1]:
+        return "both", charges[0]
+    stored = 0 if low[0] < low[1] else 1
+    return str(stored), charges[stored]
+
+
+def text(charge):
+    return f"above {HIGH_FC:g}" if charge is None else f"{charge:.1f}"
+
+
 def search(netlist, root, corner, stored, nodes):
     folder = os.path.join(root, f"{corner}_s{stored}_{'_'.join(nodes)}")
 
@@ -44,12 +59,16 @@ def main(argv=None):
     with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
         found = list(pool.map(lambda case: search(netlist, arguments.root, *case), cases))
 
-    # write the table
-    rows = []
+    # pick the worse stored value of every pair
+    charges = {}
     for (corner, stored, nodes), charge in zip(cases, found):
-        text = f"above {HIGH_FC:g}" if charge is None else f"{charge:.1f}"
-        rows.append({"corner": corner, "stored": stored, "pair": label(nodes), "least_failing_fc": text})
-        print(f"{label(nodes)} at {corner}, stored {stored}: {text} fC", flush=True)
+        charges.setdefault((corner, nodes), {})[stored] = charge
+    rows = []
+    for (corner, nodes), pair in charges.items():
+        stored, least = worse_stored(pair)
+        rows.append({"corner": corner, "pair": label(nodes), "stored_0_fc": text(pair[0]),
+                     "stored_1_fc": text(pair[1]), "least_fc": text(least), "worse_stored": stored})
+        print(f"{label(nodes)} at {corner}: {text(least)} fC, worse stored value {stored}", flush=True)
     write_csv(os.path.join(arguments.doc, "margin_pairs.csv"), rows, f"{GENERATOR} --workers {arguments.workers}")
     print(f"{len(cases)} searches took {time.time() - started:.0f} s")
     return 0
