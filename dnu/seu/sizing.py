@@ -6,8 +6,7 @@ import os
 import sys
 import time
 
-from dnu.seu import campaign as strikes_module
-from dnu.seu.campaign import binding, campaign, label, misses, runs, strikes
+from dnu.seu.campaign import binding, campaign, label, misses, report_name, runs, strikes
 from dnu.seu.sizes import STARTING, total_width, write
 from dnu.seu.spice import SpiceError, schematic
 from dnu.seu.strike import Pulse
@@ -136,9 +135,9 @@ def result_rows(results):
              "binding": "yes" if binding(result.run.nodes) else "no",
              "charge_fc": f"{result.run.pulse.charge_fc:g}",
              "recovered": "yes" if result.recovered else "no",
-             "off_rail": " ".join(strikes_module.report_name(node) for node in result.off),
+             "off_rail": " ".join(report_name(node) for node in result.off),
              "deviation": f"{result.deviation:.3f}",
-             "widest_swing": "{} {:.3f}".format(strikes_module.report_name(result.widest()[0]), result.widest()[1])}
+             "widest_swing": "{} {:.3f}".format(report_name(result.widest()[0]), result.widest()[1])}
             for result in results]
 
 

@@ -102,9 +102,10 @@ and 2), NMOS and PMOS together. A device wider than one finger allows is folded 
 of at most 0.44 um (NMOS) or 0.72 um (PMOS), each a whole number of 5 nm, and no finger is narrower
 than the kit's 0.15 um. The search starts from the starting sizes and moves one group one rung at a
 time, in the order of the table. It tries shrinking every group before growing any, and grows only
-while a binding strike fails. A move is kept when the new set has fewer binding misses, or as many
-and less total width (the sum of the widths of all 56 devices). The search ends after a pass with no
-kept move or after 20 size sets. The least width is therefore the least among the sets on the
+while a binding strike fails. While the kept set fails a binding strike, a move is kept only when it
+has fewer binding misses. Once none fails, a move is kept when none fails and the total width (the
+sum of the widths of all 56 devices) is less. The search ends after a pass with no kept move or
+after 20 size sets. The least width is therefore the least among the sets on the
 ladder that the search reached, not a global least.
 
 | Try | Plain | Inverters | Clock-gated | Restoring | Total W (um) | Binding misses | Stretch misses | Kept | Misses |
@@ -177,7 +178,8 @@ chosen sizes are from 45 fC. You rerun it with
     make margin WORKERS=5
 
 which runs `python -m dnu.seu.margin --workers 5` on the committed schematic and writes
-`doc/margin_pairs.csv`. For each binding pair, corner and stored value it strikes 200 fC first, and
+`doc/margin_pairs.csv` with both stored values, the lower of the two and the stored value that
+gives it. For each binding pair, corner and stored value it strikes 200 fC first, and
 where that fails it bisects 6 times between 45 and 200 fC (5 ps rise, 50 ps fall), so each result is
 within 2.5 fC above the true least charge. The 45 fC end must recover, else the search fails, and
 the search assumes that a pair fails at every charge above the least failing one.
@@ -213,8 +215,10 @@ clocks fall to -0.96 V, and N7 swings to 68% of the supply (the columns `low_clk
 the supply about 160 ps after the strike, Q at 54% of the supply at its peak, and N1 and N2 held
 within 12% of their rail by CE7 and CE8.
 
-A clock struck together with a node that feeds the restoring C-element of the same half does not
-recover. The gate writes N1 (or N2) while the struck node stops CE7 (or CE8) from pulling it back.
+A clock struck together with an input of the C-element that drives its gate's node does not
+recover. `clkb_a` opens the gates into N1 and N7, and N6 and N8 are the inputs of CE7, which drives
+N1. `clkb_b` opens the gates into N2 and Q, and N4 and N9 are the inputs of CE8, which drives N2.
+The gate writes the node while the struck input stops the C-element from pulling it back.
 
 | Strike | typ, stored 0 | typ, stored 1 | slow, stored 0 | slow, stored 1 |
 |---|---|---|---|---|
@@ -238,16 +242,17 @@ on the pending list:
 | N1 Q at 100 fC | fails at both corners and both stored values |
 | N1 Q margin | fails from 49.8 fC at the typical corner, stored 1 |
 | clock pair | recovers at 45 fC, both corners and both stored values |
-| a clock with a node of its half | 17 misses, listed above |
+| a clock with an input of CE7 or CE8, and `clkb_a` with Q | 17 misses, listed above |
 
 ## Run times
 
 One strike run of the schematic (3 ns window, one ngspice thread, N1 Q at either corner) took 1.5 s
 on an otherwise quiet machine, timed around the Python call. ngspice alone took 1.1 to 1.4 s, and
 0.7 to 0.9 s without the breakpoint source of the strike model. The whole sizing run, 17 size sets
-at 45 fC and one at 100 fC (3,960 runs with 5 workers), took 1,032 s (`make sizing WORKERS=5`), and
-the clock strikes (92 runs with 5 workers) took 24 s (`make clock-strikes WORKERS=5`). Both were
-measured on a machine of 8 cores shared with other work.
+at 45 fC and one at 100 fC (3,960 runs with 5 workers), took 1,025 s (`make sizing WORKERS=5`), the
+clock strikes (92 runs with 5 workers) took 30 s (`make clock-strikes WORKERS=5`), and the margin
+search (108 searches, 5 at once) took 41 s (`make margin WORKERS=5`). They were measured on a
+machine of 8 cores shared with other work.
 
 ## Write margin
 
