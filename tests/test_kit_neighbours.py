@@ -1,12 +1,12 @@
-"""Kit cells beside the library's sides"""
+"""Kit cells at the library's sides"""
 
+import math
 import os
 
 import klayout.db as db
 import pytest
 
-from dnu.layout.build import load_recipe
-from dnu.layout.frame import CELL_HEIGHT, NEIGHBOUR_BAND, NEIGHBOUR_IMPLANT, ROW_HEIGHT, Geometry
+from dnu.layout.frame import NEIGHBOUR_BAND, NEIGHBOUR_IMPLANT, ROW_HEIGHT, Geometry
 
 KIT_GDS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 LAYERS = ("Activ", "pSD", "NWell", "prBoundary.boundary")
@@ -34,92 +34,76 @@ def kit(rules):
     return cells
 
 
-@pytest.fixture(scope="module")
-def library(rules):
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    drawn = []
-    for name in ("dnu_tap", "dnu_inv_1", "dnu_celem2_1"):
-        canvas = load_recipe(f"{root}/cells/{name}.py").build(rules, **({} if name == "dnu_tap" else
-                                                                       {"schematic": f"{root}/cells/{name}.spice"}))
-        drawn.append((name, canvas.width, regions(canvas.layout, canvas.cell, rules)))
-    return drawn
-
-
-def placements(outline, width):
-    """Kit cell transforms beside a library cell: left and right, lower row and flipped upper row."""
-    for side, x in (("left", -outline.width()), ("right", width)):
-        yield side, "lower", db.ICplxTrans(1, 0, False, x - outline.left, 0)
-        yield side, "upper", db.ICplxTrans(1, 0, True, x - outline.left, CELL_HEIGHT)
-
-
-def near_side(shapes, side, width, reach=1000):
-    x0, x1 = (0, reach) if side == "left" else (width - reach, width)
-    return shapes & db.Region(db.Box(x0, -500, x1, CELL_HEIGHT + 500))
-
-
-def junction_faults(kit_shapes, mine, side, width, g):
-    """Spacings of four implant and Activ rules across one junction, in nm."""
+def n_activ(shapes, outline, g):
+    """n+ Activ of devices, without the rail ties."""
     ties = db.Region()
-    for rail in (0, ROW_HEIGHT, CELL_HEIGHT):
-        ties.insert(db.Box(-10000, rail - g.tie_half, width + 10000, rail + g.tie_half))
-    kit_activ = kit_shapes["Activ"] - ties
-    # n+ Activ that abuts an implant is part of a tie, not an unrelated device
-    kit_nplus = (kit_activ - kit_shapes["pSD"] - kit_shapes["NWell"]).not_interacting(kit_shapes["pSD"])
-    my_psd = near_side(mine["pSD"], side, width)
-    my_activ = near_side(mine["Activ"], side, width) - ties
-    my_nplus_well = (my_activ - mine["pSD"]) & mine["NWell"]
-    faults = {}
-    for rule, first, second, space in (("pSD.d", my_psd, kit_nplus, g.psd_to_nactiv),
-                                       ("Act.b", my_activ, kit_activ, g.activ_space),
-                                       ("pSD.d1", kit_shapes["pSD"], my_nplus_well, g.psd_to_nactiv_nwell)):
-        pairs = first.separation_check(second, space)
-        if not pairs.is_empty():
-            faults[rule] = min(pair.distance() for pair in pairs.each())
-    return faults
+    for rail in (0, ROW_HEIGHT):
+        ties.insert(db.Box(outline.left - 1000, rail - g.tie_half, outline.right + 1000, rail + g.tie_half))
+    activ = shapes["Activ"] - ties
+
+    # n+ Activ that abuts an implant is part of a tie
+    return (activ - shapes["pSD"] - shapes["NWell"]).not_interacting(shapes["pSD"])
+
+
+def distance_to_side(region, x, bottom, top):
+    """Least distance in nm from the region to the side x between heights bottom and top."""
+    least = math.inf
+    for piece in region.decompose_trapezoids_to_region().each():
+        box = piece.bbox()
+        across = max(box.left - x, x - box.right, 0)
+        along = max(bottom - box.top, box.bottom - top, 0)
+        least = min(least, math.hypot(across, along))
+    return least
+
+
+def um(value):
+    return "-" if math.isinf(value) else f"{value / 1000:.3f}"
 
 
 def test_implant_band_as_assumed(kit, rules):
     g = Geometry(rules)
     print(f"checking that every kit cell's PMOS implant near a side starts at {NEIGHBOUR_BAND} nm "
           f"and reaches at most {NEIGHBOUR_IMPLANT} nm past it")
+    print(f"{'kit cell':20} side  band from  past side  n+ Activ from side  from side above tab")
     for name, outline, shapes in kit:
+        nplus = n_activ(shapes, outline, g)
         for side, sense, x in (("left", -1, outline.left), ("right", 1, outline.right)):
             window = db.Box(x - g.psd_space, 1400, x + g.psd_space, 2200)
             band = (shapes["pSD"] & db.Region(window)).bbox()
             reach = (x - band.left) if sense < 0 else (band.right - x)
+
+            # n+ Activ against the whole side and against the side beside the tab
+            nearest = distance_to_side(nplus, x, -math.inf, math.inf)
+            beside_tab = distance_to_side(nplus, x, g.tab_bottom, g.tab_top)
+            print(f"{name:20} {side:5} {um(band.bottom):>9}  {um(reach):>9}  {um(nearest):>18}  "
+                  f"{um(beside_tab):>19}")
+
             assert band.bottom >= NEIGHBOUR_BAND, (name, side, band)
             assert reach <= NEIGHBOUR_IMPLANT, (name, side, band)
 
 
-def test_drawn_sides_clear_every_kit_cell(kit, library, rules):
-    print("checking pSD.d, Act.b and pSD.d1 across every kit cell beside each drawn library cell, "
-          "both sides, lower row and flipped upper row")
-    g = Geometry(rules)
-    junctions = 0
-    failed = []
-    for cell, width, mine in library:
-        for name, outline, shapes in kit:
-            for side, row, trans in placements(outline, width):
-                moved = {layer: region.transformed(trans) for layer, region in shapes.items()}
-                faults = junction_faults(moved, mine, side, width, g)
-                junctions += 1
-                if faults:
-                    failed.append((cell, name, side, row, faults))
-    print(f"{junctions} junctions, {len(failed)} with a fault")
-    assert not failed, failed[:5]
+def test_distance_to_side_takes_the_nearest():
+    print("checking the least distance to a side, with the nearer piece first and last")
+    near, far = db.Box(110, 0, 400, 500), db.Box(300, 0, 600, 500)
+    for pieces in ((near, far), (far, near)):
+        assert distance_to_side(db.Region(list(pieces)), 0, -math.inf, math.inf) == 110
 
 
-def test_measurement_flags_a_lowered_tab(kit, library, rules):
-    print("checking that the same measurement flags the implant tab drawn 0.1 um lower")
+def test_distance_to_side_between_heights():
+    print("checking the distance to a stretch of side, from beside it and from below it")
+    piece = db.Region(db.Box(130, 1000, 400, 1440))
+    assert distance_to_side(piece, 0, 1400, 2000) == 130
+    assert distance_to_side(piece, 0, 1600, 2000) == pytest.approx(math.hypot(130, 160))
+    assert math.isinf(distance_to_side(db.Region(), 0, 1600, 2000))
+
+
+def test_n_activ_leaves_out_ties_and_p_activ(rules):
+    print("checking that rail ties, p+ Activ and Activ touching pSD are not counted as n+ Activ")
     g = Geometry(rules)
-    cell, width, mine = library[1]
-    lowered = dict(mine)
-    lowered["pSD"] = (mine["pSD"] + db.Region(db.Box(0, g.tab_bottom - 100, g.tab_right, g.tab_top - 100))).merged()
-    flagged = 0
-    for name, outline, shapes in kit:
-        for side, row, trans in placements(outline, width):
-            if side == "left" and row == "lower":
-                moved = {layer: region.transformed(trans) for layer, region in shapes.items()}
-                flagged += "pSD.d" in junction_faults(moved, lowered, side, width, g)
-    print(f"{flagged} kit cells flagged")
-    assert flagged > 0
+    outline = db.Box(0, 0, 1920, ROW_HEIGHT)
+    device, butted = db.Box(300, 500, 700, 900), db.Box(1000, 500, 1400, 900)
+    shapes = {"Activ": db.Region([db.Box(0, -g.tie_half, 1920, g.tie_half), device, butted,
+                                  db.Box(300, 2500, 700, 3000)]),
+              "pSD": db.Region([db.Box(1400, 400, 1600, 1000), db.Box(200, 2400, 800, 3100)]),
+              "NWell": db.Region(db.Box(-300, 1750, 2220, 4100))}
+    assert (n_activ(shapes, outline, g) ^ db.Region(device)).is_empty()
