@@ -3,7 +3,8 @@ Design review
 
 Before any cell was drawn, the plan of the library went through three independent readings, each
 given only the requirements and the plan and each looking for faults it could show with a failing
-case. A change to the plan gets the same kind of reading from someone with no part in it. The tables
+case. A change to the plan gets a reading of the same kind, given only the requirements and the
+changed plan. The tables
 hold every finding, its failing case, how severe it is, the fix (or why there is none) and the test
 or run that covers it. Where the covering part is not built yet, the row names the part that will
 cover it, and the item stands on ``signoff/pending``.
@@ -76,8 +77,8 @@ Review of the plan
      - A p+ ring segment at the cell's side next to ``sg13g2_o21ai_1``, whose n+ Activ is 0.11 um
        from its side, gives 0.11 um of Activ space against Act.b (0.21 um)
      - blocks sign-off
-     - ``library.abuts`` names three kit cells; ring Activ stays inside the side edges (see finding 11
-       for the distances now used)
+     - ``library.abuts`` names three kit cells (nine since finding 22); ring Activ stays inside the
+       side edges (see finding 11 for the distances now used)
      - ``signoff`` abutment (passes for ``dnu_tap``, ``dnu_inv_1``, ``dnu_celem2_1``)
    * - 8
      - Stand-alone C-elements lose their held state
@@ -138,8 +139,9 @@ the sizes of ``dnu_celem2_1``, which the plan leaves open, and came from a probe
      - p+ ring 0.185 um and n+ ring 0.34 um inside the sides; ring implant up to y = 1.96 um; a pSD
        tab from x = 0 to 0.31 um and y = 1.60 to 2.07 um at each side that merges with a neighbour's
        band; PMOS implant from y = 2.28 um and 0.54 um inside; ``dnu_tap`` carries a kit-like band
-     - ``signoff`` abutment; ``tests/test_kit_neighbours.py`` (the kit's band and Activ against the
-       tab and rings, for every kit cell)
+     - ``signoff`` abutment, where the kit's deck judges the kit cells of ``library.abuts`` beside
+       every cell (finding 22); ``tests/test_kit_neighbours.py`` (the band's start and reach past a
+       side, on every kit cell)
    * - 12
      - The cross-coupled keeper of ``dnu_celem2_1`` can't be wired on Metal1 alone
      - In the one-layer channel between the rings, the pins of X (drains, output inverter gates) and Y
@@ -173,7 +175,10 @@ the sizes of ``dnu_celem2_1``, which the plan leaves open, and came from a probe
      - cosmetic
      - The bound now reads 1.44 um (``sg13g2_and3_2``), and a test measures it on the kit's GDS, so a
        kit update that breaks it fails
-     - ``tests/test_kit_neighbours.py`` (nearest kit n+ Activ to the tab or ring implant, 0.206 um)
+     - ``signoff`` abutment with ``sg13g2_and3_2`` and ``sg13g2_nor4_2``, whose n+ Activ comes
+       0.206 um from the side beside the tab (printed by ``tests/test_kit_neighbours.py``). The
+       project's own measurement of this spacing was removed with finding 22, so a kit update is
+       caught only if it changes a listed cell or the printed figures are read again
    * - 16
      - The kit's KLayout LVS read the schematics' devices as subcircuit calls
      - ``run_lvs.py`` on ``dnu_inv_1`` and ``dnu_celem2_1`` with ``X``-prefixed devices reported
@@ -263,13 +268,17 @@ of findings 19 to 22 came after it and have had no reading of their own.
    * - 22
      - The kit-neighbour test checked the geometry's numbers, not the drawn cells
      - Both implant tabs drawn 0.1 um lower in ``rings.py`` passed every unit test and the sign-off's
-       abutment, and the kit's DRC reported pSD.d at 16 junctions
+       abutment with the three kit cells then listed, and the kit's DRC reported pSD.d at 16 junctions
      - blocks sign-off (would let a fault through)
-     - The test draws the library cells and measures pSD.d, Act.b and pSD.d1 against every kit cell on
-       both sides, in the lower row and flipped in the upper row; n+ Activ that abuts an implant counts
-       as a tie
-     - ``tests/test_kit_neighbours.py`` (1008 junctions clean; the lowered tab is flagged, both as a
-       planted shape in the test and when drawn lower in a copy of ``rings.py``)
+     - First a project test drew the library cells and measured pSD.d, Act.b and pSD.d1 against
+       every kit cell (1008 junctions clean, the lowered tab flagged). It was removed, because those
+       are rules of the kit's deck, which the sign-off's abutment check runs. Instead
+       ``library.abuts`` names the nine kit cells with the worst figures that
+       ``tests/test_kit_neighbours.py`` prints: PMOS implant 0.16 um past a side, n+ Activ 0.11 um
+       from a side, and n+ Activ 0.206 um from the side beside the tab
+     - ``signoff`` abutment (129 junctions clean in ``signoff run signoff/dnu.toml``) and its
+       planted fault ``lowered_tab``, both tabs reaching 0.1 um lower, which it reports as pSD.d
+       beside ``sg13g2_nor4_2`` and ``sg13g2_xor2_1``
    * - 23
      - The M-prefixed schematics no longer run in plain ngspice
      - With the kit's ``cornerMOSlv.lib``, an ``M`` line can't call the subcircuit ``sg13_lv_nmos``

@@ -13,10 +13,11 @@ EDGE_ACTIV = 105
 EDGE_PSD = 70
 
 # Kit cells draw their PMOS implant from y = 1.76 um and up to 0.16 um past
-# their sides (sg13g2_decap_4, sg13g2_buf_2).  Their n+ Activ comes to 0.11 um
-# from a side, and within 0.3 um of a side no higher than 1.44 um
-# (sg13g2_and3_2), so an implant tab from 1.60 um keeps pSD.d to it.
-# tests/test_kit_neighbours.py checks these figures against the kit's GDS.
+# their sides, as tests/test_kit_neighbours.py checks on the kit's GDS.  Their
+# n+ Activ comes to 0.11 um from a side, and to 0.206 um from the side beside
+# an implant tab from 1.60 um (sg13g2_and3_2), which keeps pSD.d.  The kit
+# cells with these figures are named in library.abuts, so that the kit's deck
+# judges them beside every cell in the sign-off's abutment check.
 NEIGHBOUR_BAND = 1760
 NEIGHBOUR_IMPLANT = 160
 TAB_BOTTOM = 1600
