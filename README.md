@@ -111,4 +111,4 @@ configuration `signoff/dnu.toml` includes the specification's locked part,
 `signoff/dnu.limits.toml`. Inputs that the tests write themselves are in `tests/cases/`.
 
 `.ci/run` installs what it needs, runs `make` and `make test`, and ends by printing `signoff/pending`
-and the wall time of each step.
+and the wall time of each step and of the sign-off's abutment check.
