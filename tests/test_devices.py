@@ -91,3 +91,36 @@ def test_shared_contacts_fit_narrower_finger(rules, case, order):
     narrow_bottom = g.n_activ_top - 300
     assert contacts[0].bottom >= narrow_bottom + g.activ_over_contact
     assert contacts[0].top <= g.n_activ_top - g.activ_over_contact
+
+
+def head_metal(canvas, x):
+    return sorted((box.bottom, box.top) for box in (polygon.bbox() for polygon in canvas.region("Metal1").each())
+                  if box.center().x == x and box.width() == canvas.geometry.contact)
+
+
+@pytest.mark.parametrize("ends,expected", [
+    (None, "meet"),
+    ({"nmos": 1400, "pmos": 2100}, "apart"),
+    ({"nmos": 0, "pmos": 9999}, "pads"),
+])
+def test_head_ends(rules, root, ends, expected):
+    print(f"checking that gate heads with ends {ends} {expected}")
+    schematic = Schematic(f"{root}/cells/dnu_inv_1.spice")
+    canvas = Canvas(rules, "heads", 2880)
+    draw_frame(canvas)
+    items = [Diff("VSS", "VDD"), Gate("MN0", "MP0", pad=-225, ends=ends), Diff("Y", "Y"),
+             Gate("MN0", "MP0"), Diff("VSS", "VDD")]
+    row = Row(canvas, schematic, items)
+    row.draw()
+    g = canvas.geometry
+    pad = row.pads["nmos"]["MN0"]
+    (n_bottom, n_top), (p_bottom, p_top) = head_metal(canvas, pad)
+    print(f"NMOS head metal to {n_top} nm, PMOS head metal from {p_bottom} nm")
+    assert n_bottom == g.n_pad_bottom - g.metal1_endcap and p_top == g.p_pad_top + g.metal1_endcap
+    if expected == "meet":
+        assert n_top == p_bottom == g.channel_middle
+    elif expected == "apart":
+        assert (n_top, p_bottom) == (1400, 2100)
+    else:
+        assert n_top == g.n_pad_top + g.metal1_endcap
+        assert p_bottom == g.p_pad_bottom - g.metal1_endcap

@@ -99,14 +99,20 @@ class Diff:
 
 
 class Gate:
-    """One finger position: an NMOS and a PMOS finger on separate gate lines."""
+    """One finger position: an NMOS and a PMOS finger on separate gate lines.
 
-    def __init__(self, nmos, pmos, pad=0, extra=0, grid=False, at=None):
+    Each head's Metal1 runs from its contact to the channel middle, where the
+    NMOS and PMOS heads meet.  ends gives another stopping height for either
+    kind, in lower-row nm, so that heads on different nets stay apart.
+    """
+
+    def __init__(self, nmos, pmos, pad=0, extra=0, grid=False, at=None, ends=None):
         self.devices = {"nmos": nmos, "pmos": pmos}
         self.pad = pad
         self.extra = extra
         self.grid = grid
         self.at = at
+        self.ends = dict(ends or {})
         self.x = None
 
 
@@ -245,6 +251,7 @@ class Row:
             head["right"].append(gate.x + length // 2)
             if head["pad"] is None:
                 head["pad"] = gate.x + gate.pad
+                head["end"] = gate.ends.get(kind, g.channel_middle)
 
         # heads with one contact each
         for name, head in heads.items():
@@ -254,11 +261,13 @@ class Row:
             if kind == "nmos":
                 canvas.box("GatPoly", x0, g.n_head_bottom, x1, g.n_head_top, row)
                 canvas.box("Cont", pad - half, g.n_pad_bottom, pad + half, g.n_pad_top, row)
-                canvas.box("Metal1", pad - half, g.n_pad_bottom - g.metal1_endcap, pad + half, g.channel_middle, row)
+                top = max(head["end"], g.n_pad_top + g.metal1_endcap)
+                canvas.box("Metal1", pad - half, g.n_pad_bottom - g.metal1_endcap, pad + half, top, row)
             else:
                 canvas.box("GatPoly", x0, g.p_head_bottom, x1, g.p_head_top, row)
                 canvas.box("Cont", pad - half, g.p_pad_bottom, pad + half, g.p_pad_top, row)
-                canvas.box("Metal1", pad - half, g.channel_middle, pad + half, g.p_pad_top + g.metal1_endcap, row)
+                bottom = min(head["end"], g.p_pad_bottom - g.metal1_endcap)
+                canvas.box("Metal1", pad - half, bottom, pad + half, g.p_pad_top + g.metal1_endcap, row)
             self.pads[kind][name] = pad
 
         # source and drain contacts
