@@ -38,7 +38,7 @@ def kit(rules):
 def library(rules):
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     drawn = []
-    for name in ("dnu_tap", "dnu_inv_1", "dnu_celem2_1"):
+    for name in ("dnu_tap", "dnu_inv_1", "dnu_celem2_1", "dnu_cgcelem2_1"):
         canvas = load_recipe(f"{root}/cells/{name}.py").build(rules, **({} if name == "dnu_tap" else
                                                                        {"schematic": f"{root}/cells/{name}.spice"}))
         drawn.append((name, canvas.width, regions(canvas.layout, canvas.cell, rules)))

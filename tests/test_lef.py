@@ -31,7 +31,7 @@ def read_lef(path):
     return (round(float(size.group(1)) * 1000), round(float(size.group(2)) * 1000)), pins
 
 
-@pytest.mark.parametrize("name", ["dnu_inv_1", "dnu_celem2_1", "dnu_tap"])
+@pytest.mark.parametrize("name", ["dnu_inv_1", "dnu_celem2_1", "dnu_cgcelem2_1", "dnu_tap"])
 def test_size_and_pins_equal_gds(rules, root, tmp_path, name):
     print(f"checking that the LEF of {name} has the GDS's outline and pin shapes")
     canvas, gds = built(rules, root, tmp_path, name)
@@ -82,7 +82,7 @@ def test_port_without_pin_fails(rules, root, tmp_path, case):
         write_lef(gds, str(spice), str(tmp_path / "x.lef"), rules)
 
 
-@pytest.mark.parametrize("name", ["dnu_inv_1", "dnu_celem2_1"])
+@pytest.mark.parametrize("name", ["dnu_inv_1", "dnu_celem2_1", "dnu_cgcelem2_1"])
 def test_signal_pins_reachable(rules, root, tmp_path, name):
     print(f"checking that the signal pins of {name} sit on the 0.48 um grid, take a router's via along "
           "most of their length with Metal1 room for a 0.06 um shift, and have no Metal2 of the cell "
@@ -125,6 +125,19 @@ def test_metal2_on_kit_pitch(rules, root, tmp_path):
     print(f"Metal2 wires at {[x / 1000 for x in centres]} um")
     assert len(centres) == 2
     assert all(x % 480 == 0 for x in centres)
+
+
+def test_clock_metal2_inside_channel(rules, root, tmp_path):
+    print("checking that the clock-gated C-element's Metal2 stays between the strips of the lower row, "
+          "clear of every rail, on the kit's 0.48 um Metal2 pitch")
+    canvas, gds = built(rules, root, tmp_path, "dnu_cgcelem2_1")
+    pieces = list(canvas.region("Metal2").merged().each())
+    assert len(pieces) == 1
+    box = pieces[0].bbox()
+    g = canvas.geometry
+    print(f"Metal2 from y = {box.bottom / 1000} to {box.top / 1000} um at x = {box.center().x / 1000} um")
+    assert box.bottom > g.n_activ_top and box.top < g.p_activ_bottom
+    assert box.center().x % 480 == 0
 
 
 def test_antenna_areas_by_hand(rules, root, tmp_path):
