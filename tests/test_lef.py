@@ -8,6 +8,7 @@ import klayout.db as db
 import pytest
 
 from dnu.layout.build import load_recipe
+from dnu.layout import LayoutError
 from dnu.layout.lef import LefError, write_lef
 
 
@@ -138,6 +139,16 @@ def test_clock_metal2_inside_channel(rules, root, tmp_path):
     print(f"Metal2 from y = {box.bottom / 1000} to {box.top / 1000} um at x = {box.center().x / 1000} um")
     assert box.bottom > g.n_activ_top and box.top < g.p_activ_bottom
     assert box.center().x % 480 == 0
+
+
+@pytest.mark.parametrize("index,field,shift", [(5, "pad", 5), (1, "pad", -5), (8, "at", 5)])
+def test_clock_gated_heads_off_grid_fail(rules, root, index, field, shift):
+    print(f"checking that column {index} of the clock-gated C-element moved {shift} nm off the pin grid stops the build")
+    recipe = load_recipe(f"{root}/cells/dnu_cgcelem2_1.py")
+    item = recipe.STRIP[index]
+    setattr(item, field, getattr(item, field) + shift)
+    with pytest.raises(LayoutError, match="off the 0.48 um grid"):
+        recipe.build(rules, schematic=f"{root}/cells/dnu_cgcelem2_1.spice")
 
 
 def test_antenna_areas_by_hand(rules, root, tmp_path):

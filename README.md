@@ -42,9 +42,10 @@ Only a run of `signoff run signoff/dnu.toml` whose last line reads `SIGNOFF PASS
 | `dnu_tap` | VSS ties under both outer rails, VDD tie under the middle rail | 0 | 0.48 | 3.63 | none (the kit's cells carry their own ties) |
 | `dnu_inv_1` | `Y = !A`, each transistor inside its own guard ring | 2 (2 fingers each) | 2.88 | 21.77 | `sg13g2_inv_1`, 5.44 |
 | `dnu_celem2_1` | C-element: `Y` follows `A` while `A = B`, else holds | 8 | 4.80 | 36.29 | none |
+| `dnu_cgcelem2_1` | clock-gated C-element: `Y = !A` while `A = B` and `CLK = 0`, holds dynamically while `A != B`, high impedance while `CLK = 1` | 8 | 4.32 | 32.66 | none |
 
 Widths and areas are the figures `dnu_*.area_um2` of `make test` (`signoff run signoff/dnu.toml`,
-signoff 1.6c, `build/signoff/dnu/report.json`) on the commit that added this table. The kit's areas
+signoff 1.6c, `build/signoff/dnu/report.json`) on the commit that added each row. The kit's areas
 are its LEF sizes. Timing and power figures follow with the Liberty files.
 
 `dnu_inv_1` has the kit inverter's device sizes (NMOS 0.74/0.13 um, PMOS 1.12/0.13 um), each folded
@@ -55,6 +56,18 @@ so the held state is static. The keeper has long channels (0.30/0.59 um PMOS, 0.
 the PMOS stack is 0.72 um wide, so that the stacks overpower it. The keeper still slows the output
 when it switches; the Liberty tables will give the delays.
 
+`dnu_cgcelem2_1` drives `Y` straight from a PMOS stack and an NMOS stack, each with a clock device
+next to its rail: a PMOS gated by `CLK` and an NMOS gated by `clkb`, which a clock inverter inside the
+cell makes. While `CLK = 0` and the inputs agree, `Y = !A`. While they disagree, both stacks are off
+and `Y` keeps its level only as charge on the node, and while `CLK = 1` the output is high impedance,
+so that another driver can write the node. The cell has no keeper, and the datasheet will give the
+measured hold time at the slow corner.
+
+The sign-off's logic check pulls a high-impedance output to a level. In the next step with
+`CLK = 0` and `A != B`, the cell keeps that level, but the Verilog model keeps the last value that it
+drove itself, so the check fails on 7 of 96 steps at both corners. The mismatch stands in
+`signoff/pending` as `dnu:logic:dnu_cgcelem2_1/*`.
+
 ## Cell format
 
 | Item | Value |
@@ -63,7 +76,7 @@ when it switches; the Liberty tables will give the delays.
 | rails | Metal1, 0.44 um wide: VSS on y = 0 and y = 7.56 um, VDD on y = 3.78 um |
 | NWell | one band from y = 1.75 to 5.81 um |
 | pins | Metal1, pin shapes on 8/2 with labels on 8/25; inputs and outputs on the 0.48 um grid |
-| Metal2 | only where Metal1 can't reach (two wires in `dnu_celem2_1`, on the kit's 0.48 um Metal2 pitch), an obstruction in the LEF |
+| Metal2 | only where Metal1 can't reach (two wires in `dnu_celem2_1` and one in `dnu_cgcelem2_1`, on the kit's 0.48 um Metal2 pitch), an obstruction in the LEF |
 
 In OpenROAD, build rows of both sites with
 
@@ -76,9 +89,18 @@ kit row. The two VSS rails of a cell are joined by the power grid of the block.
 
 Note that the power grid's via stacks must stay off the double-height cells. `pdngen` stacks vias
 from the Metal1 rails up to each TopMetal1 strap before placement, and their Metal2 shorts any Metal2
-that crosses a cell's middle rail (`dnu_celem2_1` has two such wires). The remedy is not built yet
-(`plan:block:strap_taps` in `signoff/pending`); the one the library's block will try is a column of
-`dnu_tap` under every strap on the double-height rows, placed before `pdngen` runs.
+that crosses a cell's middle rail (`dnu_celem2_1` has two such wires, `dnu_cgcelem2_1` none). The
+remedy is not built yet (`plan:block:strap_taps` in `signoff/pending`); the one the library's block
+will try is a column of `dnu_tap` under every strap on the double-height rows, placed before
+`pdngen` runs.
+
+All devices of `dnu_cgcelem2_1` sit in the lower row, and the upper row carries only its PMOS
+implant band, so that no wire crosses the middle rail. In the lower row's Metal1 channel between the
+gate heads the two clock nets cross, because the clock gate needs `clkb` at its NMOS head and `CLK` at
+its PMOS head, while the inverter's gate and drain both span the channel beside it. A Metal2 wire
+1.1 um long at x = 1.44 um lifts `CLK` from the inverter's NMOS head over the `clkb` wire to its PMOS
+head. It lies between the NMOS and PMOS strips, 0.775 um above the VSS rail's edge, and 0.48 um from
+the nearest pin (`CLK` at x = 1.92 um).
 
 Each side of a cell keeps its rings clear of what a kit neighbour may draw there: the p+ ring 0.185 um
 inside, the n+ ring 0.34 um inside, and a small pSD tab at each side that merges with a neighbour's
