@@ -1,47 +1,21 @@
 // Clock-gated C-element, two inputs, drive 1
 `timescale 1ns/10ps
 
-// Clock-gated C-element state
-primitive dnu_udp_cgcelem2 (Y, A, B, CLK);
-	output Y;
-	reg Y;
-	input A, B, CLK;
-
-	initial Y = 1'bx;
-
-	table
-	//	A B CLK : Y : Y+
-		0 0 0 : ? : 1;
-		1 1 0 : ? : 0;
-		0 1 0 : ? : -;
-		1 0 0 : ? : -;
-		x 0 0 : 1 : 1;
-		0 x 0 : 1 : 1;
-		x 1 0 : 0 : 0;
-		1 x 0 : 0 : 0;
-		? ? 1 : ? : -;
-		0 1 x : ? : -;
-		1 0 x : ? : -;
-		0 0 x : 1 : 1;
-		1 1 x : 0 : 0;
-		x 0 x : 1 : 1;
-		0 x x : 1 : 1;
-		x 1 x : 0 : 0;
-		1 x x : 0 : 0;
-	endtable
-endprimitive
-
 `celldefine
 module dnu_cgcelem2_1 (Y, A, B, CLK);
 
 	output Y;
 	input A, B, CLK;
-	wire state;
+	wire inverse, differ, off;
 
 	// Function
 
-	dnu_udp_cgcelem2 (state, A, B, CLK);
-	bufif0 (Y, state, CLK);
+	// Y is driven only while CLK = 0 and A = B. Otherwise the cell leaves it
+	// floating, and the net keeps its charge only for the hold time.
+	not (inverse, A);
+	xor (differ, A, B);
+	or (off, CLK, differ);
+	bufif0 (Y, inverse, off);
 
 	// Timing
 

@@ -60,13 +60,14 @@ when it switches; the Liberty tables will give the delays.
 next to its rail: a PMOS gated by `CLK` and an NMOS gated by `clkb`, which a clock inverter inside the
 cell makes. While `CLK = 0` and the inputs agree, `Y = !A`. While they disagree, both stacks are off
 and `Y` keeps its level only as charge on the node, and while `CLK = 1` the output is high impedance,
-so that another driver can write the node. The cell has no keeper, and the datasheet will give the
-measured hold time at the slow corner.
+so that another driver can write the node. The cell has no keeper, so the charge lasts only for the
+hold time that its datasheet will give (measured at the fast corner when hot, where leakage is
+greatest).
 
-The sign-off's logic check pulls a high-impedance output to a level. In the next step with
-`CLK = 0` and `A != B`, the cell keeps that level, but the Verilog model keeps the last value that it
-drove itself, so the check fails on 7 of 96 steps at both corners. The mismatch stands in
-`signoff/pending` as `dnu:logic:dnu_cgcelem2_1/*`.
+The Verilog model drives `Y` only while `CLK = 0` and `A = B` and leaves it at `z` otherwise, because
+the cell does not drive the node then. In a gate-level simulation you therefore see `z` where the
+transistors hold a charge, and a net that must keep its value longer than the hold time needs
+`dnu_celem2_1` instead.
 
 ## Cell format
 
