@@ -9,7 +9,7 @@ LAYOUT := $(wildcard dnu/layout/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/dnu_site.lef
 
-.PHONY: all gds lef views test pytest signoff clean
+.PHONY: all gds lef views test pytest signoff write hold clean
 
 all: gds lef
 
@@ -45,6 +45,14 @@ pytest: all build/pylib/.installed
 
 signoff: all
 	signoff run signoff/dnu.toml
+
+# write margin and write time of the latch's schematic, both library corners
+write: build/pylib/.installed
+	$(PYTHON) -m dnu.seu.write
+
+# hold time of the clock-gated C-element's floating output, hot corners
+hold: build/pylib/.installed
+	$(PYTHON) -m dnu.char.hold
 
 clean:
 	rm -rf build/gds build/lef build/signoff build/extracted
