@@ -30,6 +30,7 @@ POINTS = 2000
 
 @dataclass(frozen=True)
 class Case:
+    start: str
     mode: str
     held: int
     a: int
@@ -37,7 +38,17 @@ class Case:
 
     @property
     def label(self):
-        return f"{self.mode}_h{self.held}_a{self.a}b{self.b}"
+        return f"{self.start}_{self.mode}_h{self.held}_a{self.a}b{self.b}"
+
+    @property
+    def floats(self):
+        """Time (ns) at which Y is left floating."""
+        return FLOAT_NS if self.start == "driven" else 0.0
+
+    @property
+    def checked(self):
+        """Time (ns) at which Y must still sit at its rail before it floats."""
+        return DRIVEN_NS - 0.1 if self.start == "driven" else 0.0
 
 
 @dataclass(frozen=True)
@@ -54,14 +65,20 @@ class Hold:
 
 
 def cases():
-    """Disabled with every input pair, enabled with the two disagreeing pairs, both held values."""
+    """Disabled with every input pair, enabled with the two disagreeing pairs, both held values.
+
+    A driven copy floats after the cell drove Y, so charge that the stacks'
+    inner nodes share with Y counts. A settled copy starts with Y at its rail
+    and every inner node at rest for its inputs, so only leakage moves Y.
+    """
     found = []
-    for held in (1, 0):
-        for a in (0, 1):
-            for b in (0, 1):
-                found.append(Case("disabled", held, a, b))
-        for a, b in ((0, 1), (1, 0)):
-            found.append(Case("enabled", held, a, b))
+    for start in ("driven", "settled"):
+        for held in (1, 0):
+            for a in (0, 1):
+                for b in (0, 1):
+                    found.append(Case(start, "disabled", held, a, b))
+            for a, b in ((0, 1), (1, 0)):
+                found.append(Case(start, "enabled", held, a, b))
     return found
 
 
@@ -89,7 +106,11 @@ def copy_lines(index, case, corner, load):
     """
     vdd = corner.vdd
     drive = 1 - case.held
-    if case.mode == "disabled":
+    if case.start == "settled":
+        clk = [(0, 1 if case.mode == "disabled" else 0)]
+        a = [(0, case.a)]
+        b = [(0, case.b)]
+    elif case.mode == "disabled":
         clk = step(0, 1, DRIVEN_NS)
         a = step(drive, case.a, INPUTS_NS)
         b = step(drive, case.b, INPUTS_NS)
@@ -105,6 +126,8 @@ def copy_lines(index, case, corner, load):
     ]
     if load:
         lines.append(f"CL{index} y{index} 0 {load:g}f")
+    if case.start == "settled":
+        lines.append(f".ic v(y{index})={case.held * vdd:g}")
     return lines
 
 
@@ -121,12 +144,12 @@ def deck(corner, copies, window, load, crossing, text):
     # driven level, extreme while floating, and the crossing where asked
     for index, case in copies:
         extreme = "min" if case.held else "max"
-        lines.append(f".meas tran y{index}_driven find v(y{index}) at={DRIVEN_NS - 0.1:g}n")
-        lines.append(f".meas tran y{index}_extreme {extreme} v(y{index}) from={FLOAT_NS:g}n to={last:g}n")
+        lines.append(f".meas tran y{index}_driven find v(y{index}) at={case.checked:g}n")
+        lines.append(f".meas tran y{index}_extreme {extreme} v(y{index}) from={case.floats:g}n to={last:g}n")
         if crossing:
             edge = "fall=1" if case.held else "rise=1"
             lines.append(f".meas tran y{index}_leave when v(y{index})={threshold(case.held, vdd):g} "
-                         f"td={FLOAT_NS:g}n {edge}")
+                         f"td={case.floats:g}n {edge}")
     lines += [f".tran {stop / POINTS:g}n {stop:g}n 0 {stop / POINTS:g}n", ".end", ""]
     return "\n".join(lines)
 
@@ -160,7 +183,7 @@ def leave_times(figures, copies, window):
     """Hold times (s) of copies known to leave the band within the window."""
     found = {}
     for index, case in copies:
-        seconds = figure(figures, f"y{index}_leave") - FLOAT_NS * 1e-9
+        seconds = figure(figures, f"y{index}_leave") - case.floats * 1e-9
         if not 0 < seconds < window:
             raise spice.SpiceError(f"{case.label}: hold time {seconds:g} s lies outside the {window:g} s window")
         found[index] = seconds
@@ -202,22 +225,25 @@ def shortest(holds):
 
 
 def summary(holds):
-    rows = ["| Corner | Mode | Held | Shortest hold | Inputs (A, B) |", "|---|---|---|---|---|"]
-    for corner in dict.fromkeys(hold.corner for hold in holds):
-        for mode in ("disabled", "enabled"):
-            for held in (1, 0):
-                group = [hold for hold in holds
-                         if hold.corner == corner and hold.case.mode == mode and hold.case.held == held]
-                worst = shortest(group)
-                rows.append(f"| `{corner}` | {mode} | {held} | {worst.text()} | {worst.case.a}, {worst.case.b} |")
+    rows = ["| Start | Corner | Mode | Held | Shortest hold | Inputs (A, B) |", "|---|---|---|---|---|---|"]
+    for start in ("driven", "settled"):
+        for corner in dict.fromkeys(hold.corner for hold in holds):
+            for mode in ("disabled", "enabled"):
+                for held in (1, 0):
+                    group = [hold for hold in holds if hold.corner == corner and hold.case.start == start
+                             and hold.case.mode == mode and hold.case.held == held]
+                    worst = shortest(group)
+                    rows.append(f"| {start} | `{corner}` | {mode} | {held} | {worst.text()} "
+                                f"| {worst.case.a}, {worst.case.b} |")
     return "\n".join(rows)
 
 
 def full(holds):
-    rows = ["| Corner | Mode | Held | A | B | Hold |", "|---|---|---|---|---|---|"]
-    for hold in holds:
-        rows.append(f"| `{hold.corner}` | {hold.case.mode} | {hold.case.held} | {hold.case.a} | {hold.case.b} "
-                    f"| {hold.text()} |")
+    rows = ["| Start | Corner | Mode | Held | A | B | Hold |", "|---|---|---|---|---|---|---|"]
+    for hold in sorted(holds, key=lambda hold: (hold.case.start, hold.corner, hold.case.mode, -hold.case.held,
+                                                hold.case.a, hold.case.b)):
+        rows.append(f"| {hold.case.start} | `{hold.corner}` | {hold.case.mode} | {hold.case.held} "
+                    f"| {hold.case.a} | {hold.case.b} | {hold.text()} |")
     return "\n".join(rows)
 
 
@@ -235,10 +261,11 @@ def main(argv=None):
         futures = [pool.submit(corner_holds, corner, options.load, options.folder) for corner in CORNERS]
         holds = [hold for future in futures for hold in future.result()]
 
-    worst = shortest(holds)
-    lines = [summary(holds), "", full(holds), "",
-             f"Shortest: {worst.text()} at `{worst.corner}`, {worst.case.mode}, held {worst.case.held}, "
-             f"A = {worst.case.a}, B = {worst.case.b}."]
+    lines = [summary(holds), "", full(holds), ""]
+    for start in ("driven", "settled"):
+        worst = shortest([hold for hold in holds if hold.case.start == start])
+        lines.append(f"Shortest {start}: {worst.text()} at `{worst.corner}`, {worst.case.mode}, "
+                     f"held {worst.case.held}, A = {worst.case.a}, B = {worst.case.b}.")
     text = "\n".join(lines)
     os.makedirs(options.folder, exist_ok=True)
     report = os.path.join(options.folder, "hold_time.md")

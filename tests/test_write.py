@@ -1,0 +1,134 @@
+"""Write bench of the latch"""
+
+import re
+
+import pytest
+
+from dnu.seu import spice, write
+
+VDD = 1.20
+
+
+def threshold_search(limit, count, calls=None):
+    def passes(factor):
+        if calls is not None:
+            calls.append(factor)
+        return factor >= limit
+    return write.bisect(passes, 0.05, 1.0, count=count, ratio=1.02)
+
+
+def test_search_brackets_its_limit():
+    print("checking that eight steps bracket a limit of 0.3 within 2 %")
+    calls = []
+    low, high = threshold_search(0.3, 8, calls)
+    assert low < 0.3 <= high and high / low <= 1.02
+    assert len(calls) <= 10
+
+
+def test_search_one_step_short_is_undecided():
+    print("checking that seven steps, one short of 2 % over 0.05 to 1, fail as undecided")
+    with pytest.raises(write.SearchError, match="undecided after 7 steps"):
+        threshold_search(0.3, 7)
+
+
+@pytest.mark.parametrize("limit,word", [(0.01, "passes"), (2.0, "fails")])
+def test_search_without_bracket_fails(limit, word):
+    print(f"checking that a write which {word} at both ends fails the search")
+    with pytest.raises(write.SearchError, match=f"{word} at both ends"):
+        threshold_search(limit, 8)
+
+
+def test_search_just_past_the_upper_end():
+    print("checking a limit just past the upper end, where the write fails at both ends")
+    with pytest.raises(write.SearchError, match="fails at both ends"):
+        threshold_search(1.0 + 1e-9, 8)
+    low, high = threshold_search(1.0, 8)
+    assert high == 1.0
+
+
+def figures_at(check, value_of):
+    return {f"{node}_{check}": value_of(node) for node in write.NODES}
+
+
+@pytest.mark.parametrize("data", [1, 0])
+def test_node_just_past_its_band(data):
+    print(f"checking the 10 % band on every node for a write of {data}")
+    for node in write.NODES:
+        rail = write.rail(node, data)
+        inside = (0.9 * VDD + 1e-6) if rail else (0.1 * VDD - 1e-6)
+        outside = (0.9 * VDD - 1e-6) if rail else (0.1 * VDD + 1e-6)
+        clean = figures_at("end", lambda other: write.rail(other, data) * VDD)
+        assert write.misses(dict(clean, **{f"{node}_end": inside}), data, VDD, "end") == []
+        missed = write.misses(dict(clean, **{f"{node}_end": outside}), data, VDD, "end")
+        assert [item.split()[0] for item in missed] == [node]
+
+
+def test_missing_measurement_fails():
+    print("checking that a pulse run without the held value of Q fails")
+    figures = {}
+    for check in ("before", "end", "held"):
+        data = 0 if check == "before" else 1
+        figures.update(figures_at(check, lambda node, data=data: write.rail(node, data) * VDD))
+    assert write.judge(figures, 1, VDD).passed
+    del figures["q_held"]
+    with pytest.raises(spice.SpiceError, match="no figure q_held"):
+        write.judge(figures, 1, VDD)
+
+
+def test_wrong_starting_value_fails():
+    print("checking that a latch which did not hold the old value fails the run")
+    figures = {}
+    for check in ("before", "end", "held"):
+        figures.update(figures_at(check, lambda node: write.rail(node, 1) * VDD))
+    with pytest.raises(spice.SpiceError, match="did not hold D = 0"):
+        write.judge(figures, 1, VDD)
+
+
+def test_scaling_reads_widths_from_the_schematic():
+    print("checking that the gates and input inverter are scaled from the committed widths")
+    text = spice.schematic(write.SCHEMATIC)
+    scaled = write.scaled(write.SCHEMATIC, write.WRITER, 0.5, 10)
+    for name in ("XMNG1", "XMPGQ", "XMNI"):
+        width = float(re.search(rf"(?m)^{name} .*?w=([0-9.]+)u", text).group(1))
+        assert re.search(rf"(?m)^{name} .*w={width * 0.5:.6g}u ", scaled)
+    assert re.search(r"(?m)^XMN7A .*w=0.84u", scaled)
+
+
+@pytest.mark.parametrize("name,message", [("latch_garbled_width.spice", "can't read the width"),
+                                          ("latch_one_gate.spice", "holds 4 devices")])
+def test_bad_schematic_fails(case, name, message):
+    print(f"checking that {name} stops the write bench")
+    with pytest.raises(spice.SpiceError, match=message):
+        write.scaled(case(name), write.WRITER, 1.0, 10)
+
+
+def printed(log, names):
+    """Columns of ngspice's .print tables, joined over its pages."""
+    rows = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if len(fields) == len(names) + 2 and fields[0].isdigit():
+            rows[int(fields[0])] = [float(field) for field in fields[1:]]
+    return [rows[index] for index in sorted(rows)]
+
+
+def crossing(rows, column, level, rising):
+    for before, after in zip(rows, rows[1:]):
+        low, high = (before[column], after[column]) if rising else (after[column], before[column])
+        if low < level <= high:
+            share = (level - before[column]) / (after[column] - before[column])
+            return before[0] + share * (after[0] - before[0])
+    raise AssertionError("no crossing in the printed waveform")
+
+
+def test_write_time_by_hand(tmp_path):
+    print("checking the D to N1 write time at the typical corner against the printed waveform")
+    corner = spice.CORNERS["typ_1p20V_25C"]
+    text = write.scaled(write.SCHEMATIC, write.WRITER, 1.0, 10)
+    deck = write.timing_deck(corner, 1, text).replace(".end\n", ".print tran v(d) v(xdut.n1)\n.end\n")
+    folder = tmp_path / "hand"
+    measured = spice.run(deck, str(folder), ["t_n1"])["t_n1"]
+    rows = printed((folder / "run.log").read_text(), ["v(d)", "v(xdut.n1)"])
+    hand = crossing(rows, 2, VDD / 2, False) - crossing(rows, 1, VDD / 2, True)
+    print(f"measured {measured * 1e12:.1f} ps, from the waveform {hand * 1e12:.1f} ps")
+    assert abs(measured - hand) <= 0.05 * hand + 5e-12
