@@ -132,3 +132,9 @@ def test_write_time_by_hand(tmp_path):
     hand = crossing(rows, 2, VDD / 2, False) - crossing(rows, 1, VDD / 2, True)
     print(f"measured {measured * 1e12:.1f} ps, from the waveform {hand * 1e12:.1f} ps")
     assert abs(measured - hand) <= 0.05 * hand + 5e-12
+
+
+def test_least_finger_of_the_writer():
+    print("checking the narrowest fingers: 0.37 um in the input inverter, 0.42 um in CE7 and CE8")
+    assert write.least_finger(write.SCHEMATIC, write.WRITER) == pytest.approx(0.37)
+    assert write.least_finger(write.SCHEMATIC, write.HOLDERS) == pytest.approx(0.42)

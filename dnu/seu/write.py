@@ -31,6 +31,9 @@ SHORT_PULSE_NS = 1.0
 SEARCH_COUNT = 8
 SEARCH_RATIO = 1.02
 
+# the kit models' wmin; a narrower finger lies outside the range the models were fitted on
+LEAST_FINGER_UM = 0.15
+
 
 class SearchError(Exception):
     pass
@@ -62,6 +65,22 @@ def scaled(path, pattern, factor, expected):
     if found != expected:
         raise spice.SpiceError(f"{path} holds {found} devices of the scaled group, not {expected}")
     return "\n".join(lines) + "\n"
+
+
+def least_finger(path, pattern):
+    """Narrowest finger (um) among the devices named by pattern."""
+    fingers = []
+    for line in spice.schematic(path).splitlines():
+        fields = line.split()
+        if fields and fields[0].upper().startswith("XM") and pattern.match(fields[0][1:]):
+            values = dict(field.lower().split("=", 1) for field in fields if "=" in field)
+            try:
+                fingers.append(float(values["w"].rstrip("u")) / int(values.get("ng", "1")))
+            except (KeyError, ValueError):
+                raise spice.SpiceError(f"can't read the width and fingers of {fields[0][1:]} in {path}")
+    if not fingers:
+        raise spice.SpiceError(f"{path} holds no device of the scaled group")
+    return min(fingers)
 
 
 def rail(node, data):
@@ -270,7 +289,8 @@ def margin(corner, data, search, pulse, folder, path=SCHEMATIC):
     low, high = bisect(passes, search.low, search.high)
     limit = high if seen[high].passed else low
     past = low if limit == high else high
-    return {"limit": limit, "past": past, "misses": seen[past].misses}
+    finger = least_finger(path, search.pattern) * limit
+    return {"limit": limit, "past": past, "misses": seen[past].misses, "finger": finger}
 
 
 def search_or_failure(corner, data, search, pulse, folder):
@@ -305,7 +325,10 @@ def case(corner, data, pulse, folder):
 def cell(found, invert):
     if "failed" in found:
         return "search failed"
-    return f"{1 / found['limit'] if invert else found['limit']:.2f}"
+    figure = f"{1 / found['limit'] if invert else found['limit']:.2f}"
+    if found["finger"] < LEAST_FINGER_UM:
+        figure += f" (finger {found['finger']:.3f} um)"
+    return figure
 
 
 def table(results, pulse):
