@@ -43,6 +43,7 @@ def build(rules, schematic=f"cells/{NAME}.spice"):
     lower = Row(canvas, cells, LOWER, row=0)
 
     # place the output inverter's head above the X column
+    # A first placement from x = 0 gives the head's offset from the row start.
     x_net = LOWER[2].x
     Row(canvas, cells, UPPER, row=1, start=0)
     upper = Row(canvas, cells, UPPER, row=1, start=x_net - UPPER[3].x - UPPER[3].pad)
