@@ -1,0 +1,25 @@
+* C-element holding 1 under the heaviest load after a short input overlap
+
+* supply and inputs
+* Both inputs rise at 1 ns from the settled A = B = 0 state, with Y at 0.
+* B falls 300 ps later between 50 % points, and BLATE 1 ns later.
+VDD vdd 0 {vdd}
+VA a 0 pwl 0 0 1n 0 1.02n {vdd}
+VB b 0 pwl 0 0 1n 0 1.02n {vdd} 1.3n {vdd} 1.32n 0
+VBLATE b_late 0 pwl 0 0 1n 0 1.02n {vdd} 2n {vdd} 2.02n 0
+
+* cells under the kit's largest table load and lighter cases
+XHEAVY y a b vdd 0 dnu_celem2_1
+CHEAVY y 0 300f
+XMIDDLE y_middle a b vdd 0 dnu_celem2_1
+CMIDDLE y_middle 0 100f
+XLATE y_late a b_late vdd 0 dnu_celem2_1
+CLATE y_late 0 300f
+
+* Y 3 ns after B falls, as a share of the supply
+.tran 2p 5.1n
+.meas tran y_end_share find par('v(y)/vdd') at=4.31n
+.meas tran y_end_share_100ff find par('v(y_middle)/vdd') at=4.31n
+.meas tran y_end_share_1ns find par('v(y_late)/vdd') at=5.01n
+
+.end
