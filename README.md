@@ -41,19 +41,31 @@ Only a run of `signoff run signoff/dnu.toml` whose last line reads `SIGNOFF PASS
 |---|---|---|---|---|---|
 | `dnu_tap` | VSS ties under both outer rails, VDD tie under the middle rail | 0 | 0.48 | 3.63 | none (the kit's cells carry their own ties) |
 | `dnu_inv_1` | `Y = !A`, each transistor inside its own guard ring | 2 (2 fingers each) | 2.88 | 21.77 | `sg13g2_inv_1`, 5.44 |
-| `dnu_celem2_1` | C-element: `Y` follows `A` while `A = B`, else holds | 8 | 4.80 | 36.29 | none |
+| `dnu_celem2_1` | C-element: `Y` follows `A` while `A = B`, else holds | 10 | 4.80 | 36.29 | none |
 
 Widths and areas are the figures `dnu_*.area_um2` of `make test` (`signoff run signoff/dnu.toml`,
-signoff 1.6c, `build/signoff/dnu/report.json`) on the commit that added this table. The kit's areas
-are its LEF sizes. Timing and power figures follow with the Liberty files.
+signoff 1.6c, `build/signoff/dnu/report.json`) on the commit that gave `dnu_celem2_1` its own keeper
+inverter. The kit's areas are its LEF sizes. Timing and power figures follow with the Liberty files.
 
 `dnu_inv_1` has the kit inverter's device sizes (NMOS 0.74/0.13 um, PMOS 1.12/0.13 um), each folded
 into two fingers. `dnu_celem2_1` is the single-inverter-latch C-element of "Self-Robust Non-Volatile
-C-element for Single Event Upset Enhanced Tolerance" (RADECS 2019, Section 2): two series PMOS and two
-series NMOS drive an internal node, an output inverter drives `Y`, and a weak inverter feeds `Y` back,
-so the held state is static. The keeper has long channels (0.30/0.59 um PMOS, 0.30/1.00 um NMOS) and
-the PMOS stack is 0.72 um wide, so that the stacks overpower it. The keeper still slows the output
-when it switches; the Liberty tables will give the delays.
+C-element for Single Event Upset Enhanced Tolerance" (RADECS 2019, Section 2), with a keeper loop of
+its own:
+
+| Devices | Net | Sizes W/L (um) |
+|---|---|---|
+| two series PMOS and two series NMOS | drive `X` | PMOS 0.72/0.13, NMOS 0.42/0.13 |
+| small inverter | `X` to `XB` | PMOS 0.56/0.13, NMOS 0.37/0.13 |
+| weak keeper inverter | `XB` back to `X` | PMOS 0.30/0.59, NMOS 0.30/1.00 |
+| output inverter, two fingers each | `X` to `Y` | PMOS 1.12/0.13, NMOS 0.74/0.13 |
+
+The held state is static. The keeper's long channels let the stacks overpower it at both corners.
+Because the loop closes inside the cell, the keeper follows `X` within the small inverter's delay,
+whatever the load on `Y`. A keeper fed from `Y` would pull the undriven `X` back while a heavy load
+still held `Y` at the old value. The row `celem_hold_heavy_load` of `signoff/dnu.toml` (bench
+`benches/celem_load.sp`) checks this case at both corners: with 300 fF on `Y`, `A` and `B` high
+together for 300 ps and then `B` low, `Y` must still be high 3 ns later. The keeper still slows the
+output when it switches, and the Liberty tables will give the delays.
 
 ## Cell format
 
@@ -63,7 +75,7 @@ when it switches; the Liberty tables will give the delays.
 | rails | Metal1, 0.44 um wide: VSS on y = 0 and y = 7.56 um, VDD on y = 3.78 um |
 | NWell | one band from y = 1.75 to 5.81 um |
 | pins | Metal1, pin shapes on 8/2 with labels on 8/25; inputs and outputs on the 0.48 um grid |
-| Metal2 | only where Metal1 can't reach (two wires in `dnu_celem2_1`, on the kit's 0.48 um Metal2 pitch), an obstruction in the LEF |
+| Metal2 | only where Metal1 can't reach, an obstruction in the LEF (two wires in `dnu_celem2_1`, `X` up to the inverters and `XB` down to the keeper, on the kit's 0.48 um Metal2 pitch) |
 
 In OpenROAD, build rows of both sites with
 
