@@ -64,8 +64,10 @@ Because the loop closes inside the cell, the keeper follows `X` within the small
 whatever the load on `Y`. A keeper fed from `Y` would pull the undriven `X` back while a heavy load
 still held `Y` at the old value. The row `celem_hold_heavy_load` of `signoff/dnu.toml` (bench
 `benches/celem_load.sp`) checks this case at both corners: with 300 fF on `Y`, `A` and `B` high
-together for 300 ps and then `B` low, `Y` must still be high 3 ns later. The keeper still slows the
-output when it switches, and the Liberty tables will give the delays.
+together for 300 ps and then `B` low, `Y` must still be high 3 ns later. The fault patch
+`tests/cases/faults/celem_keeper_from_y.patch` restores the keeper fed from `Y`, and the sign-off's
+`faults` check requires that row to fail on it. The keeper still slows the output when it switches,
+and the Liberty tables will give the delays.
 
 ## Cell format
 
