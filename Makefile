@@ -4,7 +4,7 @@ PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 export PYTHONPATH := $(CURDIR):$(CURDIR)/build/pylib
 export PDK ?= ihp-sg13g2
 
-CELLS := dnu_tap dnu_inv_1 dnu_celem2_1
+CELLS := dnu_tap dnu_inv_1 dnu_celem2_1 dnu_cgcelem2_1
 LAYOUT := $(wildcard dnu/layout/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/dnu_site.lef
@@ -12,7 +12,7 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/dnu_site.lef
 # ngspice runs at once in the strike runs
 WORKERS ?= 2
 
-.PHONY: all gds lef views test pytest signoff clean sizing clock-strikes margin
+.PHONY: all gds lef views test pytest signoff write hold clean sizing clock-strikes margin
 
 all: gds lef
 
@@ -58,6 +58,14 @@ clock-strikes: build/pylib/.installed
 
 margin: build/pylib/.installed
 	$(PYTHON) -m dnu.seu.margin --workers $(WORKERS)
+
+# write margin and write time of the latch's schematic, both library corners
+write: build/pylib/.installed
+	$(PYTHON) -m dnu.seu.write
+
+# hold time of the clock-gated C-element's floating output, hot corners
+hold: build/pylib/.installed
+	$(PYTHON) -m dnu.char.hold
 
 clean:
 	rm -rf build/gds build/lef build/signoff build/extracted

@@ -46,19 +46,48 @@ Only a run of `signoff run signoff/dnu.toml` whose last line reads `SIGNOFF PASS
 |---|---|---|---|---|---|
 | `dnu_tap` | VSS ties under both outer rails, VDD tie under the middle rail | 0 | 0.48 | 3.63 | none (the kit's cells carry their own ties) |
 | `dnu_inv_1` | `Y = !A`, each transistor inside its own guard ring | 2 (2 fingers each) | 2.88 | 21.77 | `sg13g2_inv_1`, 5.44 |
-| `dnu_celem2_1` | C-element: `Y` follows `A` while `A = B`, else holds | 8 | 4.80 | 36.29 | none |
+| `dnu_celem2_1` | C-element: `Y` follows `A` while `A = B`, else holds | 10 | 4.80 | 36.29 | none |
+| `dnu_cgcelem2_1` | clock-gated C-element: `Y = !A` while `A = B` and `CLK = 0`, holds dynamically while `A != B`, high impedance while `CLK = 1` | 8 | 4.32 | 32.66 | none |
 
 Widths and areas are the figures `dnu_*.area_um2` of `make test` (`signoff run signoff/dnu.toml`,
-signoff 1.6c, `build/signoff/dnu/report.json`) on the commit that added this table. The kit's areas
-are its LEF sizes. Timing and power figures follow with the Liberty files.
+signoff 1.6c, `build/signoff/dnu/report.json`) on the commits that drew `dnu_cgcelem2_1` and gave
+`dnu_celem2_1` its own keeper inverter. The kit's areas are its LEF sizes. Timing and power figures
+follow with the Liberty files.
 
 `dnu_inv_1` has the kit inverter's device sizes (NMOS 0.74/0.13 um, PMOS 1.12/0.13 um), each folded
 into two fingers. `dnu_celem2_1` is the single-inverter-latch C-element of "Self-Robust Non-Volatile
-C-element for Single Event Upset Enhanced Tolerance" (RADECS 2019, Section 2): two series PMOS and two
-series NMOS drive an internal node, an output inverter drives `Y`, and a weak inverter feeds `Y` back,
-so the held state is static. The keeper has long channels (0.30/0.59 um PMOS, 0.30/1.00 um NMOS) and
-the PMOS stack is 0.72 um wide, so that the stacks overpower it. The keeper still slows the output
-when it switches; the Liberty tables will give the delays.
+C-element for Single Event Upset Enhanced Tolerance" (RADECS 2019, Section 2), with a keeper loop of
+its own:
+
+| Devices | Net | Sizes W/L (um) |
+|---|---|---|
+| two series PMOS and two series NMOS | drive `X` | PMOS 0.72/0.13, NMOS 0.42/0.13 |
+| small inverter | `X` to `XB` | PMOS 0.56/0.13, NMOS 0.37/0.13 |
+| weak keeper inverter | `XB` back to `X` | PMOS 0.30/0.59, NMOS 0.30/1.00 |
+| output inverter, two fingers each | `X` to `Y` | PMOS 1.12/0.13, NMOS 0.74/0.13 |
+
+The held state is static. The keeper's long channels let the stacks overpower it at both corners.
+Because the loop closes inside the cell, the keeper follows `X` within the small inverter's delay,
+whatever the load on `Y`. A keeper fed from `Y` would pull the undriven `X` back while a heavy load
+still held `Y` at the old value. The row `celem_hold_heavy_load` of `signoff/dnu.toml` (bench
+`benches/celem_load.sp`) checks this case at both corners: with 300 fF on `Y`, `A` and `B` high
+together for 300 ps and then `B` low, `Y` must still be high 10 ns later. The fault patch
+`tests/cases/faults/celem_keeper_from_y.patch` restores the keeper fed from `Y`, and the sign-off's
+`faults` check requires that row to fail on it. The keeper still slows the output when it switches,
+and the Liberty tables will give the delays.
+
+`dnu_cgcelem2_1` drives `Y` straight from a PMOS stack and an NMOS stack, each with a clock device
+next to its rail: a PMOS gated by `CLK` and an NMOS gated by `clkb`, which a clock inverter inside the
+cell makes. While `CLK = 0` and the inputs agree, `Y = !A`. While they disagree, both stacks are off
+and `Y` keeps its level only as charge on the node, and while `CLK = 1` the output is high impedance,
+so that another driver can write the node. The cell has no keeper, so the charge lasts only for the
+hold time that its datasheet will give (measured at the fast corner when hot, where leakage is
+greatest).
+
+The Verilog model drives `Y` only while `CLK = 0` and `A = B` and leaves it at `z` otherwise, because
+the cell does not drive the node then. In a gate-level simulation you therefore see `z` where the
+transistors hold a charge, and a net that must keep its value longer than the hold time needs
+`dnu_celem2_1` instead.
 
 ## Cell format
 
@@ -68,7 +97,7 @@ when it switches; the Liberty tables will give the delays.
 | rails | Metal1, 0.44 um wide: VSS on y = 0 and y = 7.56 um, VDD on y = 3.78 um |
 | NWell | one band from y = 1.75 to 5.81 um |
 | pins | Metal1, pin shapes on 8/2 with labels on 8/25; inputs and outputs on the 0.48 um grid |
-| Metal2 | only where Metal1 can't reach (two wires in `dnu_celem2_1`, on the kit's 0.48 um Metal2 pitch), an obstruction in the LEF |
+| Metal2 | only where Metal1 can't reach, an obstruction in the LEF, on the kit's 0.48 um Metal2 pitch: two wires in `dnu_celem2_1` (`X` up to the inverters, `XB` down to the keeper) and one in `dnu_cgcelem2_1` |
 
 In OpenROAD, build rows of both sites with
 
@@ -81,9 +110,18 @@ kit row. The two VSS rails of a cell are joined by the power grid of the block.
 
 Note that the power grid's via stacks must stay off the double-height cells. `pdngen` stacks vias
 from the Metal1 rails up to each TopMetal1 strap before placement, and their Metal2 shorts any Metal2
-that crosses a cell's middle rail (`dnu_celem2_1` has two such wires). The remedy is not built yet
-(`plan:block:strap_taps` in `signoff/pending`); the one the library's block will try is a column of
-`dnu_tap` under every strap on the double-height rows, placed before `pdngen` runs.
+that crosses a cell's middle rail (`dnu_celem2_1` has two such wires, `dnu_cgcelem2_1` none). The
+remedy is not built yet (`plan:block:strap_taps` in `signoff/pending`); the one the library's block
+will try is a column of `dnu_tap` under every strap on the double-height rows, placed before
+`pdngen` runs.
+
+All devices of `dnu_cgcelem2_1` sit in the lower row, and the upper row carries only its PMOS
+implant band, so that no wire crosses the middle rail. In the lower row's Metal1 channel between the
+gate heads the two clock nets cross, because the clock gate needs `clkb` at its NMOS head and `CLK` at
+its PMOS head, while the inverter's gate and drain both span the channel beside it. A Metal2 wire
+1.1 um long at x = 1.44 um lifts `CLK` from the inverter's NMOS head over the `clkb` wire to its PMOS
+head. It lies between the NMOS and PMOS strips, 0.775 um above the VSS rail's edge, and 0.48 um from
+the nearest pin (`CLK` at x = 1.92 um).
 
 Each side of a cell keeps its rings clear of what a kit neighbour may draw there: the p+ ring 0.185 um
 inside, the n+ ring 0.34 um inside, and a small pSD tab at each side that merges with a neighbour's
@@ -116,4 +154,4 @@ configuration `signoff/dnu.toml` includes the specification's locked part,
 `signoff/dnu.limits.toml`. Inputs that the tests write themselves are in `tests/cases/`.
 
 `.ci/run` installs what it needs, runs `make` and `make test`, and ends by printing `signoff/pending`
-and the wall time of each step.
+and the wall time of each step and of the sign-off's abutment check.
