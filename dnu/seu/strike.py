@@ -96,8 +96,8 @@ def source(name, node, value, pulse, delay_ns):
 def breakpoints(pulse, delay_ns):
     """A dummy source whose corners hold the time step to the rise time while the strike lasts.
 
-    ngspice sets no breakpoint for an exp source whose delays are equal, and
-    without one its time steps deliver about 2% less charge than asked.
+    Without them the 10 ps step limit let a lone node lose 2.5% less charge
+    than asked.
     """
     count = int(round(6 * pulse.fall_ps / pulse.rise_ps))
     corners = " ".join(f"{delay_ns * 1000 + index * pulse.rise_ps:g}p {index % 2}" for index in range(count + 1))

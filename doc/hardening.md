@@ -24,9 +24,9 @@ its integral is exactly Q. The polarity follows the value of the struck node bef
 | 1 | from the node to VSS | an off NMOS drain collects electrons |
 | 0 | from VDD into the node | an off PMOS drain collects holes |
 
-ngspice sets no time-step breakpoint for an `exp` source with equal delays, and with the run's
-10 ps step limit a lone 100 fF node then lost about 2% less charge than asked. Each deck therefore
-holds a dummy PWL source with a corner every rise time from the strike to six fall times after it.
+In a probe with the run's 10 ps step limit and no other source, a lone 100 fF node lost 2.5% less
+charge than asked, and 0.35% less with one breakpoint at the strike time. Each deck therefore holds
+a dummy PWL source with a corner every rise time from the strike to six fall times after it.
 The unit test `test_charge_matches_integral` integrates the source's current and the charge taken
 from a lone 100 fF node, and both are within 1% of 45 fC.
 
