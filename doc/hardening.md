@@ -219,6 +219,8 @@ A clock struck together with an input of the C-element that drives its gate's no
 recover. `clkb_a` opens the gates into N1 and N7, and N6 and N8 are the inputs of CE7, which drives
 N1. `clkb_b` opens the gates into N2 and Q, and N4 and N9 are the inputs of CE8, which drives N2.
 The gate writes the node while the struck input stops the C-element from pulling it back.
+`clkb_a` with Q fails only at the typical corner, stored 1, where the gates write N1 and N7 while
+the strike lifts Q, so three of the four nodes that a write sets move together.
 
 | Strike | typ, stored 0 | typ, stored 1 | slow, stored 0 | slow, stored 1 |
 |---|---|---|---|---|
