@@ -4,10 +4,9 @@ Design review
 Before any cell was drawn, the plan of the library went through three independent readings, each
 given only the requirements and the plan and each looking for faults it could show with a failing
 case. A change to the plan gets a reading of the same kind, given only the requirements and the
-changed plan. The tables
-hold every finding, its failing case, how severe it is, the fix (or why there is none) and the test
-or run that covers it. Where the covering part is not built yet, the row names the part that will
-cover it, and the item stands on ``signoff/pending``.
+changed plan. The tables hold every finding, its failing case, how severe it is, the fix (or why
+there is none) and the test or run that covers it. Where the covering part is not built yet, the
+row names the part that will cover it, and the item stands on ``signoff/pending``.
 
 Severity is one of: *blocks sign-off* (a kit check or a specification row fails), *blocks routing*,
 *area*, or *cosmetic*.
