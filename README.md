@@ -120,8 +120,10 @@ implant band, so that no wire crosses the middle rail. In the lower row's Metal1
 gate heads the two clock nets cross, because the clock gate needs `clkb` at its NMOS head and `CLK` at
 its PMOS head, while the inverter's gate and drain both span the channel beside it. A Metal2 wire
 1.1 um long at x = 1.44 um lifts `CLK` from the inverter's NMOS head over the `clkb` wire to its PMOS
-head. It lies between the NMOS and PMOS strips, 0.775 um above the VSS rail's edge, and 0.48 um from
-the nearest pin (`CLK` at x = 1.92 um).
+head. It lies between the NMOS and PMOS strips, 0.775 um above the VSS rail's edge. The wire carries
+`CLK` itself, so the short Metal1 leg above it is part of the `CLK` pin shape; a router's via there
+lands on the pin's own net. The pin's column at x = 1.92 um holds no Metal2, and the nearest other
+pin is 0.96 um from the wire.
 
 Each side of a cell keeps its rings clear of what a kit neighbour may draw there: the p+ ring 0.185 um
 inside, the n+ ring 0.34 um inside, and a small pSD tab at each side that merges with a neighbour's
