@@ -290,3 +290,69 @@ of findings 19 to 22 came after it and have had no reading of their own.
 The same reading found that library pins were reached with a sideways Metal2 jog inside the cell
 more often than kit pins (47 to 52 % against 35 to 41 %), with every pin reached. That is not
 counted as a fault.
+
+Second review of the plan
+-------------------------
+
+A second review of the plan and the specification, by reading only, sent four cases. Each was run
+here as the shortest simulation that would show it, on the schematics with the kit's models at the
+corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 16 24 8 24 25
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - A strike on an inverted clock opens two gates at once
+     - The case as sent, one particle pulling both ``clkb_a`` and ``clkb_b`` low in hold with D
+       opposite to the stored value, recovered (4 of 4 runs at 45 fC, both corners). But
+       ``clkb_a`` struck with N6 or N8, and ``clkb_b`` with N4 or N9, failed at every corner and
+       stored value (17 of 92 clock runs, ``make clock-strikes`` on the sizes of the first sizing
+       run), because one half's clock writes N1 and N7 together, so with one more node three nodes
+       are upset
+     - blocks sign-off
+     - One clock inverter for each gate (``clkb_1``, ``clkb_7``, ``clkb_2``, ``clkb_q``; 60 devices),
+       so that a clock strike writes one node and a clock with a node acts like a pair of nodes.
+       With them, 200 of 200 clock runs (each clock, each pair of clocks, each clock with each node)
+       and 220 of 220 node runs recovered at 45 fC on the schematic
+     - ``make clock-strikes`` (Hardening of the latch, Strikes on the inverted clocks); the ``seu``
+       bench on the extracted latch is not built yet (pending)
+   * - 25
+     - The C-element's keeper was fed from the output pin
+     - Extracted 8-device ``dnu_celem2_1``, 300 fF on Y, A and B high for 300 ps, then B low: Y
+       ended at 0.0001 (typical) and 0.001 (slow) of VDD instead of 1; at the slow corner 100 fF
+       failed too
+     - blocks sign-off (function)
+     - The keeper loop closes through its own small inverter, and a separate output inverter drives
+       Y (10 devices), as the plan now says
+     - Rows ``celem_hold_heavy_load`` and ``celem_hold0_heavy_load`` of ``signoff/dnu.toml``
+       (bench ``benches/celem_load.sp``), and the planted fault ``keeper_from_y``, which the
+       held-1 row catches
+   * - 26
+     - The clock-gated C-element's hold time was to be measured where leakage is least
+     - Schematic, no load: leakage alone moved a held 0 out of its 10% band in 14 ns at ff, 1.08 V,
+       125 C, against 0.25 us at ss, 1.08 V, 125 C (``make hold``). See finding 31 for an
+       input history that is faster still
+     - blocks sign-off (datasheet figure)
+     - The hold-time bench measures at ff, 125 C, at 1.08 and 1.32 V and at ss, 125 C, for both held
+       values, every input pair and the least load, and the shortest is published
+     - ``make hold`` (``dnu/char/hold.py``); the datasheet figure on the extracted netlist comes with
+       the characterisation (pending ``plan:char:cgcelem2_hold``)
+   * - 27
+     - The drain spacing of pairs that hold opposite values compared drains that can't both be struck
+     - In hold, N1, N2, N7 and Q hold one value and N3 to N6, N8 and N9 the other. For the 16 binding
+       pairs of opposite value, the node at 1 is upset through its off NMOS drain and the node at 0
+       through its off PMOS drain, so n+ to n+ and p+ to p+ distances never measure the pair
+       (reasoning over the node table)
+     - cosmetic now; blocks the hardening goal once drawn
+     - For pairs of opposite value the spacing is the least distance from the n+ drains of each net
+       to the p+ drains of the other; pairs of equal value keep n+ to n+ and p+ to p+. The placer
+       weighs the same distance
+     - Not built yet: the latch layout, its placer and the spacing report (pending
+       ``plan:seu:spacing``)
