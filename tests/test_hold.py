@@ -112,3 +112,137 @@ def test_short_window_reports_more_than_the_window(tmp_path):
     assert beyond and timed
     assert all(item.text() == "more than 0.01 us" for item in beyond)
     assert all(0 < item.seconds < 1e-8 for item in timed)
+
+
+def timed(start, seconds, window):
+    case = hold.Case(start, "enabled", 0, 1, 0)
+    return hold.Hold("ff_1.08V_125C", case, seconds, window)
+
+
+@pytest.mark.parametrize("driven,settled,winner", [(6.6e-10, 1.4e-8, "driven"), (1.4e-8, 6.6e-10, "settled")])
+@pytest.mark.parametrize("order", [0, 1])
+def test_shortest_among_driven_and_settled(driven, settled, winner, order):
+    print(f"checking the shortest of driven {driven:g} s and settled {settled:g} s, order {order}")
+    holds = [timed("driven", driven, 1e-8), timed("settled", settled, 2e-6)]
+    if order:
+        holds.reverse()
+    assert hold.shortest(holds).case.start == winner
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_unresolved_hold_is_shortest(order):
+    print("checking that a hold inside one step beats a resolved one in either order")
+    holds = [timed("precharged", 3e-12, 1e-8), timed("driven", 6.6e-10, 1e-8)]
+    if order:
+        holds.reverse()
+    found = hold.shortest(holds)
+    assert found.case.start == "precharged"
+    assert found.text() == "less than 5 ps"
+
+
+def history_copy():
+    return [(0, hold.Case("precharged", "enabled", 0, 1, 0))]
+
+
+def test_crossing_inside_the_fine_window():
+    print("checking a crossing 115 ps after the float inside the first 10 ns window")
+    items = history_copy()
+    window = hold.WINDOWS_US[0] * 1e-6
+    crossing = hold.FLOAT_NS * 1e-9 + 1.15e-10
+    seconds = hold.leave_times(figures_for(items, leave=crossing), items, window)[0]
+    found = hold.Hold("ff_1.32V_125C", items[0][1], seconds, window)
+    assert found.resolved
+    assert found.text() == "115 ps"
+
+
+@pytest.mark.parametrize("offset,text", [(-1e-12, "less than 5 ps"), (1e-12, "6 ps")])
+def test_just_past_one_step(offset, text):
+    print(f"checking a hold {offset:+g} s from one 5 ps step")
+    items = history_copy()
+    window = hold.WINDOWS_US[0] * 1e-6
+    crossing = hold.FLOAT_NS * 1e-9 + 5e-12 + offset
+    seconds = hold.leave_times(figures_for(items, leave=crossing), items, window)[0]
+    assert hold.Hold("ff_1.32V_125C", items[0][1], seconds, window).text() == text
+
+
+def test_crossing_before_the_float_is_less_than_a_step():
+    print("checking that Y leaving during the first half of the releasing edge is reported as less than a step")
+    items = history_copy()
+    crossing = (hold.DRIVEN_NS + 0.01) * 1e-9
+    seconds = hold.leave_times(figures_for(items, leave=crossing), items, 1e-8)[0]
+    assert seconds < 0
+    found = hold.Hold("ff_1.32V_125C", items[0][1], seconds, 1e-8)
+    assert not found.resolved
+    assert found.text() == "less than 5 ps"
+
+
+def test_crossing_before_the_release_fails():
+    print("checking that a crossing before the releasing edge fails")
+    items = history_copy()
+    with pytest.raises(spice.SpiceError, match="outside"):
+        hold.leave_times(figures_for(items, leave=(hold.DRIVEN_NS - 0.5) * 1e-9), items, 1e-8)
+
+
+@pytest.mark.parametrize("fields", [("precharged", "disabled", 0, 1, 0), ("driven", "enabled", 0, 1, 1),
+                                    ("driven", "disabled", 2, 1, 0), ("charged", "enabled", 0, 1, 0)])
+def test_garbled_case_fails(fields):
+    print(f"checking that the case {fields} is refused")
+    with pytest.raises(ValueError):
+        hold.Case(*fields)
+
+
+def test_histories():
+    print("checking the four precharging histories")
+    assert [case.inputs for case in hold.histories()] == ["00 -> 11 -> 10", "00 -> 11 -> 01",
+                                                          "11 -> 00 -> 10", "11 -> 00 -> 01"]
+    assert [case.held for case in hold.histories()] == [0, 0, 1, 1]
+    assert all(case in hold.cases() for case in hold.histories())
+
+
+def test_history_waveform():
+    print("checking the inputs of the history 00 -> 11 -> 10")
+    lines = hold.copy_lines(0, hold.histories()[0], spice.Corner("c", "tt", 1.0, 25.0), 0)
+    assert lines[1] == "VA0 a0 0 PWL(0n 0 1n 0 1.05n 1 2n 1 2.05n 1)"
+    assert lines[2] == "VB0 b0 0 PWL(0n 0 1n 0 1.05n 1 2n 1 2.05n 0)"
+    assert lines[3] == "VK0 clk0 0 PWL(0n 0)"
+
+
+def peak(load, inside):
+    return hold.Peak("typ_1p20V_25C", hold.histories()[0], load, 0.05 if inside else 0.2, inside)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_least_load_in_both_orders(order):
+    print("checking the least load that keeps Y in band, loads in either order")
+    peaks = [peak(1.0, False), peak(4.0, True), peak(0.0, False), peak(2.0, True)]
+    if order:
+        peaks.reverse()
+    assert hold.least_load(peaks) == 2.0
+
+
+def test_no_load_keeps_y_in_band():
+    print("checking that no load in band gives none, and no peaks fail")
+    assert hold.least_load([peak(0.0, False), peak(4.0, False)]) is None
+    with pytest.raises(ValueError):
+        hold.least_load([])
+
+
+@pytest.fixture(scope="module")
+def fine_histories(tmp_path_factory):
+    print("running the four histories for 10 ns at ff, 1.32 V, 125 C")
+    folder = str(tmp_path_factory.mktemp("histories"))
+    holds = hold.corner_holds(hold.CORNERS[0], 0.0, folder, windows=(0.01,), chosen=hold.histories())
+    return {item.case.inputs: item for item in holds}
+
+
+def test_charge_sharing_leaves_in_the_fine_window(fine_histories):
+    found = fine_histories["00 -> 11 -> 10"]
+    print(f"checking that 00 -> 11 -> 10 leaves the band in the fine window: {found.text()}")
+    assert found.seconds is not None and found.seconds < 1e-9
+
+
+def test_history_in_band_is_more_than_the_window(fine_histories):
+    found = fine_histories["11 -> 00 -> 10"]
+    print(f"checking that 11 -> 00 -> 10 stays in band: {found.text()}")
+    assert found.seconds is None
+    assert found.text() == "more than 0.01 us"

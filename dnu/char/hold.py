@@ -24,8 +24,14 @@ EDGE_NS = 0.05
 DRIVEN_NS = 2.0
 FLOAT_NS = DRIVEN_NS + EDGE_NS / 2
 INPUTS_NS = 2.5
-WINDOWS_US = (2.0, 20.0, 200.0)
+WINDOWS_US = (0.01, 2.0, 20.0, 200.0)
 POINTS = 2000
+STARTS = ("driven", "settled", "precharged")
+MODES = ("disabled", "enabled")
+
+# charge sharing at the typical corner and the hot ones, with loads up to the kit's 4 fF
+PEAK_CORNERS = [spice.CORNERS["typ_1p20V_25C"], *CORNERS]
+PEAK_LOADS_FF = (0.0, 1.0, 2.0, 4.0)
 
 
 @dataclass(frozen=True)
@@ -36,19 +42,60 @@ class Case:
     a: int
     b: int
 
+    def __post_init__(self):
+        if self.start not in STARTS or self.mode not in MODES:
+            raise ValueError(f"no case starts {self.start!r} in mode {self.mode!r}")
+        if {self.held, self.a, self.b} - {0, 1}:
+            raise ValueError(f"held {self.held!r}, A {self.a!r} and B {self.b!r} must be 0 or 1")
+        if self.mode == "enabled" and self.a == self.b:
+            raise ValueError(f"an enabled case drives Y while A = B = {self.a}, so nothing is held")
+        if self.start == "precharged" and self.mode != "enabled":
+            raise ValueError("a precharged history runs with CLK = 0 only")
+
     @property
     def label(self):
         return f"{self.start}_{self.mode}_h{self.held}_a{self.a}b{self.b}"
 
     @property
+    def history(self):
+        """Input pairs (AB) in the order the copy sees them."""
+        drive = str(1 - self.held) * 2
+        last = f"{self.a}{self.b}"
+        if self.start == "settled":
+            return [last]
+        if self.start == "precharged":
+            return [str(self.held) * 2, drive, last]
+        return [drive, last]
+
+    @property
+    def inputs(self):
+        return " -> ".join(self.history)
+
+    @property
+    def released(self):
+        """Time (ns) at which the edge that leaves Y floating starts."""
+        return 0.0 if self.start == "settled" else DRIVEN_NS
+
+    @property
     def floats(self):
-        """Time (ns) at which Y is left floating."""
-        return FLOAT_NS if self.start == "driven" else 0.0
+        """Time (ns) at which Y is left floating, halfway through that edge."""
+        return 0.0 if self.start == "settled" else FLOAT_NS
 
     @property
     def checked(self):
         """Time (ns) at which Y must still sit at its rail before it floats."""
-        return DRIVEN_NS - 0.1 if self.start == "driven" else 0.0
+        return 0.0 if self.start == "settled" else DRIVEN_NS - 0.1
+
+    def describe(self):
+        return f"{self.start}, {self.mode}, held {self.held}, inputs {self.inputs}"
+
+
+def duration(seconds):
+    if seconds >= 1e-6:
+        return f"{seconds * 1e6:.3g} us"
+    if seconds >= 1e-9:
+        return f"{seconds * 1e9:.3g} ns"
+    return f"{seconds * 1e12:.3g} ps"
 
 
 @dataclass(frozen=True)
@@ -58,10 +105,30 @@ class Hold:
     seconds: Optional[float]
     window: float
 
+    @property
+    def step(self):
+        """Largest time step (s) of the window the hold was timed in."""
+        return self.window / POINTS
+
+    @property
+    def resolved(self):
+        return self.seconds is not None and self.seconds >= self.step
+
     def text(self):
         if self.seconds is None:
             return f"more than {self.window * 1e6:g} us"
-        return f"{self.seconds * 1e6:.3g} us"
+        if not self.resolved:
+            return f"less than {duration(self.step)}"
+        return duration(self.seconds)
+
+
+@dataclass(frozen=True)
+class Peak:
+    corner: str
+    case: Case
+    load: float
+    share: float
+    inside: bool
 
 
 def cases():
@@ -70,6 +137,8 @@ def cases():
     A driven copy floats after the cell drove Y, so charge that the stacks'
     inner nodes share with Y counts. A settled copy starts with Y at its rail
     and every inner node at rest for its inputs, so only leakage moves Y.
+    A precharged copy first drives Y to the other value, which charges the
+    inner node of the stack that is switched off next, and then drives Y.
     """
     found = []
     for start in ("driven", "settled"):
@@ -79,7 +148,12 @@ def cases():
                     found.append(Case(start, "disabled", held, a, b))
             for a, b in ((0, 1), (1, 0)):
                 found.append(Case(start, "enabled", held, a, b))
-    return found
+    return found + histories()
+
+
+def histories():
+    """00 -> 11 -> 10 and 01, 11 -> 00 -> 01 and 10, with CLK = 0."""
+    return [Case("precharged", "enabled", held, a, b) for held in (0, 1) for a, b in ((1, 0), (0, 1))]
 
 
 def threshold(held, vdd):
@@ -94,8 +168,12 @@ def pwl(points, vdd):
     return "PWL(" + " ".join(f"{time:g}n {level * vdd:g}" for time, level in points) + ")"
 
 
-def step(before, after, at):
-    return [(0, before), (at, before), (at + EDGE_NS, after)]
+def wave(levels, edges):
+    """Levels in turn, each edge starting at its time (ns) and lasting EDGE_NS."""
+    points = [(0, levels[0])]
+    for before, after, at in zip(levels, levels[1:], edges):
+        points += [(at, before), (at + EDGE_NS, after)]
+    return points
 
 
 def copy_lines(index, case, corner, load):
@@ -110,14 +188,18 @@ def copy_lines(index, case, corner, load):
         clk = [(0, 1 if case.mode == "disabled" else 0)]
         a = [(0, case.a)]
         b = [(0, case.b)]
+    elif case.start == "precharged":
+        clk = [(0, 0)]
+        a = wave([case.held, drive, case.a], [DRIVEN_NS / 2, DRIVEN_NS])
+        b = wave([case.held, drive, case.b], [DRIVEN_NS / 2, DRIVEN_NS])
     elif case.mode == "disabled":
-        clk = step(0, 1, DRIVEN_NS)
-        a = step(drive, case.a, INPUTS_NS)
-        b = step(drive, case.b, INPUTS_NS)
+        clk = wave([0, 1], [DRIVEN_NS])
+        a = wave([drive, case.a], [INPUTS_NS])
+        b = wave([drive, case.b], [INPUTS_NS])
     else:
         clk = [(0, 0)]
-        a = step(drive, case.a, DRIVEN_NS)
-        b = step(drive, case.b, DRIVEN_NS)
+        a = wave([drive, case.a], [DRIVEN_NS])
+        b = wave([drive, case.b], [DRIVEN_NS])
     lines = [
         f"X{index} y{index} a{index} b{index} clk{index} vdd vss dnu_cgcelem2_1",
         f"VA{index} a{index} 0 {pwl(a, vdd)}",
@@ -141,15 +223,15 @@ def deck(corner, copies, window, load, crossing, text):
     for index, case in copies:
         lines += copy_lines(index, case, corner, load)
 
-    # driven level, extreme while floating, and the crossing where asked
+    # driven level, extreme once released, and the crossing where asked
     for index, case in copies:
         extreme = "min" if case.held else "max"
         lines.append(f".meas tran y{index}_driven find v(y{index}) at={case.checked:g}n")
-        lines.append(f".meas tran y{index}_extreme {extreme} v(y{index}) from={case.floats:g}n to={last:g}n")
+        lines.append(f".meas tran y{index}_extreme {extreme} v(y{index}) from={case.released:g}n to={last:g}n")
         if crossing:
             edge = "fall=1" if case.held else "rise=1"
             lines.append(f".meas tran y{index}_leave when v(y{index})={threshold(case.held, vdd):g} "
-                         f"td={case.floats:g}n {edge}")
+                         f"td={case.released:g}n {edge}")
     lines += [f".tran {stop / POINTS:g}n {stop:g}n 0 {stop / POINTS:g}n", ".end", ""]
     return "\n".join(lines)
 
@@ -167,33 +249,42 @@ def figure(figures, name):
     return figures[name]
 
 
+def driven_check(figures, index, case, vdd):
+    driven = figure(figures, f"y{index}_driven")
+    if left_band(driven, case.held, vdd):
+        raise spice.SpiceError(f"{case.label}: Y is {driven:.3f} V before it floats, not at its rail")
+
+
 def sort_out(figures, copies, vdd):
     """Copies that left the band and those that stayed. A copy not driven to its rail fails."""
     left, stayed = [], []
     for index, case in copies:
-        driven = figure(figures, f"y{index}_driven")
-        if left_band(driven, case.held, vdd):
-            raise spice.SpiceError(f"{case.label}: Y is {driven:.3f} V before it floats, not at its rail")
+        driven_check(figures, index, case, vdd)
         extreme = figure(figures, f"y{index}_extreme")
         (left if left_band(extreme, case.held, vdd) else stayed).append((index, case))
     return left, stayed
 
 
 def leave_times(figures, copies, window):
-    """Hold times (s) of copies known to leave the band within the window."""
+    """Hold times (s) of copies known to leave the band within the window.
+
+    The crossing is sought from the start of the releasing edge, and a hold
+    can come out negative when Y leaves before that edge is half done.
+    """
     found = {}
     for index, case in copies:
-        seconds = figure(figures, f"y{index}_leave") - case.floats * 1e-9
-        if not 0 < seconds < window:
-            raise spice.SpiceError(f"{case.label}: hold time {seconds:g} s lies outside the {window:g} s window")
-        found[index] = seconds
+        crossing = figure(figures, f"y{index}_leave")
+        if not case.released * 1e-9 < crossing < window:
+            raise spice.SpiceError(f"{case.label}: crossing at {crossing:g} s lies outside the {window:g} s window")
+        found[index] = crossing - case.floats * 1e-9
     return found
 
 
-def corner_holds(corner, load, folder, path=SCHEMATIC, windows=WINDOWS_US):
+def corner_holds(corner, load, folder, path=SCHEMATIC, windows=WINDOWS_US, chosen=None):
     """Hold time of every case at one corner, over windows that grow until every copy has left."""
     text = spice.schematic(path)
-    pending = list(enumerate(cases()))
+    pending = list(enumerate(cases() if chosen is None else chosen))
+    everything = dict(pending)
     holds = []
     for count, window_us in enumerate(windows):
         window = window_us * 1e-6
@@ -208,12 +299,30 @@ def corner_holds(corner, load, folder, path=SCHEMATIC, windows=WINDOWS_US):
             figures = spice.run(deck(corner, left, window, load, True, text), os.path.join(where, "leave"),
                                 names(left, True))
             for index, seconds in leave_times(figures, left, window).items():
-                holds.append(Hold(corner.name, dict(pending)[index], seconds, window))
+                holds.append(Hold(corner.name, everything[index], seconds, window))
         pending = stayed
         if not pending:
             break
     holds += [Hold(corner.name, case, None, windows[-1] * 1e-6) for _, case in pending]
     return holds
+
+
+def corner_peaks(corner, loads, folder, path=SCHEMATIC, window_us=WINDOWS_US[0]):
+    """Largest move of Y from its rail, as a share of VDD, for every precharged history and load."""
+    text = spice.schematic(path)
+    items = list(enumerate(histories()))
+    peaks = []
+    for load in loads:
+        where = os.path.join(folder, "peaks", corner.name, f"load{load:g}fF")
+        figures = spice.run(deck(corner, items, window_us * 1e-6, load, False, text), where, names(items, False))
+        for index, case in items:
+            driven_check(figures, index, case, corner.vdd)
+            extreme = figure(figures, f"y{index}_extreme")
+            share = abs(extreme - case.held * corner.vdd) / corner.vdd
+            peaks.append(Peak(corner.name, case, load, share, not left_band(extreme, case.held, corner.vdd)))
+        print(f"  {corner.name} {load:g} fF: largest move {max(peak.share for peak in peaks[-len(items):]):.1%}"
+              f" of VDD", flush=True)
+    return peaks
 
 
 def shortest(holds):
@@ -224,26 +333,50 @@ def shortest(holds):
                                         hold.seconds is None))
 
 
+def least_load(peaks):
+    """Smallest load at which every history keeps Y in its band, or None."""
+    if not peaks:
+        raise ValueError("no peaks to compare")
+    for load in sorted({peak.load for peak in peaks}):
+        if all(peak.inside for peak in peaks if peak.load == load):
+            return load
+    return None
+
+
 def summary(holds):
-    rows = ["| Start | Corner | Mode | Held | Shortest hold | Inputs (A, B) |", "|---|---|---|---|---|---|"]
-    for start in ("driven", "settled"):
+    rows = ["| Start | Corner | Mode | Held | Shortest hold | Inputs (AB) |", "|---|---|---|---|---|---|"]
+    for start in STARTS:
         for corner in dict.fromkeys(hold.corner for hold in holds):
-            for mode in ("disabled", "enabled"):
+            for mode in MODES:
                 for held in (1, 0):
                     group = [hold for hold in holds if hold.corner == corner and hold.case.start == start
                              and hold.case.mode == mode and hold.case.held == held]
+                    if not group:
+                        continue
                     worst = shortest(group)
-                    rows.append(f"| {start} | `{corner}` | {mode} | {held} | {worst.text()} "
-                                f"| {worst.case.a}, {worst.case.b} |")
+                    rows.append(f"| {start} | `{corner}` | {mode} | {held} | {worst.text()} | {worst.case.inputs} |")
     return "\n".join(rows)
 
 
 def full(holds):
-    rows = ["| Start | Corner | Mode | Held | A | B | Hold |", "|---|---|---|---|---|---|---|"]
-    for hold in sorted(holds, key=lambda hold: (hold.case.start, hold.corner, hold.case.mode, -hold.case.held,
-                                                hold.case.a, hold.case.b)):
+    rows = ["| Start | Corner | Mode | Held | Inputs (AB) | Hold |", "|---|---|---|---|---|---|"]
+    for hold in sorted(holds, key=lambda hold: (STARTS.index(hold.case.start), hold.corner, hold.case.mode,
+                                                -hold.case.held, hold.case.a, hold.case.b)):
         rows.append(f"| {hold.case.start} | `{hold.corner}` | {hold.case.mode} | {hold.case.held} "
-                    f"| {hold.case.a} | {hold.case.b} | {hold.text()} |")
+                    f"| {hold.case.inputs} | {hold.text()} |")
+    return "\n".join(rows)
+
+
+def peak_table(peaks):
+    loads = sorted({peak.load for peak in peaks})
+    rows = ["| Corner | Held | Inputs (AB) | " + " | ".join(f"{load:g} fF" for load in loads) + " |",
+            "|---|---|---|" + "---|" * len(loads)]
+    for corner in dict.fromkeys(peak.corner for peak in peaks):
+        for case in histories():
+            shares = [peak for load in loads for peak in peaks
+                      if peak.corner == corner and peak.case == case and peak.load == load]
+            cells = " | ".join(f"{peak.share:.1%}" + ("" if peak.inside else " (out)") for peak in shares)
+            rows.append(f"| `{corner}` | {case.held} | {case.inputs} | {cells} |")
     return "\n".join(rows)
 
 
@@ -254,18 +387,32 @@ def main(argv=None):
     parser.add_argument("--folder", default=FOLDER)
     options = parser.parse_args(argv)
     print(f"hold bench: {len(CORNERS)} corners, {len(cases())} copies each, load {options.load:g} fF, "
-          f"windows {', '.join(f'{window:g}' for window in WINDOWS_US)} us", flush=True)
+          f"windows {', '.join(f'{window:g}' for window in WINDOWS_US)} us, {POINTS} steps each", flush=True)
 
     # run the corners
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
         futures = [pool.submit(corner_holds, corner, options.load, options.folder) for corner in CORNERS]
         holds = [hold for future in futures for hold in future.result()]
 
+    # move of Y by charge sharing, with small loads
+    print(f"charge sharing: {len(PEAK_CORNERS)} corners, loads "
+          f"{', '.join(f'{load:g}' for load in PEAK_LOADS_FF)} fF", flush=True)
+    with ThreadPoolExecutor(max_workers=options.jobs) as pool:
+        futures = [pool.submit(corner_peaks, corner, PEAK_LOADS_FF, options.folder) for corner in PEAK_CORNERS]
+        peaks = [peak for future in futures for peak in future.result()]
+
     lines = [summary(holds), "", full(holds), ""]
-    for start in ("driven", "settled"):
+    for start in STARTS:
         worst = shortest([hold for hold in holds if hold.case.start == start])
-        lines.append(f"Shortest {start}: {worst.text()} at `{worst.corner}`, {worst.case.mode}, "
-                     f"held {worst.case.held}, A = {worst.case.a}, B = {worst.case.b}.")
+        lines.append(f"Shortest {start}: {worst.text()} at `{worst.corner}`, {worst.case.describe()}.")
+    worst = shortest(holds)
+    lines += [f"Shortest of all: {worst.text()} at `{worst.corner}`, {worst.case.describe()}.", "",
+              "Largest move of Y from its rail by charge sharing, as a share of VDD, in the first "
+              f"{WINDOWS_US[0] * 1e3:g} ns; (out) marks a move past the {BAND:.0%} band.", "", peak_table(peaks), ""]
+    for corner in dict.fromkeys(peak.corner for peak in peaks):
+        load = least_load([peak for peak in peaks if peak.corner == corner])
+        kept = "none of the loads" if load is None else f"{load:g} fF"
+        lines.append(f"Least load that keeps Y in its band at `{corner}`: {kept}.")
     text = "\n".join(lines)
     os.makedirs(options.folder, exist_ok=True)
     report = os.path.join(options.folder, "hold_time.md")
