@@ -401,18 +401,20 @@ def main(argv=None):
         futures = [pool.submit(corner_peaks, corner, PEAK_LOADS_FF, options.folder) for corner in PEAK_CORNERS]
         peaks = [peak for future in futures for peak in future.result()]
 
+    span = WINDOWS_US[0] * 1e3 - DRIVEN_NS
     lines = [summary(holds), "", full(holds), ""]
     for start in STARTS:
         worst = shortest([hold for hold in holds if hold.case.start == start])
         lines.append(f"Shortest {start}: {worst.text()} at `{worst.corner}`, {worst.case.describe()}.")
     worst = shortest(holds)
     lines += [f"Shortest of all: {worst.text()} at `{worst.corner}`, {worst.case.describe()}.", "",
-              "Largest move of Y from its rail by charge sharing, as a share of VDD, in the first "
-              f"{WINDOWS_US[0] * 1e3:g} ns; (out) marks a move past the {BAND:.0%} band.", "", peak_table(peaks), ""]
+              "Largest move of Y from its rail in the precharged histories, as a share of VDD, in the "
+              f"{span:g} ns after the releasing edge starts, by load on Y; (out) marks a move past the "
+              f"{BAND:.0%} band.", "", peak_table(peaks), ""]
     for corner in dict.fromkeys(peak.corner for peak in peaks):
         load = least_load([peak for peak in peaks if peak.corner == corner])
         kept = "none of the loads" if load is None else f"{load:g} fF"
-        lines.append(f"Least load that keeps Y in its band at `{corner}`: {kept}.")
+        lines.append(f"Least load that keeps Y in its band for {span:g} ns at `{corner}`: {kept}.")
     text = "\n".join(lines)
     os.makedirs(options.folder, exist_ok=True)
     report = os.path.join(options.folder, "hold_time.md")
