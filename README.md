@@ -80,9 +80,21 @@ and the Liberty tables will give the delays.
 next to its rail: a PMOS gated by `CLK` and an NMOS gated by `clkb`, which a clock inverter inside the
 cell makes. While `CLK = 0` and the inputs agree, `Y = !A`. While they disagree, both stacks are off
 and `Y` keeps its level only as charge on the node, and while `CLK = 1` the output is high impedance,
-so that another driver can write the node. The cell has no keeper, so the charge lasts only for the
-hold time that its datasheet will give (measured at the fast corner when hot, where leakage is
-greatest).
+so that another driver can write the node. The cell has no keeper, so the charge lasts only for a
+limited hold time.
+
+The bench `make hold` (`dnu/char/hold.py`) measures how long `Y` stays within 10% of its rail on the
+schematic at ff and ss, 125 C, where leakage is greatest, for both held values and every input
+history. Two effects set it:
+
+| Effect | Worst case (schematic, no load) | Figure |
+|---|---|---|
+| charge sharing | held 0, `CLK = 0`, inputs `00` then `11` then `10`: `B` falling joins the PMOS stack's middle node, charged to VDD in the `00` phase, to `Y` | out of band after 87 ps (ss, 1.08 V), `Y` moves by 24 to 31% of VDD |
+| leakage | held 0, disabled or enabled with `A != B`, ff, 1.08 V | 14 ns |
+
+With 2 fF or more on `Y` the charge sharing stays inside the band for 8 ns at every corner run, and
+1 fF does not. Plan on a hold of nanoseconds, not microseconds, on a hot fast die. The datasheet
+figures on the extracted netlist follow with the characterisation.
 
 The Verilog model drives `Y` only while `CLK = 0` and `A = B` and leaves it at `z` otherwise, because
 the cell does not drive the node then. In a gate-level simulation you therefore see `z` where the
