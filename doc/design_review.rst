@@ -319,8 +319,8 @@ corner named.
      - blocks sign-off
      - One clock inverter for each gate (``clkb_1``, ``clkb_7``, ``clkb_2``, ``clkb_q``; 60 devices),
        so that a clock strike writes one node and a clock with a node acts like a pair of nodes.
-       With them, 200 of 200 clock runs (each clock, each pair of clocks, each clock with each node)
-       and 220 of 220 node runs recovered at 45 fC on the schematic
+       With them, on the same sizes, 200 of 200 clock runs (each clock, each pair of clocks, each
+       clock with each node) and 220 of 220 node runs recovered at 45 fC on the schematic
      - ``make clock-strikes`` (Hardening of the latch, Strikes on the inverted clocks); the ``seu``
        bench on the extracted latch is not built yet (pending)
    * - 25
@@ -356,3 +356,104 @@ corner named.
        weighs the same distance
      - Not built yet: the latch layout, its placer and the spacing report (pending
        ``plan:seu:spacing``)
+
+Changes while sizing the latch and drawing the clock-gated C-element
+--------------------------------------------------------------------
+
+The sizing and write runs on the latch's schematic, the drawing of ``dnu_cgcelem2_1`` and the cases of
+the second review changed the plan in the ways below (findings 24 to 30). These changes then had a
+reading of their own, given only the plan and a description of the changes, which ran strikes on
+the changed schematic (clock nets up to 200 fC and with 300 ps fall times, the input inverter's
+output ``dn``, writes with D arriving late in the pulse) and the hold and heavy-load benches, and
+read the built LEF of ``dnu_cgcelem2_1``. It found 31 to 35. It did not run clock strikes while the
+latch is transparent or at its closing edge, strikes on the C-elements' inner stack nodes or on the
+output pin, writes with slow edges or a load on Q, the fast corner at -40 C, extracted netlists, a
+router on ``dnu_cgcelem2_1`` or a Verilog simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 16 24 8 24 25
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The write into N1 and N2 was too slow for a 1 ns clock pulse
+     - Schematic at the plan's starting sizes, slow corner, writing a 0: CE7 and CE8 pull ``dn``
+       through the open gates to 0.3 to 0.4 V, N1 crosses half the supply 1.25 ns after D and the
+       last node settles after 1.75 ns; a 1 ns pulse fails (``make write``). The kit's
+       ``sg13g2_dlhq_1`` has a 0.12 ns minimum pulse width at that corner
+     - blocks sign-off (timing)
+     - The plan's "succeeds with margin" is now a requirement: at both corners and both data values a
+       1 ns CLK pulse writes, and still does with the writer (the four gates and the input
+       inverter) at 0.8 of its width. The sizing run holds every size set to it, starting with the
+       writer at twice the plan's width
+     - ``make write`` and ``make sizing`` (Hardening of the latch, Write margin and Sizing)
+   * - 29
+     - The clock-gated C-element's two clock nets can't be wired on Metal1 alone
+     - In one row's channel the clock gate needs ``clkb`` at its NMOS head and ``CLK`` at its PMOS
+       head, while the inverter's gate and drain both span the channel beside it, so two Metal1 wires
+       would cross in every column order
+     - blocks sign-off
+     - All eight devices sit in the lower row, the upper row carries only its implant band, and one
+       vertical Metal2 wire inside the lower channel lifts ``CLK`` over ``clkb``; no Metal2 crosses a
+       rail (finding 18). The wire carries the ``CLK`` pin's own net
+     - ``signoff`` drc, lvs and lef of ``dnu_cgcelem2_1``; ``tests/test_lef.py`` (pin reach, Metal2
+       within the strips and on the kit's pitch)
+   * - 30
+     - The clock-gated C-element's Verilog model drove a value that the cell only holds as charge
+     - The sign-off's logic check pulls a floating output to a level; in the next step with
+       ``CLK = 0`` and ``A != B`` the transistors keep that level while a model that stores its last
+       driven value gives the old one (7 of 96 steps differed at both corners)
+     - blocks sign-off
+     - The model drives ``Y`` only while ``CLK = 0`` and ``A = B`` and gives ``z`` otherwise
+     - ``signoff`` logic (7 of 7 items pass)
+   * - 31
+     - The hold bench missed charge sharing, and its coarse step hid short holds
+     - Held 0, ``CLK = 0``, no load, inputs ``00`` then ``11`` then ``10``: the PMOS stack's middle
+       node, charged to VDD in the ``00`` phase, joins ``Y`` when B falls and moves it by 20 to 25% of
+       VDD at once (0.14 to 0.23 ns to leave the band at tt, ss and ff); the bench published 14 ns
+     - blocks sign-off (datasheet figure)
+     - The bench runs the four precharging histories with a 5 ps step over the first 8 ns and
+       publishes the shortest over every start: 87 ps at ss, 1.08 V, 125 C with no load; 2 fF on
+       ``Y`` keeps it in band for 8 ns at every corner run, 1 fF does not
+     - ``make hold``, ``tests/test_hold.py``; datasheet figure pending (``plan:char:cgcelem2_hold``)
+   * - 32
+     - The heavy-load row judged only a new 1
+     - Extracted ``dnu_celem2_1`` at the slow corner, A and B low for 300 ps, then B high: ``Y``
+       ends at VDD, so the new 0 is lost. The same happens with 1 fF, and 400 ps holds, so it is
+       the cell's least input overlap for a new 0, set by the two-PMOS stack charging ``X``
+     - blocks sign-off (function)
+     - A second row, ``celem_hold0_heavy_load``, runs the held-0 copy. Two parallel stacks of
+       0.72 um PMOS held a new 0 after 160 ps on the schematic, but that lower row can't be wired
+       with the present column scheme and is not drawn
+     - Row ``celem_hold0_heavy_load`` (fails at the slow corner; pending
+       ``dnu:spec:celem_hold0_heavy_load``)
+   * - 33
+     - A strike on ``dn`` is not in the study
+     - Hold, D equal to the stored value (the normal state), slow corner: a strike on ``dn`` drives it
+       about 0.8 V past a rail, which turns on all four gates at once. ``dn`` with N4 fails from
+       97.3 fC (stored 0) and 98.8 fC (stored 1); at 45 fC all 56 runs of ``dn`` with each node and
+       each clock recover
+     - cosmetic at the specification's 45 fC
+     - ``dn`` with D equal to the stored value joins the strike study, and ``dn`` with N4 and N6
+       joins the spacing pairs
+     - Pending ``plan:seu:dn_strikes`` and ``plan:seu:spacing``
+   * - 34
+     - The README placed the clock-gated C-element's Metal2 0.48 um from the nearest pin
+     - The ``CLK`` pin's Metal1 includes a short leg above the Metal2 wire, in the wire's own column
+     - cosmetic
+     - The wire carries ``CLK`` itself, so a router's via there lands on the pin's own net; the README
+       says so. The pin's column at x = 1.92 um holds no Metal2
+     - README, Cell format
+   * - 35
+     - Kit cells that stand beside every cell were not among the abutment neighbours
+     - ``sg13g2_fill_1``, ``sg13g2_fill_2`` and ``sg13g2_sighold`` draw n+ Activ against their sides,
+       ``sg13g2_tiehi`` within 0.115 um and ``sg13g2_mux2_2`` within 0.125 um, and none was listed
+       (measurement of the kit's GDS)
+     - blocks sign-off (if a side fault existed)
+     - All five are in ``library.abuts`` (14 kit cells, 260 junctions for four row cells)
+     - ``signoff`` abutment (passes)
