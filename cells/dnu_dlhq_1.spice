@@ -2,23 +2,33 @@
 .subckt dnu_dlhq_1 Q D CLK VDD VSS
 *.PININFO D:I CLK:I Q:O VDD:B VSS:B
 * input inverter, dn = !D drives the four gates
-MPI dn D VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=2
-MNI dn D VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=2
-* clock inverters, one for each half
-MPCA clkb_a CLK VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
-MNCA clkb_a CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-MPCB clkb_b CLK VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
-MNCB clkb_b CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+MPI dn D VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=4
+MNI dn D VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=4
+* clock inverters, one for each gate
+* A struck inverted clock opens only its own gate, because two gates opened
+* by one strike let D write a node while the strike holds off its C-element.
+* clkb_1 for the gate into N1
+MPC1 clkb_1 CLK VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
+MNC1 clkb_1 CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+* clkb_7 for the gate into N7 and MN3C of CE3
+MPC7 clkb_7 CLK VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
+MNC7 clkb_7 CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+* clkb_2 for the gate into N2
+MPC2 clkb_2 CLK VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
+MNC2 clkb_2 CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+* clkb_q for the gate into nq and MN4C of CE4
+MPCQ clkb_q CLK VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
+MNCQ clkb_q CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 * half A gates into N1 and N7
-MNG1 N1 CLK dn VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-MPG1 N1 clkb_a dn VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
-MNG7 N7 CLK dn VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-MPG7 N7 clkb_a dn VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
+MNG1 N1 CLK dn VSS sg13_lv_nmos w=0.84u l=0.13u ng=2
+MPG1 N1 clkb_1 dn VDD sg13_lv_pmos w=1.20u l=0.13u ng=2
+MNG7 N7 CLK dn VSS sg13_lv_nmos w=0.84u l=0.13u ng=2
+MPG7 N7 clkb_7 dn VDD sg13_lv_pmos w=1.20u l=0.13u ng=2
 * half B gates into N2 and nq
-MNG2 N2 CLK dn VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-MPG2 N2 clkb_b dn VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
-MNGQ nq CLK dn VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-MPGQ nq clkb_b dn VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
+MNG2 N2 CLK dn VSS sg13_lv_nmos w=0.84u l=0.13u ng=2
+MPG2 N2 clkb_2 dn VDD sg13_lv_pmos w=1.20u l=0.13u ng=2
+MNGQ nq CLK dn VSS sg13_lv_nmos w=0.84u l=0.13u ng=2
+MPGQ nq clkb_q dn VDD sg13_lv_pmos w=1.20u l=0.13u ng=2
 * INV1, N3 = !N1
 MPV1 N3 N1 VDD VDD sg13_lv_pmos w=0.225u l=0.13u ng=1
 MNV1 N3 N1 VSS VSS sg13_lv_nmos w=0.16u l=0.13u ng=1
@@ -41,14 +51,14 @@ MP3A ce3p N3 ce3pc VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
 MP3B N7 N4 ce3p VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
 MN3B N7 N4 ce3n VSS sg13_lv_nmos w=0.315u l=0.13u ng=1
 MN3A ce3n N3 ce3nc VSS sg13_lv_nmos w=0.315u l=0.13u ng=1
-MN3C ce3nc clkb_a VSS VSS sg13_lv_nmos w=0.315u l=0.13u ng=1
+MN3C ce3nc clkb_7 VSS VSS sg13_lv_nmos w=0.315u l=0.13u ng=1
 * CE4, clock-gated, nq from N5 and N6
 MP4C ce4pc CLK VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
 MP4A ce4p N5 ce4pc VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
 MP4B nq N6 ce4p VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
 MN4B nq N6 ce4n VSS sg13_lv_nmos w=0.315u l=0.13u ng=1
 MN4A ce4n N5 ce4nc VSS sg13_lv_nmos w=0.315u l=0.13u ng=1
-MN4C ce4nc clkb_b VSS VSS sg13_lv_nmos w=0.315u l=0.13u ng=1
+MN4C ce4nc clkb_q VSS VSS sg13_lv_nmos w=0.315u l=0.13u ng=1
 * CE5, N8 from N7 and nq
 MP5A ce5p N7 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 MP5B N8 nq ce5p VDD sg13_lv_pmos w=0.30u l=0.13u ng=1

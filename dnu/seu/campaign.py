@@ -44,6 +44,18 @@ def strikes():
     return [(node,) for node in NODES] + all_pairs()
 
 
+def clock_strikes():
+    """Each inverted clock alone, every pair of clocks, and each clock with every node."""
+    found = [(clock,) for clock in CLOCKS]
+    found += list(itertools.combinations(CLOCKS, 2))
+    found += [(node, clock) for clock in CLOCKS for node in NODES]
+    return found
+
+
+def clock_pair(nodes):
+    return len(nodes) == 2 and all(node in CLOCKS for node in nodes)
+
+
 def label(nodes):
     return " ".join(report_name(node) for node in nodes)
 

@@ -1,23 +1,16 @@
-"""Strikes on the two inverted clocks"""
+"""Strikes on the inverted clocks"""
 
 import argparse
 import os
 import sys
 import time
 
-from dnu.seu.campaign import campaign, label, misses, report_name, runs
+from dnu.seu.campaign import campaign, clock_pair, clock_strikes, label, misses, report_name, runs
 from dnu.seu.sizing import SCHEMATIC, TEST_PULSE, write_csv
 from dnu.seu.spice import SpiceError, schematic
-from dnu.seu.strike import CLOCKS, NODES
+from dnu.seu.strike import CLOCKS
 
 GENERATOR = "python -m dnu.seu.clock"
-
-
-def clock_strikes():
-    """Each inverted clock alone, both together, and each with every node."""
-    found = [(clock,) for clock in CLOCKS] + [CLOCKS]
-    found += [(node, clock) for clock in CLOCKS for node in NODES]
-    return found
 
 
 def rows(results):
@@ -27,12 +20,11 @@ def rows(results):
              "off_rail": " ".join(report_name(node) for node in result.off),
              "deviation": f"{result.deviation:.3f}",
              "widest_swing": "{} {:.3f}".format(report_name(result.widest()[0]), result.widest()[1]),
-             "low_clkb_a": f"{result.clock_lows['clkb_a']:.3f}",
-             "low_clkb_b": f"{result.clock_lows['clkb_b']:.3f}"} for result in results]
+             **{f"low_{clock}": f"{result.clock_lows[clock]:.3f}" for clock in CLOCKS}} for result in results]
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=GENERATOR, description="Strikes on clkb_a and clkb_b of dnu_dlhq_1")
+    parser = argparse.ArgumentParser(prog=GENERATOR, description="Strikes on the inverted clocks of dnu_dlhq_1")
     parser.add_argument("--workers", type=int, default=5, help="ngspice runs at once")
     parser.add_argument("--root", default="build/seu/clock", help="folder of the run folders")
     parser.add_argument("--doc", default="doc", help="folder of the result table")
@@ -51,9 +43,9 @@ def main(argv=None):
         run = result.run
         print(f"miss: {label(run.nodes)} at {run.corner}, stored {run.stored},"
               f" off the rail: {' '.join(report_name(node) for node in result.off)}")
-    pair = [result for result in results if result.run.nodes == CLOCKS]
-    failed = sum(1 for result in pair if not result.recovered)
-    print(f"clock pair (clkb_a, clkb_b): {failed} of {len(pair)} runs did not recover")
+    pairs = [result for result in results if clock_pair(result.run.nodes)]
+    failed = sum(1 for result in pairs if not result.recovered)
+    print(f"pairs of clocks: {failed} of {len(pairs)} runs did not recover")
     print(f"{len(missed)} of {len(results)} runs did not recover; clock study took {time.time() - started:.0f} s")
     return 0
 

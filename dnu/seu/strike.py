@@ -10,7 +10,7 @@ CELL = "dnu_dlhq_1"
 # nodes judged after a strike, as the cell names them
 NODES = ("N1", "N2", "N3", "N4", "N5", "N6", "N7", "N8", "N9", "nq")
 JUDGED = NODES + ("Q",)
-CLOCKS = ("clkb_a", "clkb_b")
+CLOCKS = ("clkb_1", "clkb_7", "clkb_2", "clkb_q")
 
 # value of every stored node while the pin Q holds 1
 STORED_ONE = {"N1": 0, "N2": 0, "N3": 1, "N4": 1, "N5": 1, "N6": 1, "N7": 0, "N8": 1, "N9": 1, "nq": 0, "Q": 1}

@@ -10,6 +10,8 @@ R7 N7 VSS 1k
 R8 N8 VDD 1k
 RQ nq VSS 1k
 RO Q VDD 1k
-RCA clkb_a VDD 1k
-RCB clkb_b VDD 1k
+RC1 clkb_1 VDD 1k
+RC7 clkb_7 VDD 1k
+RC2 clkb_2 VDD 1k
+RCQ clkb_q VDD 1k
 .ends
