@@ -4,15 +4,16 @@ import os
 
 import pytest
 
-from dnu.seu.campaign import BINDING_PAIRS, all_pairs, binding, campaign, key, strikes
+from dnu.seu.campaign import BINDING_PAIRS, all_pairs, binding, campaign, clock_pair, clock_strikes, key, strikes
 from dnu.seu.margin import worse_stored
 from dnu.seu.qcrit import bisect, least_failing
 from dnu.seu.sizes import FINGER_CAP, STARTING, devices, fold, group_of, resize, total_width
 from dnu.seu import sizing
 from dnu.seu.sizing import score
+from dnu.seu.write import Outcome
 from dnu.seu.spice import SpiceError, run, schematic
-from dnu.seu.strike import (RAIL_SHARE, Pulse, Result, Run, breakpoints, deck, judge, levels, source, strike,
-                             transient)
+from dnu.seu.strike import (CLOCKS, RAIL_SHARE, Pulse, Result, Run, breakpoints, deck, judge, levels, source,
+                             strike, transient)
 
 PULSE = Pulse(45, 5, 50)
 VDD = 1.2
@@ -243,6 +244,24 @@ def test_pair_counts():
     assert binding(("N7", "N2")) and binding(("nq", "N1")) and not binding(("N3", "N5"))
 
 
+def test_clock_strike_counts():
+    print("checking the 4 clocks alone, 6 pairs of clocks and 40 clocks with a node, 200 runs")
+    found = clock_strikes()
+    assert len(found) == len(set(found)) == 50
+    assert sum(1 for nodes in found if clock_pair(nodes)) == 6
+    assert sum(1 for nodes in found if len(nodes) == 1) == 4
+    assert all(any(node in CLOCKS for node in nodes) for nodes in found)
+    assert len(sizing.runs(PULSE, found)) == 200
+
+
+def test_clock_measures_in_deck():
+    print("checking that a strike deck measures the low of each of the four inverted clocks")
+    text = deck(".subckt dnu_dlhq_1 Q D CLK VDD VSS\n.ends\n", Run("typ_1p20V_25C", 1, ("clkb_7",), PULSE))
+    for clock in ("clkb_1", "clkb_7", "clkb_2", "clkb_q"):
+        assert f".meas tran low_{clock} min v(x1.{clock})" in text
+    assert "ISTRIKE0 clkb_7 VSS " in text
+
+
 # fold and group the devices
 
 def test_fold_at_and_past_cap():
@@ -254,21 +273,22 @@ def test_fold_at_and_past_cap():
 
 
 def test_every_device_in_one_group(root):
-    print("checking that each of the latch's 56 devices falls in exactly one size group")
+    print("checking that each of the latch's 60 devices falls in exactly one size group")
     with open(os.path.join(root, "cells", "dnu_dlhq_1.spice")) as handle:
         text = handle.read()
     found = devices(text)
-    assert len(found) == 56
-    for name, _ in found:
-        group_of(name)
+    assert len(found) == 60
+    groups = [group_of(name) for name, _ in found]
+    assert groups.count("clock") == 8 and groups.count("gates") == 8 and groups.count("input") == 2
 
 
 def test_resize_to_starting_sizes(root, case):
-    print("checking that the starting sizes give the plan's total width")
+    print("checking that the starting sizes give the starting total width of 36.32 um over 60 devices")
     with open(os.path.join(root, "cells", "dnu_dlhq_1.spice")) as handle:
         text = resize(handle.read(), STARTING)
-    assert total_width(text) == pytest.approx(42.87)
-    assert "MP3A ce3p N3 ce3pc VDD sg13_lv_pmos w=1.605u l=0.13u ng=3" in text
+    assert total_width(text) == pytest.approx(36.32)
+    assert "MPI dn D VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=4" in text
+    assert "MNC7 clkb_7 CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1" in text
 
 
 def test_resize_refuses_text_without_devices():
@@ -290,28 +310,54 @@ def fake_sizes(misses_at):
     return try_sizes, calls
 
 
+def at_floor(sized, group):
+    """A group at the lowest rung, or one whose next rung down folds to the same devices."""
+    lower = dict(sized, **{group: sized[group] - 1})
+    return sized[group] == 0 or sizing.same_sizes(sized, lower)
+
+
 def test_search_shrinks_to_least_passing(monkeypatch):
-    print("checking that the search shrinks every group until a binding strike fails")
-    try_sizes, calls = fake_sizes(lambda rungs: int(rungs["plain"] < 1 or rungs["restoring"] < 3))
+    print("checking that the search shrinks every group until a set misses or the fold stops it")
+    try_sizes, calls = fake_sizes(lambda rungs: int(rungs["plain"] < 2 or rungs["restoring"] < 3))
     monkeypatch.setattr(sizing, "try_sizes", try_sizes)
+    monkeypatch.setattr(sizing, "MOST_TRIES", 60)
     rows, (_, sized, _, number) = sizing.search("unused", 1)
-    assert sized == {"plain": 1, "inverters": 0, "clock_gated": 0, "restoring": 3}
+    assert sized["plain"] == 2 and sized["restoring"] == 3
+    assert all(at_floor(sized, group) for group in sizing.SEARCHED if group not in ("plain", "restoring"))
     assert len(rows) == len(calls) <= sizing.MOST_TRIES
     assert all(rows[index]["try"] == index + 1 for index in range(len(rows)))
+
+
+def test_search_stops_at_its_count(monkeypatch):
+    print("checking that the search stops after its count of tries")
+    try_sizes, calls = fake_sizes(lambda rungs: 0)
+    monkeypatch.setattr(sizing, "try_sizes", try_sizes)
+    rows, _ = sizing.search("unused", 1)
+    assert len(rows) == len(calls) == sizing.MOST_TRIES
 
 
 def test_search_grows_but_never_the_restoring_group(monkeypatch):
     print("checking that a failing start grows groups, never CE7 and CE8, within the count")
     try_sizes, calls = fake_sizes(lambda rungs: int(rungs["inverters"] < 4))
     monkeypatch.setattr(sizing, "try_sizes", try_sizes)
+    monkeypatch.setattr(sizing, "MOST_TRIES", 60)
     rows, (_, sized, _, _) = sizing.search("unused", 1)
     assert all(call["restoring"] <= sizing.START_RUNG for call in calls)
-    assert sized == {"plain": 0, "inverters": 4, "clock_gated": 0, "restoring": 0}
+    assert sized["inverters"] == 4
+    assert all(at_floor(sized, group) for group in sizing.SEARCHED if group != "inverters")
     assert len(rows) <= sizing.MOST_TRIES
 
 
+def test_move_below_least_finger_is_skipped():
+    print("checking that a rung which folds to the same devices counts as no move, and one above it does")
+    rungs = {group: sizing.START_RUNG for group in sizing.SEARCHED}
+    assert sizing.same_sizes(dict(rungs, inverters=1), dict(rungs, inverters=0))
+    assert not sizing.same_sizes(rungs, dict(rungs, inverters=2))
+    assert not sizing.same_sizes(rungs, dict(rungs, clock=2))
+
+
 def test_failing_set_must_lose_misses():
-    print("checking that a failing set is left only for one with fewer binding misses, in both orders")
+    print("checking that a failing set is left only for one with fewer misses, in both orders")
     assert sizing.better((1, 50.0), (2, 40.0))
     assert not sizing.better((2, 40.0), (1, 50.0))
     assert not sizing.better((2, 30.0), (2, 40.0))
@@ -324,7 +370,17 @@ def test_passing_set_must_stay_passing_and_narrow():
     assert not sizing.better((1, 30.0), (0, 40.0))
 
 
-def test_score_counts_binding_misses_only():
-    print("checking that the score counts binding misses and not stretch misses")
+def test_score_counts_binding_clock_and_write_misses():
+    print("checking that the score counts binding, clock and write misses and not stretch misses")
     stretch = Result(Run("typ_1p20V_25C", 1, ("N3", "N5"), PULSE), {}, ("N3",), 0.9, {}, {})
-    assert score([result(1, 0.9), stretch, result(0, 0.0)], 30.0) == (1, 30.0)
+    clock = Result(Run("slow_1p08V_125C", 0, ("N3", "clkb_q"), PULSE), {}, ("N3",), 0.9, {}, {})
+    written = {("slow_1p08V_125C", 0, 0.8): Outcome(False, ("n1 0.5 V at the end of the pulse",)),
+               ("slow_1p08V_125C", 0, 1.0): Outcome(True, ())}
+    assert score([result(1, 0.9), stretch, result(0, 0.0)], {}, 30.0) == (1, 30.0)
+    assert score([result(1, 0.9), stretch, clock], written, 30.0) == (3, 30.0)
+
+
+def test_write_requirement_run_that_fails_raises(tmp_path, case):
+    print("checking that a write run ngspice can't finish stops the try and never counts as a write")
+    with pytest.raises(SpiceError):
+        sizing.write_bench.requirement(case("garbled_writer.spice"), str(tmp_path), 2)

@@ -46,6 +46,69 @@ def test_search_just_past_the_upper_end():
     assert high == 1.0
 
 
+def writer_limit(limit, low=0.405):
+    return write.search_limit(lambda factor: factor >= limit, low, 1.0, True)
+
+
+def holders_limit(limit):
+    return write.search_limit(lambda factor: factor <= limit, 1.0, write.HOLDERS_HIGH, False)
+
+
+def test_writer_just_past_its_low_end_is_a_bound():
+    print("checking that a writer which still writes at its low end gives that end as a bound")
+    limit, past, bound = writer_limit(0.405 * 0.999)
+    assert (limit, past, bound) == (0.405, None, True)
+
+
+def test_writer_just_inside_its_low_end_is_searched():
+    print("checking that a writer which fails just above its low end is bisected, not bounded")
+    limit, past, bound = writer_limit(0.405 * 1.001)
+    assert not bound and past < 0.405 * 1.001 <= limit and limit / past <= 1.02
+
+
+def test_holders_just_past_their_high_end_is_a_bound():
+    print("checking that CE7 and CE8 which still let the write through at x20 give 20 as a bound")
+    assert holders_limit(20.0 * 1.001) == (20.0, None, True)
+
+
+def test_holders_just_inside_their_high_end_are_searched():
+    print("checking that CE7 and CE8 which stop the write just below x20 are bisected, not bounded")
+    limit, past, bound = holders_limit(20.0 * 0.999)
+    assert not bound and limit <= 20.0 * 0.999 < past and past / limit <= 1.02
+
+
+@pytest.mark.parametrize("weakens", [True, False])
+def test_both_ends_failing_is_an_error(weakens):
+    print(f"checking that a {'writer' if weakens else 'holders'} search failing at both ends fails")
+    with pytest.raises(write.SearchError, match="fails at both ends"):
+        write.search_limit(lambda factor: False, 0.405, 1.0, weakens)
+
+
+@pytest.mark.parametrize("weakens", [True, False])
+def test_failing_at_own_sizes_is_an_error(weakens):
+    print("checking that a search which fails at x1 and writes only at its far end fails")
+    low, high = (0.405, 1.0) if weakens else (1.0, 20.0)
+    far = low if weakens else high
+    with pytest.raises(write.SearchError, match="fails at x1"):
+        write.search_limit(lambda factor: factor == far, low, high, weakens)
+
+
+def test_writer_low_end_is_the_least_width():
+    print("checking that the writer's low end puts its narrowest finger at the kit's 0.15 um")
+    low, high = write.search_range(write.WEAKER_WRITER)
+    assert write.least_finger(write.SCHEMATIC, write.WRITER) * low == pytest.approx(0.15)
+    assert high == 1.0
+    assert write.search_range(write.STRONGER_HOLDERS) == (1.0, 20.0)
+
+
+def test_bounds_are_reported_as_bounds():
+    print("checking the text of a bounded and an unbounded margin")
+    assert write.cell({"limit": 0.405, "bound": True}, True) == "at least 2.47 (writer at the kit's least width)"
+    assert write.cell({"limit": 20.0, "bound": True}, False) == "at least 20"
+    assert write.cell({"limit": 1.5, "bound": False}, False) == "1.50"
+    assert write.cell({"failed": "fails at both ends"}, False) == "search failed"
+
+
 def figures_at(check, value_of):
     return {f"{node}_{check}": value_of(node) for node in write.NODES}
 

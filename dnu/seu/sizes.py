@@ -21,19 +21,21 @@ GROUPS = {
     "clock_gated": r"M[NP][34][ABC]",
     "inverters": r"M[NP]V[12]",
     "gates": r"M[NP]G[127Q]",
-    "clock": r"M[NP]C[AB]",
-    "ports": r"M[NP][IO]",
+    "input": r"M[NP]I",
+    "clock": r"M[NP]C[127Q]",
+    "output": r"M[NP]O",
 }
 
 # starting widths in nm, NMOS then PMOS
 STARTING = {
-    "plain": (420, 600),
+    "plain": (210, 300),
     "restoring": (840, 1200),
-    "clock_gated": (840, 1600),
-    "inverters": (420, 600),
-    "gates": (420, 600),
+    "clock_gated": (315, 600),
+    "inverters": (160, 225),
+    "gates": (840, 1200),
+    "input": (1480, 2240),
     "clock": (420, 600),
-    "ports": (740, 1120),
+    "output": (740, 1120),
 }
 
 DEVICE = re.compile(r"^(M\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_(nmos|pmos))\s+(.*)$")

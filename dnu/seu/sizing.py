@@ -6,10 +6,11 @@ import os
 import sys
 import time
 
-from dnu.seu.campaign import binding, campaign, label, misses, report_name, runs, strikes
-from dnu.seu.sizes import STARTING, total_width, write
+from dnu.seu import write as write_bench
+from dnu.seu.campaign import binding, campaign, clock_strikes, label, misses, report_name, runs, strikes
+from dnu.seu.sizes import STARTING, fold, total_width, write
 from dnu.seu.spice import SpiceError, schematic
-from dnu.seu.strike import Pulse
+from dnu.seu.strike import CLOCKS, Pulse
 
 SCHEMATIC = "cells/dnu_dlhq_1.spice"
 
@@ -17,7 +18,7 @@ TEST_PULSE = Pulse(45, 5, 50)
 HEAVY_PULSE = Pulse(100, 5, 50)
 
 # groups the search moves, in the order it tries them
-SEARCHED = ("plain", "inverters", "clock_gated", "restoring")
+SEARCHED = ("plain", "inverters", "clock_gated", "restoring", "gates", "input", "clock")
 
 # groups the search never grows, because they oppose the write
 ONLY_SHRUNK = ("restoring",)
@@ -40,12 +41,32 @@ def groups_at(rungs):
     return sized
 
 
-def score(results, width):
-    return (sum(1 for result in misses(results) if binding(result.run.nodes)), width)
+def clocked(nodes):
+    return any(node in CLOCKS for node in nodes)
+
+
+def deciding(result):
+    """A miss that makes a size set infeasible: a binding strike or any clock strike."""
+    return not result.recovered and (clocked(result.run.nodes) or binding(result.run.nodes))
+
+
+def score(results, written, width):
+    """Misses that make a set infeasible (binding, clock and write), and the total width."""
+    failed_writes = sum(1 for outcome in written.values() if not outcome.passed)
+    return (sum(1 for result in results if deciding(result)) + failed_writes, width)
+
+
+def same_sizes(rungs, trial):
+    """True when two rung sets fold every group to the same devices, as below the least finger."""
+    for group in SEARCHED:
+        for kind, index in (("nmos", 0), ("pmos", 1)):
+            if fold(groups_at(rungs)[group][index], kind) != fold(groups_at(trial)[group][index], kind):
+                return False
+    return True
 
 
 def better(new, old):
-    """A failing set must lose binding misses; a passing one must stay passing and get narrower.
+    """A failing set must lose misses; a passing one must stay passing and get narrower.
 
     Keeping a failing set only for its width would let the search shrink away
     from the groups that could repair it.
@@ -55,40 +76,59 @@ def better(new, old):
     return new[0] == 0 and new[1] < old[1]
 
 
+def short_corner(name):
+    return "typ" if name.startswith("typ") else "slow"
+
+
 def describe(result):
     run = result.run
-    corner = "typ" if run.corner.startswith("typ") else "slow"
-    return f"{label(run.nodes)} {corner} s{run.stored}"
+    return f"{label(run.nodes)} {short_corner(run.corner)} s{run.stored}"
+
+
+def describe_write(case):
+    corner, data, factor = case
+    return f"write {data} {short_corner(corner)} writer x{factor:g}"
 
 
 def try_sizes(root, number, rungs, workers):
-    """Run the 45 fC campaign on one size set and return its row and results."""
+    """Run the 45 fC node and clock strikes and the write requirement on one size set."""
     sized = groups_at(rungs)
     folder = os.path.join(root, f"try{number:02d}")
-    text = write(SCHEMATIC, sized, os.path.join(folder, "dnu_dlhq_1.spice"))
-    netlist = schematic(os.path.join(folder, "dnu_dlhq_1.spice"))
+    path = os.path.join(folder, "dnu_dlhq_1.spice")
+    text = write(SCHEMATIC, sized, path)
+    netlist = schematic(path)
     width = total_width(text)
     print(f"try {number}: {', '.join(f'{group} {sized[group][0]}/{sized[group][1]}' for group in SEARCHED)},"
           f" total width {width:.3f} um", flush=True)
-    results = campaign(netlist, runs(TEST_PULSE, strikes()), folder, workers)
+
+    # strike the nodes, pairs and clocks, then write with the short pulse
+    results = campaign(netlist, runs(TEST_PULSE, strikes() + clock_strikes()), folder, workers)
+    written = write_bench.requirement(path, os.path.join(folder, "write"), workers)
+
+    # count the misses of each kind
     missed = misses(results)
+    failed_writes = [case for case, outcome in written.items() if not outcome.passed]
     row = {"try": number, **{f"{group}_nm": f"{sized[group][0]}/{sized[group][1]}" for group in SEARCHED},
            "total_width_um": f"{width:.3f}",
-           "binding_misses": sum(1 for result in missed if binding(result.run.nodes)),
-           "stretch_misses": sum(1 for result in missed if not binding(result.run.nodes)),
-           "runs": len(results),
-           "missed": "; ".join(describe(result) for result in missed)}
-    print(f"try {number}: {row['binding_misses']} binding and {row['stretch_misses']} stretch misses"
-          f" in {len(results)} runs", flush=True)
-    return row, results, score(results, width), sized, text
+           "binding_misses": sum(1 for result in missed if binding(result.run.nodes) and not clocked(result.run.nodes)),
+           "clock_misses": sum(1 for result in missed if clocked(result.run.nodes)),
+           "write_misses": len(failed_writes),
+           "stretch_misses": sum(1 for result in missed if not deciding(result)),
+           "runs": len(results) + len(written),
+           "missed": "; ".join([describe(result) for result in missed]
+                               + [describe_write(case) for case in failed_writes])}
+    print(f"try {number}: {row['binding_misses']} binding, {row['clock_misses']} clock, {row['write_misses']} write"
+          f" and {row['stretch_misses']} stretch misses in {row['runs']} runs", flush=True)
+    return row, results, score(results, written, width), sized, text
 
 
 def search(root, workers):
     """Move one group a rung at a time and keep a move that is better.
 
-    Shrinking is tried before growing, and growing only while a binding
-    strike still fails. The search ends after a pass with no kept move or
-    after MOST_TRIES size sets.
+    Shrinking is tried before growing, and growing only while the kept set
+    still misses. A move that folds to the same devices is skipped without a
+    try. The search ends after a pass with no kept move or after MOST_TRIES
+    size sets.
     """
     rungs = {group: START_RUNG for group in SEARCHED}
     rows = []
@@ -107,6 +147,8 @@ def search(root, workers):
                     continue
                 trial = dict(rungs, **{group: rungs[group] + step})
                 if not 0 <= trial[group] < len(LADDER) or tuple(trial.values()) in tried:
+                    continue
+                if same_sizes(rungs, trial):
                     continue
                 number = len(rows) + 1
                 row, results, scored, sized, text = try_sizes(root, number, trial, workers)
@@ -153,10 +195,11 @@ def main(argv=None):
     # search the size groups at 45 fC
     rows, (results, sized, text, number) = search(arguments.root, arguments.workers)
     write_csv(os.path.join(arguments.doc, "sizing_45fc.csv"), rows, command)
-    write_csv(os.path.join(arguments.doc, "strikes_45fc.csv"), result_rows(results), command)
-    binding_misses = next(row["binding_misses"] for row in rows if row["try"] == number)
-    print(f"chosen: try {number}, total width {total_width(text):.3f} um, {binding_misses} binding misses",
-          flush=True)
+    nodes_only = [result for result in results if not clocked(result.run.nodes)]
+    write_csv(os.path.join(arguments.doc, "strikes_45fc.csv"), result_rows(nodes_only), command)
+    chosen_row = next(row for row in rows if row["try"] == number)
+    print(f"chosen: try {number}, total width {total_width(text):.3f} um, {chosen_row['binding_misses']} binding,"
+          f" {chosen_row['clock_misses']} clock and {chosen_row['write_misses']} write misses", flush=True)
 
     # strike the chosen sizes at 100 fC
     netlist = schematic(os.path.join(arguments.root, f"try{number:02d}", "dnu_dlhq_1.spice"))

@@ -26,13 +26,17 @@ HOLDERS = re.compile(r"M[NP][78][AB]$", re.I)
 BAND = 0.10
 EDGE_NS = 0.05
 STEP_PS = 10
-PULSE_NS = 2.0
+PULSE_NS = 1.0
 SHORT_PULSE_NS = 1.0
+
+# writer scales at which the short pulse must write
+REQUIRED_SCALES = (1.0, 0.8)
 SEARCH_COUNT = 8
 SEARCH_RATIO = 1.02
 
-# the kit models' wmin; a narrower finger lies outside the range the models were fitted on
+# the kit's least width; a narrower finger lies outside the range the models were fitted on
 LEAST_FINGER_UM = 0.15
+HOLDERS_HIGH = 20.0
 
 
 class SearchError(Exception):
@@ -251,19 +255,52 @@ def bisect(passes, low, high, count=SEARCH_COUNT, ratio=SEARCH_RATIO):
     return low, high
 
 
+def search_limit(passes, low, high, weakens, count=SEARCH_COUNT, ratio=SEARCH_RATIO):
+    """Limit factor, the factor just past it, and whether the limit is the far end.
+
+    The end at the schematic's own sizes (high when weakens, else low) must
+    write. A write that still completes at the far end makes that end a bound,
+    and a write that fails at both ends fails the search.
+    """
+    seen = {}
+
+    def judged(factor):
+        if factor not in seen:
+            seen[factor] = passes(factor)
+        return seen[factor]
+
+    if not 0 < low < high:
+        raise SearchError(f"search range {low:g} to {high:g} is not increasing and positive")
+    near, far = (high, low) if weakens else (low, high)
+    if not judged(near):
+        if judged(far):
+            raise SearchError(f"the write fails at x{near:g} but completes at x{far:g}, so it does not change once")
+        raise SearchError(f"the write fails at both ends, {low:g} and {high:g}")
+    if judged(far):
+        return far, None, True
+    low, high = bisect(judged, low, high, count, ratio)
+    return (high, low, False) if weakens else (low, high, False)
+
+
 @dataclass(frozen=True)
 class Search:
     name: str
     pattern: re.Pattern
     devices: int
-    low: float
-    high: float
+    weakens: bool
 
 
-# the write path, weakened: least factor at which the write completes
-WEAKER_WRITER = Search("writer", WRITER, 10, 0.05, 1.0)
-# CE7 and CE8, strengthened: greatest factor at which the write completes
-STRONGER_HOLDERS = Search("holders", HOLDERS, 8, 1.0, 20.0)
+# the write path, weakened from x1 down to the kit's least width: least factor at which the write completes
+WEAKER_WRITER = Search("writer", WRITER, 10, True)
+# CE7 and CE8, strengthened from x1 up to x20: greatest factor at which the write completes
+STRONGER_HOLDERS = Search("holders", HOLDERS, 8, False)
+
+
+def search_range(search, path=SCHEMATIC):
+    """Factors of a search's two ends; the writer ends where its narrowest finger reaches the least width."""
+    if search.weakens:
+        return LEAST_FINGER_UM / least_finger(path, search.pattern), 1.0
+    return 1.0, HOLDERS_HIGH
 
 
 def summary(items, shown=4):
@@ -278,19 +315,16 @@ def margin(corner, data, search, pulse, folder, path=SCHEMATIC):
     def passes(factor):
         text = scaled(path, search.pattern, factor, search.devices)
         run_folder = os.path.join(folder, f"{search.name}_{factor:.5f}")
-        figures = spice.run(pulse_deck(corner, data, text, pulse), run_folder,
-                            [f"{node}_{check}" for check in ("before", "end", "held") for node in NODES])
+        figures = spice.run(pulse_deck(corner, data, text, pulse), run_folder, pulse_names())
         outcome = judge(figures, data, corner.vdd)
         seen[factor] = outcome
         print(f"  {corner.name} write {data} {search.name} x{factor:.4f}: "
               f"{'writes' if outcome.passed else 'fails: ' + summary(outcome.misses)}", flush=True)
         return outcome.passed
 
-    low, high = bisect(passes, search.low, search.high)
-    limit = high if seen[high].passed else low
-    past = low if limit == high else high
-    finger = least_finger(path, search.pattern) * limit
-    return {"limit": limit, "past": past, "misses": seen[past].misses, "finger": finger}
+    low, high = search_range(search, path)
+    limit, past, bound = search_limit(passes, low, high, search.weakens)
+    return {"limit": limit, "past": past, "bound": bound, "misses": seen[past].misses if past else ()}
 
 
 def search_or_failure(corner, data, search, pulse, folder):
@@ -301,15 +335,41 @@ def search_or_failure(corner, data, search, pulse, folder):
         return {"failed": str(error)}
 
 
+def pulse_names():
+    return [f"{node}_{check}" for check in ("before", "end", "held") for node in NODES]
+
+
+def pulse_outcome(corner, data, pulse, factor, folder, path=SCHEMATIC):
+    """Outcome of one CLK pulse with the writer scaled by factor; a run that fails raises."""
+    text = scaled(path, WRITER, factor, 10)
+    figures = spice.run(pulse_deck(corner, data, text, pulse), folder, pulse_names())
+    return judge(figures, data, corner.vdd)
+
+
 def short_pulse(corner, data, folder, path=SCHEMATIC):
-    """Outcome of one short CLK pulse at the schematic's own sizes."""
-    text = scaled(path, WRITER, 1.0, 10)
-    figures = spice.run(pulse_deck(corner, data, text, SHORT_PULSE_NS), folder,
-                        [f"{node}_{check}" for check in ("before", "end", "held") for node in NODES])
-    outcome = judge(figures, data, corner.vdd)
-    print(f"  {corner.name} write {data} in {SHORT_PULSE_NS:g} ns at x1: "
-          f"{'writes' if outcome.passed else 'fails: ' + summary(outcome.misses)}", flush=True)
-    return outcome
+    """Outcomes of the short CLK pulse at each required writer scale."""
+    found = {}
+    for factor in REQUIRED_SCALES:
+        outcome = pulse_outcome(corner, data, SHORT_PULSE_NS, factor, os.path.join(folder, f"x{factor:g}"), path)
+        print(f"  {corner.name} write {data} in {SHORT_PULSE_NS:g} ns at x{factor:g}: "
+              f"{'writes' if outcome.passed else 'fails: ' + summary(outcome.misses)}", flush=True)
+        found[factor] = outcome
+    return found
+
+
+def requirement(path, folder, workers):
+    """Outcome of the short pulse at both corners, both data values and each required writer scale.
+
+    A run that fails in ngspice raises, so that it never counts as a write.
+    """
+    cases = [(corner, data, factor) for corner in spice.CORNERS.values() for data in (1, 0)
+             for factor in REQUIRED_SCALES]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(pulse_outcome, corner, data, SHORT_PULSE_NS, factor,
+                               os.path.join(folder, f"{corner.name}_write{data}_x{factor:g}"), path)
+                   for corner, data, factor in cases]
+        return {(corner.name, data, factor): future.result()
+                for (corner, data, factor), future in zip(cases, futures)}
 
 
 def case(corner, data, pulse, folder):
@@ -326,15 +386,21 @@ def cell(found, invert):
     if "failed" in found:
         return "search failed"
     figure = f"{1 / found['limit'] if invert else found['limit']:.2f}"
-    if found["finger"] < LEAST_FINGER_UM:
-        figure += f" (finger {found['finger']:.3f} um)"
-    return figure
+    if not found["bound"]:
+        return figure
+    if invert:
+        return f"at least {figure} (writer at the kit's least width)"
+    return f"at least {found['limit']:g}"
+
+
+def short_cell(outcomes):
+    return ", ".join(f"x{factor:g} {'writes' if outcome.passed else 'fails'}" for factor, outcome in outcomes.items())
 
 
 def table(results, pulse):
     rows = [
         f"| Corner | Write | CE7, CE8 margin | Writer margin | N1 (ps) | N2 (ps) | Q (ps) | Settled (ps) "
-        f"| {SHORT_PULSE_NS:g} ns pulse |",
+        f"| {SHORT_PULSE_NS:g} ns pulse, writer |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
     for result in results:
@@ -343,7 +409,7 @@ def table(results, pulse):
             f"| `{result['corner']}` | {result['data']} over {1 - result['data']} "
             f"| {cell(result['holders'], False)} | {cell(result['writer'], True)} "
             f"| {times['n1']:.0f} | {times['n2']:.0f} | {times['q']:.0f} | {times['settle']:.0f} "
-            f"| {'writes' if result['short'].passed else 'fails'} |"
+            f"| {short_cell(result['short'])} |"
         )
     return "\n".join(rows)
 
@@ -351,7 +417,7 @@ def table(results, pulse):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write margin of dnu_dlhq_1 at both library corners")
     parser.add_argument("--pulse", type=float, default=PULSE_NS, help="CLK pulse width in ns")
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--folder", default=FOLDER)
     parser.add_argument("--corners", nargs="+", default=list(spice.CORNERS))
     options = parser.parse_args(argv)
@@ -375,13 +441,16 @@ def main(argv=None):
     failed = 0
     for result in results:
         label = f"{result['corner']} write {result['data']}"
-        if not result["short"].passed:
-            print(f"{label}, {SHORT_PULSE_NS:g} ns pulse at x1: {summary(result['short'].misses)}")
+        for factor, outcome in result["short"].items():
+            if not outcome.passed:
+                print(f"{label}, {SHORT_PULSE_NS:g} ns pulse at x{factor:g}: {summary(outcome.misses)}")
         for name in ("holders", "writer"):
             found = result[name]
             if "failed" in found:
                 failed += 1
                 print(f"{label}, {name}: search failed, {found['failed']}")
+            elif found["bound"]:
+                print(f"{label}, {name}: still writes at the end of the range, x{found['limit']:.3f}")
             else:
                 print(f"{label}, {name} past the limit (x{found['past']:.3f}): {summary(found['misses'])}")
     print(f"table written to {report}")
