@@ -61,7 +61,7 @@ margin: build/pylib/.installed
 
 # write margin and write time of the latch's schematic, both library corners
 write: build/pylib/.installed
-	$(PYTHON) -m dnu.seu.write
+	$(PYTHON) -m dnu.seu.write --pulse 1 --jobs 4
 
 # hold time of the clock-gated C-element's floating output, hot corners
 hold: build/pylib/.installed
