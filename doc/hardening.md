@@ -6,9 +6,24 @@ Spintronic Retention Latch for Hybrid MTJ/CMOS Technology" (DATE 2023, Section I
 upsets one node, or two nodes at once, must leave the latch with its stored value. The paper's node Q
 is the net `nq` in the schematic, and the tables below call it Q. The output pin Q is written Q_pin.
 
-This report gives the strike runs on the schematic (`cells/dnu_dlhq_1.spice`) that set the device
-sizes, and the results at the chosen sizes. The same runs on the extracted netlist follow once the
-latch is drawn.
+The schematic (`cells/dnu_dlhq_1.spice`) holds 60 devices. Beside the paper's part it has an input
+inverter that drives `dn` from D, an output inverter from Q to Q_pin, and one clock inverter for each
+of the four transmission gates.
+
+| Inverted clock | Devices | Gates driven |
+|---|---|---|
+| `clkb_1` | MPC1, MNC1 | PMOS of the gate into N1 |
+| `clkb_7` | MPC7, MNC7 | PMOS of the gate into N7, and CE3's clock NMOS MN3C |
+| `clkb_2` | MPC2, MNC2 | PMOS of the gate into N2 |
+| `clkb_q` | MPCQ, MNCQ | PMOS of the gate into Q, and CE4's clock NMOS MN4C |
+
+A struck inverted clock therefore opens one gate only. With one clock inverter for each half, a
+strike on a half's clock opened both of its gates, and 17 of the 92 clock strikes failed at 45 fC
+(Strikes on the inverted clocks).
+
+This report gives the strike runs and the write bench on the schematic that set the device sizes,
+and the results at the chosen sizes. The same runs on the extracted netlist follow once the latch is
+drawn.
 
 ## Strike model
 
@@ -74,110 +89,140 @@ listed but don't decide the sizes. The 10 single nodes bind as well.
 
 You rerun the sizing with
 
-    make sizing WORKERS=5
+    make sizing WORKERS=6
 
-which runs `python -m dnu.seu.sizing --workers 5`. It strikes every size set with 45 fC, 5 ps rise
-and 50 ps fall on the 10 nodes and 45 pairs at both stored values and both corners (220 runs a
-set), keeps a row for every set in `doc/sizing_45fc.csv`, writes every run of the chosen set to
-`doc/strikes_45fc.csv`, strikes the chosen set at 100 fC (`doc/strikes_100fc.csv`) and writes the
-chosen sizes into `cells/dnu_dlhq_1.spice`.
+which runs `python -m dnu.seu.sizing --workers 6`. A size set is feasible when it passes three sets
+of runs, each at both corners.
 
-The devices fall into seven size groups. The search moves the first four. The gates, the clock
-inverters and the input and output inverters keep their starting sizes, because they set the
-write into N1 and N2 and the drive of Q_pin, which the write bench and the characterisation judge.
-CE7 and CE8 oppose that write, so the search never grows them.
+| Runs | Count | Passes when |
+|---|---|---|
+| the 10 nodes and 45 pairs at both stored values, 45 fC, 5 ps rise, 50 ps fall | 220 | every node and binding pair recovers |
+| the 50 clock strikes of Strikes on the inverted clocks at both stored values, same pulse | 200 | every run recovers |
+| one 1 ns CLK pulse for each data value, with the writer at 1 and at 0.8 of its widths | 8 | every run writes, as in Write margin |
+
+The writer is the four gates (`MNG*`, `MPG*`) and the input inverter (`MPI`, `MNI`). A write run is
+judged by the write bench's own deck and judge, and a run that fails in ngspice, or a latch that
+does not hold the old value before the pulse, stops the search. Such a run never counts as a
+recovery or a write.
+
+The run keeps a row for every size set in `doc/sizing_45fc.csv` with each miss named (a strike with
+its corner and stored value, or a write with its data value, corner and writer scale), writes the
+node strikes of the chosen set to `doc/strikes_45fc.csv`, strikes the chosen set at 100 fC
+(`doc/strikes_100fc.csv`) and writes the chosen sizes into `cells/dnu_dlhq_1.spice`.
+
+The devices fall into eight size groups, and the search moves seven of them. The output inverter
+keeps its size, because it sets the drive of Q_pin, which the characterisation judges. CE7 and CE8
+oppose the write, so the search never grows them.
 
 | Group | Devices | Starting NMOS/PMOS W (um) | Searched |
 |---|---|---|---|
-| plain | CE1, CE2, CE5, CE6 | 0.42/0.60 | yes |
-| inverters | INV1, INV2 | 0.42/0.60 | yes |
-| clock-gated | CE3, CE4 | 0.84/1.60 | yes |
+| plain | CE1, CE2, CE5, CE6 | 0.21/0.30 | yes |
+| inverters | INV1, INV2 | 0.16/0.225 | yes |
+| clock-gated | CE3, CE4 | 0.315/0.60 | yes |
 | restoring | CE7, CE8 | 0.84/1.20 | shrink only |
-| gates | the four transmission gates | 0.42/0.60 | no |
-| clock | both clock inverters | 0.42/0.60 | no |
-| ports | input and output inverters | 0.74/1.12 | no |
+| gates | the four transmission gates | 0.84/1.20 | yes |
+| input | input inverter | 1.48/2.24 | yes |
+| clock | the four clock inverters | 0.42/0.60 | yes |
+| output | output inverter | 0.74/1.12 | no |
+
+The starting sizes are the chosen sizes of the first sizing run with the writer at twice its widths,
+because at the first sizes a 1 ns pulse wrote only a 1 at the typical corner (Write margin).
 
 Each searched group moves on a ladder of shares of its starting widths (0.375, 0.5, 0.75, 1, 1.5
 and 2), NMOS and PMOS together. A device wider than one finger allows is folded into equal fingers
 of at most 0.44 um (NMOS) or 0.72 um (PMOS), each a whole number of 5 nm, and no finger is narrower
 than the kit's 0.15 um. The search starts from the starting sizes and moves one group one rung at a
 time, in the order of the table. It tries shrinking every group before growing any, and grows only
-while a binding strike fails. While the kept set fails a binding strike, a move is kept only when it
-has fewer binding misses. Once none fails, a move is kept when none fails and the total width (the
-sum of the widths of all 56 devices) is less. The search ends after a pass with no kept move or
-after 20 size sets. The least width is therefore the least among the sets on the
-ladder that the search reached, not a global least.
+while the kept set misses. A move whose widths fold to the same devices as the kept set, as happens
+below 0.15 um, is skipped without a try. While the kept set misses, a move is kept only when it has
+fewer misses, counting binding, clock and write misses together. Once none misses, a move is kept
+when none misses and the total width (the sum of the widths of all 60 devices) is less. The search
+ends after a pass with no kept move or after 20 size sets. The least width is therefore the least
+among the sets on the ladder that the search reached, not a global least.
 
-| Try | Plain | Inverters | Clock-gated | Restoring | Total W (um) | Binding misses | Stretch misses | Kept | Misses |
-|---|---|---|---|---|---|---|---|---|---|
-| 1 | 0.42/0.60 | 0.42/0.60 | 0.84/1.60 | 0.84/1.20 | 42.870 | 2 | 0 | start | N1 Q typ s1, N1 Q slow s1 |
-| 2 | 0.315/0.45 | 0.42/0.60 | 0.84/1.60 | 0.84/1.20 | 40.830 | 0 | 0 | yes | |
-| 3 | 0.315/0.45 | 0.315/0.45 | 0.84/1.60 | 0.84/1.20 | 40.320 | 0 | 0 | yes | |
-| 4 | 0.315/0.45 | 0.315/0.45 | 0.63/1.20 | 0.84/1.20 | 36.630 | 3 | 0 | no | N1 Q typ s0, N1 Q typ s1, N1 Q slow s1 |
-| 5 | 0.315/0.45 | 0.315/0.45 | 0.84/1.60 | 0.63/0.90 | 38.280 | 3 | 0 | no | N1 Q typ s0, N1 Q typ s1, N1 Q slow s1 |
-| 6 | 0.21/0.30 | 0.315/0.45 | 0.84/1.60 | 0.84/1.20 | 38.280 | 0 | 0 | yes | |
-| 7 | 0.21/0.30 | 0.21/0.30 | 0.84/1.60 | 0.84/1.20 | 37.770 | 0 | 0 | yes | |
-| 8 | 0.21/0.30 | 0.21/0.30 | 0.63/1.20 | 0.84/1.20 | 34.080 | 0 | 0 | yes | |
-| 9 | 0.21/0.30 | 0.21/0.30 | 0.63/1.20 | 0.63/0.90 | 32.040 | 3 | 0 | no | N1 Q typ s0, N1 Q typ s1, N1 Q slow s1 |
-| 10 | 0.16/0.225 | 0.21/0.30 | 0.63/1.20 | 0.84/1.20 | 33.080 | 1 | 0 | no | N1 Q slow s1 |
-| 11 | 0.21/0.30 | 0.16/0.225 | 0.63/1.20 | 0.84/1.20 | 33.830 | 0 | 0 | yes | |
-| 12 | 0.21/0.30 | 0.16/0.225 | 0.42/0.80 | 0.84/1.20 | 30.170 | 0 | 0 | yes | |
-| 13 | 0.21/0.30 | 0.16/0.225 | 0.42/0.80 | 0.63/0.90 | 28.130 | 3 | 0 | no | N1 Q typ s0, N1 Q typ s1, N1 Q slow s1 |
-| 14 | 0.16/0.225 | 0.16/0.225 | 0.42/0.80 | 0.84/1.20 | 29.170 | 2 | 0 | no | N1 Q typ s1, N1 Q slow s1 |
-| 15 | 0.21/0.30 | 0.16/0.225 | 0.315/0.60 | 0.84/1.20 | 28.340 | 0 | 0 | yes | |
-| 16 | 0.21/0.30 | 0.16/0.225 | 0.315/0.60 | 0.63/0.90 | 26.300 | 3 | 0 | no | N1 Q typ s0, N1 Q typ s1, N1 Q slow s1 |
-| 17 | 0.16/0.225 | 0.16/0.225 | 0.315/0.60 | 0.84/1.20 | 27.340 | 1 | 0 | no | N1 Q slow s1 |
+Compared with the first sizing run, the search counts the clock strikes and the write as misses,
+moves the gates, the input inverter and the clock inverters, and skips moves that fold to the same
+devices. The ladder, the order of moves and the count of 20 size sets are unchanged. One size set
+takes about 105 s with 6 workers, so the count of 20 keeps the whole search near 35 minutes and
+was not lowered.
 
-Widths are NMOS/PMOS in um before folding, and "s1" means stored 1. Note that the total width of
-try 1 (42.870 um) counts the clock-gated PMOS as drawn, three fingers of 0.535 um. The search ended
-after try 17, because from try 15 every move down was tried or off the ladder and no binding strike
-failed.
+| Try | Plain | Inverters | Clock-gated | Restoring | Gates | Input | Clock | Total W (um) | Binding | Clock | Write | Kept | Misses |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 0.21/0.30 | 0.16/0.225 | 0.315/0.60 | 0.84/1.20 | 0.84/1.20 | 1.48/2.24 | 0.42/0.60 | 36.320 | 0 | 0 | 0 | start |  |
+| 2 | 0.16/0.225 | 0.16/0.225 | 0.315/0.60 | 0.84/1.20 | 0.84/1.20 | 1.48/2.24 | 0.42/0.60 | 35.320 | 0 | 0 | 0 | yes |  |
+| 3 | 0.16/0.225 | 0.12/0.17 | 0.315/0.60 | 0.84/1.20 | 0.84/1.20 | 1.48/2.24 | 0.42/0.60 | 35.190 | 0 | 0 | 0 | yes |  |
+| 4 | 0.16/0.225 | 0.12/0.17 | 0.235/0.45 | 0.84/1.20 | 0.84/1.20 | 1.48/2.24 | 0.42/0.60 | 33.810 | 0 | 0 | 0 | yes |  |
+| 5 | 0.16/0.225 | 0.12/0.17 | 0.235/0.45 | 0.63/0.90 | 0.84/1.20 | 1.48/2.24 | 0.42/0.60 | 31.770 | 3 | 0 | 0 | no | N1 Q typ s0; N1 Q typ s1; N1 Q slow s1 |
+| 6 | 0.16/0.225 | 0.12/0.17 | 0.235/0.45 | 0.84/1.20 | 0.63/0.90 | 1.48/2.24 | 0.42/0.60 | 31.770 | 0 | 0 | 0 | yes |  |
+| 7 | 0.16/0.225 | 0.12/0.17 | 0.235/0.45 | 0.84/1.20 | 0.63/0.90 | 1.11/1.68 | 0.42/0.60 | 30.840 | 0 | 0 | 2 | no | write 1 slow writer x0.8; write 0 slow writer x0.8 |
+| 8 | 0.16/0.225 | 0.12/0.17 | 0.235/0.45 | 0.84/1.20 | 0.63/0.90 | 1.48/2.24 | 0.315/0.45 | 30.750 | 0 | 0 | 0 | yes |  |
+| 9 | 0.105/0.15 | 0.12/0.17 | 0.235/0.45 | 0.84/1.20 | 0.63/0.90 | 1.48/2.24 | 0.315/0.45 | 30.070 | 2 | 0 | 0 | no | N1 Q typ s1; N1 Q slow s1 |
+| 10 | 0.16/0.225 | 0.08/0.11 | 0.235/0.45 | 0.84/1.20 | 0.63/0.90 | 1.48/2.24 | 0.315/0.45 | 30.710 | 0 | 0 | 0 | yes |  |
+| 11 | 0.16/0.225 | 0.08/0.11 | 0.16/0.30 | 0.84/1.20 | 0.63/0.90 | 1.48/2.24 | 0.315/0.45 | 29.360 | 0 | 0 | 0 | yes |  |
+| 12 | 0.16/0.225 | 0.08/0.11 | 0.16/0.30 | 0.63/0.90 | 0.63/0.90 | 1.48/2.24 | 0.315/0.45 | 27.320 | 2 | 0 | 0 | no | N1 Q typ s0; N1 Q slow s0 |
+| 13 | 0.16/0.225 | 0.08/0.11 | 0.16/0.30 | 0.84/1.20 | 0.42/0.60 | 1.48/2.24 | 0.315/0.45 | 27.320 | 0 | 0 | 0 | yes |  |
+| 14 | 0.16/0.225 | 0.08/0.11 | 0.16/0.30 | 0.84/1.20 | 0.42/0.60 | 1.11/1.68 | 0.315/0.45 | 26.390 | 0 | 0 | 1 | no | write 1 slow writer x0.8 |
+| 15 | 0.16/0.225 | 0.08/0.11 | 0.16/0.30 | 0.84/1.20 | 0.42/0.60 | 1.48/2.24 | 0.21/0.30 | 26.300 | 0 | 0 | 0 | yes |  |
+| 16 | 0.105/0.15 | 0.08/0.11 | 0.16/0.30 | 0.84/1.20 | 0.42/0.60 | 1.48/2.24 | 0.21/0.30 | 25.620 | 0 | 0 | 0 | yes |  |
+| 17 | 0.105/0.15 | 0.08/0.11 | 0.12/0.225 | 0.84/1.20 | 0.42/0.60 | 1.48/2.24 | 0.21/0.30 | 25.110 | 1 | 0 | 0 | no | N1 Q typ s0 |
+| 18 | 0.105/0.15 | 0.08/0.11 | 0.16/0.30 | 0.63/0.90 | 0.42/0.60 | 1.48/2.24 | 0.21/0.30 | 23.580 | 3 | 0 | 0 | no | N1 Q typ s0; N1 Q typ s1; N1 Q slow s0 |
+| 19 | 0.105/0.15 | 0.08/0.11 | 0.16/0.30 | 0.84/1.20 | 0.315/0.45 | 1.48/2.24 | 0.21/0.30 | 24.600 | 1 | 0 | 0 | no | N1 Q typ s0 |
+| 20 | 0.105/0.15 | 0.08/0.11 | 0.16/0.30 | 0.84/1.20 | 0.42/0.60 | 1.11/1.68 | 0.21/0.30 | 24.690 | 0 | 0 | 1 | no | write 1 slow writer x0.8 |
 
-Try 15 is chosen: every node and every one of the 45 pairs recovers at both corners and both stored
-values (220 of 220 runs), with a total width of 28.340 um against 42.870 um at the start. Its sizes
-are now in the schematic.
+Widths are the requested NMOS/PMOS widths in um before folding, "s1" means stored 1, and a write
+miss names the data value, the corner and the writer scale. A requested width below 0.15 um is drawn
+at 0.15 um, so the plain C-elements at 0.105/0.15 and the inverters at 0.08/0.11 are drawn at
+0.15/0.15. The search stopped at its count of 20 size sets. In its third pass the move of the clock
+inverters down to 0.16/0.225 was not reached, so that move is untried.
+
+Try 16 is chosen. Every node and binding pair recovers at both corners and both stored values (220
+runs, and no stretch pair fails either), every one of the 200 clock strikes recovers, and the 1 ns
+pulse writes in all 8 write runs. Its total width is 25.620 um over 60 devices, against 36.320 um at
+the start and 28.340 um for the 56 devices of the first sizing run. Its sizes are now in the
+schematic.
 
 | Devices | NMOS W (um) | NMOS fingers | PMOS W (um) | PMOS fingers |
 |---|---|---|---|---|
-| CE1, CE2, CE5, CE6 | 0.21 | 1 | 0.30 | 1 |
-| INV1, INV2 | 0.16 | 1 | 0.225 | 1 |
-| CE3, CE4 (with their clock devices) | 0.315 | 1 | 0.60 | 1 |
+| CE1, CE2, CE5, CE6 | 0.15 | 1 | 0.15 | 1 |
+| INV1, INV2 | 0.15 | 1 | 0.15 | 1 |
+| CE3, CE4 (with their clock devices) | 0.16 | 1 | 0.30 | 1 |
 | CE7, CE8 | 0.84 | 2 | 1.20 | 2 |
 | gates | 0.42 | 1 | 0.60 | 1 |
-| clock inverters | 0.42 | 1 | 0.60 | 1 |
-| input and output inverters | 0.74 | 2 | 1.12 | 2 |
+| input inverter | 1.48 | 4 | 2.24 | 4 |
+| clock inverters | 0.21 | 1 | 0.30 | 1 |
+| output inverter | 0.74 | 2 | 1.12 | 2 |
 
 Every channel is 0.13 um long.
 
-Every failing set in the table fails on N1 Q. A probe of the starting sizes at the slow corner,
-stored 1, showed a race. The strike lifts N1 and Q together, CE1 turns N4 over, and while N1 is
-still high INV1 holds N3 low, so CE3 charges N7. N7 passed half the supply before Q was back at its
-rail, and then CE5 and CE6 turned N8 and N9 over and the error closed the loop. Shrinking the plain
-C-elements removed the misses of try 1 (try 2), and every try that shrank CE7 and CE8 failed on
-N1 Q (tries 5, 9, 13 and 16).
+Every binding miss in the table is on N1 Q, as in the first sizing run. Each try that shrank CE7
+and CE8 failed on it (tries 5, 12 and 18), and so did the gates at 0.315/0.45 (try 19). The input
+inverter could not shrink to 1.11/1.68 um, because the 1 ns pulse with the writer at 0.8 of its
+widths then no longer wrote a 1 at the slow corner (tries 7, 14 and 20).
 
 ## Strikes at 100 fC
 
 The chosen sizes were struck with 100 fC (5 ps rise, 50 ps fall) on the 10 nodes and 45 pairs by
-`make sizing WORKERS=5`, which writes `doc/strikes_100fc.csv`.
+`make sizing WORKERS=6`, which writes `doc/strikes_100fc.csv`.
 
 | Strike | typ, stored 0 | typ, stored 1 | slow, stored 0 | slow, stored 1 |
 |---|---|---|---|---|
 | N1 Q (binding) | fails | fails | fails | fails |
+| N2 N6 (binding) | recovers | recovers | fails | fails |
 | every other pair and every node | recovers | recovers | recovers | recovers |
 
-The failing runs end with every node on the other value, so the latch has flipped. N2 N7, the
-mirror of N1 Q, recovers at 100 fC. The two halves differ in the output inverter, which loads Q
-and not N7.
+The N1 Q runs end with every node on the other value, so the latch has flipped. The N2 N6 runs at
+the slow corner have not flipped, but 2 ns after the strike N9 is still 19% (stored 0, with Q off
+its rail as well) and 12% (stored 1) of the supply away from its rail. N2 N7, the mirror of N1 Q,
+recovers at 100 fC.
 
 ## Margin of the binding pairs
 
 The least equal charge on both nodes of a binding pair that breaks recovery shows how far the
 chosen sizes are from 45 fC. You rerun it with
 
-    make margin WORKERS=5
+    make margin WORKERS=6
 
-which runs `python -m dnu.seu.margin --workers 5` on the committed schematic and writes
+which runs `python -m dnu.seu.margin --workers 6` on the committed schematic and writes
 `doc/margin_pairs.csv` with both stored values, the lower of the two and the stored value that
 gives it. For each binding pair, corner and stored value it strikes 200 fC first, and
 where that fails it bisects 6 times between 45 and 200 fC (5 ps rise, 50 ps fall), so each result is
@@ -186,76 +231,119 @@ the search assumes that a pair fails at every charge above the least failing one
 
 | Pair | typ, stored 0 | typ, stored 1 | slow, stored 0 | slow, stored 1 |
 |---|---|---|---|---|
-| N1 Q | 57.1 fC | 49.8 fC | 98.3 fC | 54.7 fC |
-| N2 N6 | above 200 fC | above 200 fC | above 200 fC | 129.8 fC |
+| N1 Q | 47.4 fC | 57.1 fC | 83.8 fC | 78.9 fC |
+| N2 N6 | 154.0 fC | 158.8 fC | 86.2 fC | 100.7 fC |
 | the other 25 binding pairs | above 200 fC | above 200 fC | above 200 fC | above 200 fC |
 
-Note that N1 Q fails from about 50 fC at the typical corner, stored 1, which is about 10% above the
-test charge. The extracted netlist adds wire capacitance to every node and can move this figure
-either way.
+Note that N1 Q fails from 47.4 fC at the typical corner, stored 0, which is 5% above the test
+charge. At the first sizes it failed from 49.8 fC (typical, stored 1). The extracted netlist adds
+wire capacitance to every node and can move this figure either way.
 
 ## Strikes on the inverted clocks
 
-Each half of the latch has its own clock inverter (`clkb_a` for half A, `clkb_b` for half B). With
-the latch storing 1 (N1 = N2 = N7 = Q = 0) and D = 0, so that the input inverter drives 1, a
-particle that pulls both `clkb_a` and `clkb_b` low opens the PMOS of all four gates and cuts the
-NMOS of CE3 and CE4, which is a normal write. You rerun these strikes with
+Each gate has its own inverted clock (see the table at the top). With the latch storing 1
+(N1 = N2 = N7 = Q = 0) and D = 0, so that the input inverter drives 1, a particle that pulls one
+inverted clock low opens the PMOS of one gate, and that gate drives 1 into its node. You rerun these
+strikes with
 
-    make clock-strikes WORKERS=5
+    make clock-strikes WORKERS=6
 
-which runs `python -m dnu.seu.clock --workers 5` on the committed schematic and writes
-`doc/clock_strikes_45fc.csv`. It strikes `clkb_a` alone, `clkb_b` alone, both together, and each of
+which runs `python -m dnu.seu.clock --workers 6` on the committed schematic and writes
+`doc/clock_strikes_45fc.csv`. It strikes each inverted clock alone, every pair of them, and each of
 them together with each of the 10 nodes, with 45 fC (5 ps rise, 50 ps fall), D opposite to the
-stored value, at both corners and both stored values (92 runs). A node at 1 before the strike sinks
-to VSS, so the clocks are pulled low.
+stored value, at both corners and both stored values (200 runs). A node at 1 before the strike
+sinks to VSS, so the clocks are pulled low. The columns `low_clkb_1` to `low_clkb_q` give the
+lowest level of each clock after the strike.
 
-The clock pair (`clkb_a`, `clkb_b`) recovers in all four runs. At the typical corner, stored 1, the
-clocks fall to -0.96 V, and N7 swings to 68% of the supply (the columns `low_clkb_a` and
-`widest_swing`). A probe of that run's deck with more measures showed the clocks back above half
-the supply about 160 ps after the strike, Q at 54% of the supply at its peak, and N1 and N2 held
-within 12% of their rail by CE7 and CE8.
+All 200 runs recover, including the 24 runs of the six pairs of clocks. A struck clock falls to
+about -1.0 V (lowest -0.999 V on `clkb_q`). The widest swing of a node not struck is that of N1
+when `clkb_1` and N8 are struck together, and of N2 for `clkb_2` with N9. At the typical corner,
+stored 1, N1 swings by 1.38 times the supply (column `widest_swing`), and it is back within 10% of
+its rail 2 ns after the strike.
 
-A clock struck together with an input of the C-element that drives its gate's node does not
-recover. `clkb_a` opens the gates into N1 and N7, and N6 and N8 are the inputs of CE7, which drives
-N1. `clkb_b` opens the gates into N2 and Q, and N4 and N9 are the inputs of CE8, which drives N2.
-The gate writes the node while the struck input stops the C-element from pulling it back.
-`clkb_a` with Q fails only at the typical corner, stored 1, where the gates write N1 and N7 while
-the strike lifts Q, so three of the four nodes that a write sets move together.
+With one clock inverter for each half (`clkb_a` for the gates into N1 and N7, `clkb_b` for those
+into N2 and Q) and the first sizes, 17 of 92 clock runs failed at 45 fC. A struck half clock opened
+two gates at once, and with an input of CE7 (N6, N8) or of CE8 (N4, N9) struck as well, the gate
+wrote its node while the struck input held off the C-element that drives it. A clock inverter for
+each gate removes that case.
 
-| Strike | typ, stored 0 | typ, stored 1 | slow, stored 0 | slow, stored 1 |
-|---|---|---|---|---|
-| `clkb_a` with N6 | fails | fails | fails | fails |
-| `clkb_a` with N8 | fails | fails | fails | fails |
-| `clkb_a` with Q | recovers | fails | recovers | recovers |
-| `clkb_b` with N4 | fails | fails | fails | fails |
-| `clkb_b` with N9 | fails | fails | fails | fails |
-| `clkb_a`, `clkb_b` and every other pair with a node | recovers | recovers | recovers | recovers |
+## Write margin
 
-These are 17 misses of 92 runs. The circuit was not changed for them. They are open on the pending
-list until the same runs on the extracted netlist exist.
+While CLK = 1 the input inverter drives `dn`, and the four transmission gates pass it to N1 and N7
+(half A) and to N2 and Q (half B). CE3 and CE4 are off, so N7 and Q follow `dn` at once. CE7 and
+CE8 keep driving N1 and N2 until N8 and N9 have followed N7 and Q, and their current flows back
+through the gates into `dn`. The write is therefore a contest at `dn` between the input inverter and
+CE7 and CE8, and it slows every node of the loop until CE7 and CE8 let go.
+
+You rerun the write bench with
+
+    make write
+
+which runs `python -m dnu.seu.write --pulse 1 --jobs 4`. The testbench simulates the schematic with
+the kit's models and reads every device size from it. The latch starts in hold mode with the old
+value set on its nodes, D changes 1 ns before CLK rises, and CLK stays high for one pulse of 1 ns at
+half the supply. Edges take 50 ps and Q_pin has no load. A write completes when N1 to N9, Q and
+Q_pin all lie within 10% of their rails at the end of the pulse and still do 1 ns after CLK falls.
+The latch must write this way at both corners and both data values, with the writer at its own
+widths and at 0.8 of them.
+
+| Figure | Definition |
+|---|---|
+| CE7, CE8 margin | greatest factor on the widths of CE7 and CE8 (`MP7*`, `MN7*`, `MP8*`, `MN8*`) at which the write completes |
+| writer margin | 1/f, where f is the least factor on the widths of the gates (`MNG*`, `MPG*`) and the input inverter (`MPI`, `MNI`) at which the write completes |
+| N1, N2, Q | delay from D to the node at half the supply, with CLK = 1 and the schematic's own sizes |
+| settled | delay from D until the last node enters its 10% band, with CLK = 1 |
+| 1 ns pulse, writer | outcome of the 1 ns pulse with the writer at its own widths (x1) and at 0.8 of them |
+
+Each margin is found by a geometric bisection of 8 steps to a resolution of 2%. The CE7 and CE8
+factor runs from 1 to 20. The writer factor runs from 1 down to the factor at which the narrowest
+writer finger reaches the kit's least width of 0.15 um, because the models are not fitted below it.
+The schematic's own sizes must write. When the far end writes too, the search stops there and the
+margin is a bound: "at least 20" for CE7 and CE8, and "at least X (writer at the kit's least
+width)" for the writer. A search that fails at both ends, or that is still wider than 2% after 8
+steps, fails the testbench.
+
+The writer is scaled together with its input inverter, and not as the gates alone, because wider
+gates also let CE7 and CE8 pull `dn` further from its rail, so the outcome does not change steadily
+with the gates' width.
+
+The table was made by `make write` on the chosen sizes.
+
+| Corner | Write | CE7, CE8 margin | Writer margin | N1 (ps) | N2 (ps) | Q (ps) | Settled (ps) | 1 ns pulse, writer |
+|---|---|---|---|---|---|---|---|---|
+| `typ_1p20V_25C` | 1 over 0 | 2.38 | at least 2.47 (writer at the kit's least width) | 195 | 194 | 98 | 484 | x1 writes, x0.8 writes |
+| `typ_1p20V_25C` | 0 over 1 | 3.22 | at least 2.47 (writer at the kit's least width) | 240 | 240 | 136 | 405 | x1 writes, x0.8 writes |
+| `slow_1p08V_125C` | 1 over 0 | 1.19 | 1.53 | 348 | 346 | 157 | 860 | x1 writes, x0.8 writes |
+| `slow_1p08V_125C` | 0 over 1 | 1.80 | 2.00 | 379 | 378 | 208 | 650 | x1 writes, x0.8 writes |
+
+The 1 ns pulse writes at both corners and both data values, with the writer at its own widths and
+at 0.8 of them. At the typical corner the write still completes with the narrowest writer finger
+at 0.15 um, so the writer margin there is a bound. Writing a 1 at the slow corner is the tight case.
+CE7 and CE8 can grow by only 19% and the writer can shrink only to 1/1.53 of its widths before N6
+is left below its band (0.967 V against 0.972 V at the end of the pulse). Note that the doubled CE7
+and CE8 considered for strike recovery would therefore not write at that corner. At the first sizes
+(56 devices, one clock inverter for each half) the last node settled 1746 ps after D at the slow
+corner when writing a 0, and the 1 ns pulse wrote only a 1 at the typical corner (`make write` with
+a 2 ns pulse on those sizes).
 
 ## Open items
 
-With the chosen sizes, no binding node or pair fails at 45 fC on the schematic. These stay open
-on the pending list:
+With the chosen sizes, no binding node or pair and no clock strike fails at 45 fC on the schematic,
+and the 1 ns pulse writes. These stay open on the pending list:
 
 | Item | Result |
 |---|---|
 | N1 Q at 100 fC | fails at both corners and both stored values |
-| N1 Q margin | fails from 49.8 fC at the typical corner, stored 1 |
-| clock pair | recovers at 45 fC, both corners and both stored values |
-| a clock with an input of CE7 or CE8, and `clkb_a` with Q | 17 misses, listed above |
+| N2 N6 at 100 fC | fails at the slow corner, both stored values |
+| N1 Q margin | fails from 47.4 fC at the typical corner, stored 0 |
 
 ## Run times
 
-One strike run of the schematic (3 ns window, one ngspice thread, N1 Q at either corner) took 1.5 s
-on an otherwise quiet machine, timed around the Python call. ngspice alone took 1.1 to 1.4 s, and
-0.7 to 0.9 s without the breakpoint source of the strike model. The whole sizing run, 17 size sets
-at 45 fC and one at 100 fC (3,960 runs with 5 workers), took 1,025 s (`make sizing WORKERS=5`), the
-clock strikes (92 runs with 5 workers) took 30 s (`make clock-strikes WORKERS=5`), and the margin
-search (108 searches, 5 at once) took 41 s (`make margin WORKERS=5`). They were measured on a
-machine of 8 cores shared with other work.
-
-## Write margin
-
-The write margin of the chosen sizes follows from the write bench.
+One strike run of the schematic (3 ns window, one ngspice thread) took 1.5 to 1.6 s on an otherwise
+quiet machine, timed around the Python call for N1 Q and for N8 with `clkb_1` at both corners. One
+size set (420 strike runs and 8 write runs with 6 workers) took about 105 s. The whole sizing run,
+20 size sets at 45 fC and the chosen one at 100 fC (8,400 strike runs, 160 write runs and 220 runs
+at 100 fC), took 2,187 s (`make sizing WORKERS=6`). The clock strikes (200 runs) took 41 s
+(`make clock-strikes WORKERS=6`), the margin search (108 searches, 6 at once) took 37 s
+(`make margin WORKERS=6`), and the write bench (4 cases, 4 at once) took 22 s (`make write`). They
+were measured on a machine of 8 cores shared with other work.
