@@ -7,7 +7,7 @@ import pytest
 from dnu.seu.campaign import BINDING_PAIRS, all_pairs, binding, campaign, clock_pair, clock_strikes, key, strikes
 from dnu.seu.margin import worse_stored
 from dnu.seu.qcrit import bisect, least_failing
-from dnu.seu.sizes import FINGER_CAP, STARTING, devices, fold, group_of, resize, total_width
+from dnu.seu.sizes import FINGER_CAP, FINGER_LEAST, STARTING, devices, fold, group_of, resize, total_width
 from dnu.seu import sizing
 from dnu.seu.sizing import score
 from dnu.seu.write import Outcome
@@ -267,9 +267,19 @@ def test_clock_measures_in_deck():
 def test_fold_at_and_past_cap():
     print("checking the folding of widths at and just past the finger caps")
     assert fold(FINGER_CAP["nmos"], "nmos") == (1, 440)
-    assert fold(FINGER_CAP["nmos"] + 5, "nmos") == (2, 450)
+    # two fingers of 225 nm are raised to the least contacted finger
+    assert fold(FINGER_CAP["nmos"] + 5, "nmos") == (2, 600)
     assert fold(FINGER_CAP["pmos"], "pmos") == (1, 720)
     assert fold(1600, "pmos") == (3, 1605)
+
+
+def test_fold_at_and_past_least_finger(rules):
+    print("checking that no finger is drawn narrower than a contact and its Activ enclosure")
+    least = rules.nm("Cnt_a") + 2 * rules.nm("Cnt_c")
+    assert FINGER_LEAST == least == 300
+    assert fold(least - 5, "nmos") == (1, least)
+    assert fold(least, "pmos") == (1, least)
+    assert fold(least + 5, "nmos") == (1, least + 5)
 
 
 def test_every_device_in_one_group(root):
@@ -283,18 +293,36 @@ def test_every_device_in_one_group(root):
 
 
 def test_resize_to_starting_sizes(root, case):
-    print("checking that the starting sizes give the starting total width of 36.32 um over 60 devices")
+    print("checking that the starting sizes give the starting total width of 29.82 um over 60 devices")
     with open(os.path.join(root, "cells", "dnu_dlhq_1.spice")) as handle:
         text = resize(handle.read(), STARTING)
-    assert total_width(text) == pytest.approx(36.32)
+    assert total_width(text) == pytest.approx(29.82)
     assert "MPI dn D VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=4" in text
-    assert "MNC7 clkb_7 CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1" in text
+    assert "MNC7 clkb_7 CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1" in text
 
 
 def test_resize_refuses_text_without_devices():
     print("checking that a netlist already turned into subcircuit calls can't be resized")
     with pytest.raises(SpiceError, match="no M device"):
         resize("XMN1 a b c d sg13_lv_nmos w=0.42u l=0.13u ng=1\n", STARTING)
+
+
+# the plan's starting sizes, every group above the least finger at its starting rung
+SEARCH_STARTING = {
+    "plain": (420, 600),
+    "restoring": (840, 1200),
+    "clock_gated": (840, 1600),
+    "inverters": (420, 600),
+    "gates": (420, 600),
+    "input": (740, 1120),
+    "clock": (420, 600),
+    "output": (740, 1120),
+}
+
+
+@pytest.fixture
+def search_starting(monkeypatch):
+    monkeypatch.setattr(sizing, "STARTING", SEARCH_STARTING)
 
 
 def fake_sizes(misses_at):
@@ -316,7 +344,7 @@ def at_floor(sized, group):
     return sized[group] == 0 or sizing.same_sizes(sized, lower)
 
 
-def test_search_shrinks_to_least_passing(monkeypatch):
+def test_search_shrinks_to_least_passing(monkeypatch, search_starting):
     print("checking that the search shrinks every group until a set misses or the fold stops it")
     try_sizes, calls = fake_sizes(lambda rungs: int(rungs["plain"] < 2 or rungs["restoring"] < 3))
     monkeypatch.setattr(sizing, "try_sizes", try_sizes)
@@ -328,15 +356,16 @@ def test_search_shrinks_to_least_passing(monkeypatch):
     assert all(rows[index]["try"] == index + 1 for index in range(len(rows)))
 
 
-def test_search_stops_at_its_count(monkeypatch):
+def test_search_stops_at_its_count(monkeypatch, search_starting):
     print("checking that the search stops after its count of tries")
     try_sizes, calls = fake_sizes(lambda rungs: 0)
     monkeypatch.setattr(sizing, "try_sizes", try_sizes)
+    monkeypatch.setattr(sizing, "MOST_TRIES", 5)
     rows, _ = sizing.search("unused", 1)
-    assert len(rows) == len(calls) == sizing.MOST_TRIES
+    assert len(rows) == len(calls) == 5
 
 
-def test_search_grows_but_never_the_restoring_group(monkeypatch):
+def test_search_grows_but_never_the_restoring_group(monkeypatch, search_starting):
     print("checking that a failing start grows groups, never CE7 and CE8, within the count")
     try_sizes, calls = fake_sizes(lambda rungs: int(rungs["inverters"] < 4))
     monkeypatch.setattr(sizing, "try_sizes", try_sizes)
@@ -348,7 +377,7 @@ def test_search_grows_but_never_the_restoring_group(monkeypatch):
     assert len(rows) <= sizing.MOST_TRIES
 
 
-def test_move_below_least_finger_is_skipped():
+def test_move_below_least_finger_is_skipped(search_starting):
     print("checking that a rung which folds to the same devices counts as no move, and one above it does")
     rungs = {group: sizing.START_RUNG for group in sizing.SEARCHED}
     assert sizing.same_sizes(dict(rungs, inverters=1), dict(rungs, inverters=0))

@@ -9,8 +9,9 @@ from dnu.seu.spice import SpiceError
 # widest finger in nm, set by the guard rings of a 3.78 um row
 FINGER_CAP = {"nmos": 440, "pmos": 720}
 
-# narrowest finger the kit's models take, in nm
-FINGER_LEAST = 150
+# narrowest finger that takes a source or drain contact in the layout
+# generator, Cnt.a plus Cnt.c on both sides; the kit's models would take 0.15 um
+FINGER_LEAST = 300
 
 GRID = 5
 
@@ -26,15 +27,16 @@ GROUPS = {
     "output": r"M[NP]O",
 }
 
-# starting widths in nm, NMOS then PMOS
+# starting widths in nm, NMOS then PMOS: the second sizing run's choice, raised
+# to the least contacted finger
 STARTING = {
-    "plain": (210, 300),
+    "plain": (300, 300),
     "restoring": (840, 1200),
-    "clock_gated": (315, 600),
-    "inverters": (160, 225),
-    "gates": (840, 1200),
+    "clock_gated": (300, 300),
+    "inverters": (300, 300),
+    "gates": (420, 600),
     "input": (1480, 2240),
-    "clock": (420, 600),
+    "clock": (300, 300),
     "output": (740, 1120),
 }
 
