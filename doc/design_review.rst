@@ -457,3 +457,16 @@ router on ``dnu_cgcelem2_1`` or a Verilog simulation.
      - blocks sign-off (if a side fault existed)
      - All five are in ``library.abuts`` (14 kit cells, 260 junctions for four row cells)
      - ``signoff`` abutment (passes)
+   * - 36
+     - The sizing run chose fingers that the layout generator can't draw
+     - The second sizing run allowed fingers down to the models' 0.15 um and chose 0.15, 0.16 and
+       0.21 um devices, but a source or drain contact needs Cnt.a plus Cnt.c on both sides, 0.30 um
+       of Activ, and ``dnu.layout`` stops with "no room for a contact" on a narrower finger
+     - blocks sign-off (the latch could not be drawn)
+     - The search holds every finger to at least 0.30 um (``FINGER_LEAST``, tested against the kit's
+       rule table) and starts from the second run's choice raised to it. The third run chose 31.740
+       um over 60 devices
+     - ``make sizing``, ``tests/test_strike.py`` (the floor and a width just below it)
+
+The fixes of findings 31, 32 and 36, the third sizing run and the five kit cells added to
+``library.abuts`` came after that reading and have had no reading of their own.
