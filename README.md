@@ -101,6 +101,26 @@ the cell does not drive the node then. In a gate-level simulation you therefore 
 transistors hold a charge, and a net that must keep its value longer than the hold time needs
 `dnu_celem2_1` instead.
 
+## The latch
+
+`dnu_dlhq_1` is the CMOS part of the paper's latch, transparent while `CLK = 1`, with `Q = D`. It is
+sized on its schematic (`cells/dnu_dlhq_1.spice`) and not drawn yet. The paper's four gates, two
+inverters and eight C-elements hold the nodes N1 to N9 and Q (the net `nq`). Four devices and
+inverters are added around them:
+
+| Added | Reason |
+|---|---|
+| input inverter on `D` | `D` sees one gate load, and a strong driver writes N1 and N2 against CE7 and CE8 |
+| output inverter on `nq` | a routed wire never loads the interlocked node |
+| one clock inverter for each gate | a strike on one inverted clock opens one gate only, so with one more node it acts like a pair of nodes |
+
+The strike runs on the schematic, at `typ_1p20V_25C` and `slow_1p08V_125C` with 45 fC, 5 ps rise
+and 50 ps fall, D opposite to the stored value, recover from every single node, all 45 pairs and
+all 200 strikes on the inverted clocks (`make sizing`, `make clock-strikes`). The pair N1 Q has the
+least margin. A 1 ns clock pulse writes at both corners, also with the writer at 0.8 of its width
+(`make write`). The report "Hardening of the latch" in `doc/` gives the sizes, every run and its
+figures, and the items still open. The same runs on the extracted latch follow once it is drawn.
+
 ## Cell format
 
 | Item | Value |
