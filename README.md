@@ -105,8 +105,8 @@ transistors hold a charge, and a net that must keep its value longer than the ho
 
 `dnu_dlhq_1` is the CMOS part of the paper's latch, transparent while `CLK = 1`, with `Q = D`. It is
 sized on its schematic (`cells/dnu_dlhq_1.spice`) and not drawn yet. The paper's four gates, two
-inverters and eight C-elements hold the nodes N1 to N9 and Q (the net `nq`). Four devices and
-inverters are added around them:
+inverters and eight C-elements hold the nodes N1 to N9 and Q (the net `nq`). Six inverters are
+added around them:
 
 | Added | Reason |
 |---|---|
