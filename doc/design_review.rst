@@ -439,9 +439,11 @@ router on ``dnu_cgcelem2_1`` or a Verilog simulation.
        97.3 fC (stored 0) and 98.8 fC (stored 1); at 45 fC all 56 runs of ``dn`` with each node and
        each clock recover
      - cosmetic at the specification's 45 fC
-     - ``dn`` with D equal to the stored value joins the strike study, and ``dn`` with N4 and N6
+     - ``dn`` with D equal to the stored value joins the strike study, alone, with each node and with
+       each clock (60 of 60 runs recover at 45 fC on the chosen sizes), and ``dn`` with N4 and N6
        joins the spacing pairs
-     - Pending ``plan:seu:dn_strikes`` and ``plan:seu:spacing``
+     - ``make clock-strikes`` (``doc/input_strikes_45fc.csv``), ``tests/test_strike.py``; the
+       spacing is pending (``plan:seu:spacing``)
    * - 34
      - The README placed the clock-gated C-element's Metal2 0.48 um from the nearest pin
      - The ``CLK`` pin's Metal1 includes a short leg above the Metal2 wire, in the wire's own column

@@ -4,7 +4,8 @@ import os
 
 import pytest
 
-from dnu.seu.campaign import BINDING_PAIRS, all_pairs, binding, campaign, clock_pair, clock_strikes, key, strikes
+from dnu.seu.campaign import (BINDING_PAIRS, all_pairs, binding, campaign, clock_pair, clock_strikes, input_strikes,
+                              key, strikes)
 from dnu.seu.margin import worse_stored
 from dnu.seu.qcrit import bisect, least_failing
 from dnu.seu.sizes import FINGER_CAP, FINGER_LEAST, STARTING, devices, fold, group_of, resize, total_width
@@ -12,8 +13,8 @@ from dnu.seu import sizing
 from dnu.seu.sizing import score
 from dnu.seu.write import Outcome
 from dnu.seu.spice import SpiceError, run, schematic
-from dnu.seu.strike import (CLOCKS, RAIL_SHARE, Pulse, Result, Run, breakpoints, deck, judge, levels, source,
-                             strike, transient)
+from dnu.seu.strike import (CLOCKS, NODES, RAIL_SHARE, Pulse, Result, Run, breakpoints, deck, judge, levels,
+                             node_value, source, strike, transient)
 
 PULSE = Pulse(45, 5, 50)
 VDD = 1.2
@@ -413,3 +414,27 @@ def test_write_requirement_run_that_fails_raises(tmp_path, case):
     print("checking that a write run ngspice can't finish stops the try and never counts as a write")
     with pytest.raises(SpiceError):
         sizing.write_bench.requirement(case("garbled_writer.spice"), str(tmp_path), 2)
+
+
+# strikes on dn
+
+def test_dn_value_follows_data():
+    print("checking that dn holds the stored value with D opposite, and its inverse with D equal")
+    assert node_value(1, "dn") == 1 and node_value(0, "dn") == 0
+    assert node_value(1, "dn", data_equal=True) == 0 and node_value(0, "dn", data_equal=True) == 1
+
+
+def test_deck_holds_d_as_asked():
+    print("checking that a deck holds D opposite to the stored value, or equal when asked, and strikes dn by its level")
+    netlist = ".subckt dnu_dlhq_1 Q D CLK VDD VSS\n.ends\n"
+    opposite = deck(netlist, Run("typ_1p20V_25C", 1, ("dn",), PULSE))
+    equal = deck(netlist, Run("typ_1p20V_25C", 1, ("dn",), PULSE, data_equal=True))
+    assert "VD d 0 0\n" in opposite and "ISTRIKE0 dn VSS " in opposite
+    assert "VD d 0 1.2\n" in equal and "ISTRIKE0 VDD dn " in equal
+
+
+def test_input_strikes_cover_nodes_and_clocks():
+    print("checking that dn is struck alone, with each of the 10 nodes and with each of the 4 clocks")
+    found = input_strikes()
+    assert len(found) == 15 and all(strike[0] == "dn" for strike in found)
+    assert {strike[1] for strike in found if len(strike) == 2} == set(NODES) | set(CLOCKS)

@@ -7,7 +7,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 from dnu.seu.spice import CORNERS, SpiceError
-from dnu.seu.strike import CLOCKS, NODES, Run, strike
+from dnu.seu.strike import CLOCKS, INPUT, NODES, Run, strike
 
 # pairs of the paper's four cases, with N2 N7 beside its mirror N1 Q
 BINDING_PAIRS = (
@@ -52,6 +52,11 @@ def clock_strikes():
     return found
 
 
+def input_strikes():
+    """The input inverter's output alone, with every node and with every clock."""
+    return [(INPUT,)] + [(INPUT, node) for node in NODES] + [(INPUT, clock) for clock in CLOCKS]
+
+
 def clock_pair(nodes):
     return len(nodes) == 2 and all(node in CLOCKS for node in nodes)
 
@@ -60,8 +65,8 @@ def label(nodes):
     return " ".join(report_name(node) for node in nodes)
 
 
-def runs(pulse, strikes_list, corners=tuple(CORNERS), stored_values=(0, 1)):
-    return [Run(corner, stored, nodes, pulse)
+def runs(pulse, strikes_list, corners=tuple(CORNERS), stored_values=(0, 1), data_equal=False):
+    return [Run(corner, stored, nodes, pulse, data_equal)
             for corner in corners for nodes in strikes_list for stored in stored_values]
 
 

@@ -1,11 +1,11 @@
-"""Strikes on the inverted clocks"""
+"""Strikes on the inverted clocks and on dn"""
 
 import argparse
 import os
 import sys
 import time
 
-from dnu.seu.campaign import campaign, clock_pair, clock_strikes, label, misses, report_name, runs
+from dnu.seu.campaign import campaign, clock_pair, clock_strikes, input_strikes, label, misses, report_name, runs
 from dnu.seu.sizing import SCHEMATIC, TEST_PULSE, write_csv
 from dnu.seu.spice import SpiceError, schematic
 from dnu.seu.strike import CLOCKS
@@ -14,7 +14,8 @@ GENERATOR = "python -m dnu.seu.clock"
 
 
 def rows(results):
-    return [{"corner": result.run.corner, "stored": result.run.stored, "strike": label(result.run.nodes),
+    return [{"corner": result.run.corner, "stored": result.run.stored,
+             "data": "equal" if result.run.data_equal else "opposite", "strike": label(result.run.nodes),
              "charge_fc": f"{result.run.pulse.charge_fc:g}",
              "recovered": "yes" if result.recovered else "no",
              "off_rail": " ".join(report_name(node) for node in result.off),
@@ -24,29 +25,35 @@ def rows(results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=GENERATOR, description="Strikes on the inverted clocks of dnu_dlhq_1")
+    parser = argparse.ArgumentParser(prog=GENERATOR, description="Strikes on the inverted clocks and on dn of dnu_dlhq_1")
     parser.add_argument("--workers", type=int, default=5, help="ngspice runs at once")
     parser.add_argument("--root", default="build/seu/clock", help="folder of the run folders")
     parser.add_argument("--doc", default="doc", help="folder of the result table")
     arguments = parser.parse_args(argv)
     started = time.time()
 
-    # strike the clocks on the committed schematic
+    # strike the clocks, with D opposite to the stored value, and dn, with D equal
+    # to it, which is the state in which a strike on dn moves it past a rail
     netlist = schematic(SCHEMATIC)
-    results = campaign(netlist, runs(TEST_PULSE, clock_strikes()), arguments.root, arguments.workers)
-    write_csv(os.path.join(arguments.doc, "clock_strikes_45fc.csv"), rows(results),
-              f"{GENERATOR} --workers {arguments.workers}")
+    studies = (("clock", clock_strikes(), False, "clock_strikes_45fc.csv"),
+               ("dn", input_strikes(), True, "input_strikes_45fc.csv"))
+    for study, struck, data_equal, table in studies:
+        results = campaign(netlist, runs(TEST_PULSE, struck, data_equal=data_equal),
+                           os.path.join(arguments.root, study), arguments.workers)
+        write_csv(os.path.join(arguments.doc, table), rows(results), f"{GENERATOR} --workers {arguments.workers}")
 
-    # list every miss
-    missed = misses(results)
-    for result in missed:
-        run = result.run
-        print(f"miss: {label(run.nodes)} at {run.corner}, stored {run.stored},"
-              f" off the rail: {' '.join(report_name(node) for node in result.off)}")
-    pairs = [result for result in results if clock_pair(result.run.nodes)]
-    failed = sum(1 for result in pairs if not result.recovered)
-    print(f"pairs of clocks: {failed} of {len(pairs)} runs did not recover")
-    print(f"{len(missed)} of {len(results)} runs did not recover; clock study took {time.time() - started:.0f} s")
+        # list every miss
+        missed = misses(results)
+        for result in missed:
+            run = result.run
+            print(f"miss: {label(run.nodes)} at {run.corner}, stored {run.stored},"
+                  f" off the rail: {' '.join(report_name(node) for node in result.off)}")
+        if study == "clock":
+            pairs = [result for result in results if clock_pair(result.run.nodes)]
+            failed = sum(1 for result in pairs if not result.recovered)
+            print(f"pairs of clocks: {failed} of {len(pairs)} runs did not recover")
+        print(f"{study}: {len(missed)} of {len(results)} runs did not recover")
+    print(f"clock and dn study took {time.time() - started:.0f} s")
     return 0
 
 

@@ -11,6 +11,7 @@ CELL = "dnu_dlhq_1"
 NODES = ("N1", "N2", "N3", "N4", "N5", "N6", "N7", "N8", "N9", "nq")
 JUDGED = NODES + ("Q",)
 CLOCKS = ("clkb_1", "clkb_7", "clkb_2", "clkb_q")
+INPUT = "dn"
 
 # value of every stored node while the pin Q holds 1
 STORED_ONE = {"N1": 0, "N2": 0, "N3": 1, "N4": 1, "N5": 1, "N6": 1, "N7": 0, "N8": 1, "N9": 1, "nq": 0, "Q": 1}
@@ -36,11 +37,13 @@ class Run:
     stored: int
     nodes: tuple
     pulse: Pulse
+    data_equal: bool = False
 
     @property
     def name(self):
         struck = "_".join(self.nodes)
-        return f"{self.corner}_s{self.stored}_{struck}_{self.pulse.charge_fc:g}fc"
+        data = "_dsame" if self.data_equal else ""
+        return f"{self.corner}_s{self.stored}{data}_{struck}_{self.pulse.charge_fc:g}fc"
 
 
 @dataclass(frozen=True)
@@ -70,12 +73,14 @@ def levels(stored):
     return {node: value if stored else 1 - value for node, value in STORED_ONE.items()}
 
 
-def node_value(stored, node):
+def node_value(stored, node, data_equal=False):
     for name, value in levels(stored).items():
         if name.lower() == node.lower():
             return value
     if node in CLOCKS:
         return 1
+    if node == INPUT:
+        return 1 - data(stored, data_equal)
     raise SpiceError(f"no stored value is known for node {node}")
 
 
@@ -122,6 +127,13 @@ def judge(after, expected, vdd):
     return tuple(off), deviation
 
 
+def data(stored, data_equal):
+    """Level of D in hold: the stored value, or by default its opposite."""
+    if stored not in (0, 1):
+        raise SpiceError(f"stored value {stored!r} is neither 0 nor 1")
+    return stored if data_equal else 1 - stored
+
+
 def probe(node):
     return "v(q)" if node == "Q" else f"v(x1.{node.lower()})"
 
@@ -130,7 +142,8 @@ def deck(netlist, run_spec):
     """Hold-mode deck of one strike on the schematic's text."""
     corner = CORNERS[run_spec.corner]
     expected = levels(run_spec.stored)
-    sources = [source(f"ISTRIKE{index}", node, node_value(run_spec.stored, node), run_spec.pulse, STRIKE_AT_NS)
+    sources = [source(f"ISTRIKE{index}", node, node_value(run_spec.stored, node, run_spec.data_equal),
+                      run_spec.pulse, STRIKE_AT_NS)
                for index, node in enumerate(run_spec.nodes)]
 
     # add the strike sources inside the cell to reach its inner nodes
@@ -139,8 +152,9 @@ def deck(netlist, run_spec):
         raise SpiceError("the latch netlist has no .ends")
     cell = head + "\n".join(sources) + "\n" + separator + tail
 
-    # hold D at the opposite of the stored value, the worst case for a gate that opens
-    data = (1 - run_spec.stored) * corner.vdd
+    # hold D at the opposite of the stored value, the worst case for a gate that
+    # opens, unless the run asks for D equal to it, the normal state in hold
+    level = data(run_spec.stored, run_spec.data_equal) * corner.vdd
     initial = " ".join(f"v(x1.{node.lower()})={value * corner.vdd:g}"
                        for node, value in expected.items() if node != "Q")
     window = STRIKE_AT_NS + JUDGE_AFTER_NS
@@ -150,7 +164,7 @@ def deck(netlist, run_spec):
               f"VDD vdd 0 {corner.vdd:g}",
               "VSS vss 0 0",
               "VCLK clk 0 0",
-              f"VD d 0 {data:g}",
+              f"VD d 0 {level:g}",
               f"X1 q d clk vdd vss {CELL}"]
     lines += breakpoints(run_spec.pulse, STRIKE_AT_NS)
     lines += [f".ic {initial}", transient(window)]
