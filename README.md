@@ -22,7 +22,7 @@ make test     # unit tests, then the sign-off
 
 The strike runs that size `dnu_dlhq_1` on its schematic are not part of `make test`. `make sizing
 WORKERS=5` reruns the sizing and writes the chosen sizes into `cells/dnu_dlhq_1.spice`, and `make
-clock-strikes` and `make margin` rerun the strikes on the inverted clocks and the least failing
+clock-strikes` and `make margin` rerun the strikes on the inverted clocks and on `dn` and the least failing
 charge of the binding pairs. The report "Hardening of the latch" in `doc/` gives their results.
 
 `make views` copies the built LEF abstracts into `lef/`, where they are committed. Run it after a
@@ -116,7 +116,8 @@ added around them:
 
 The strike runs on the schematic, at `typ_1p20V_25C` and `slow_1p08V_125C` with 45 fC, 5 ps rise
 and 50 ps fall, D opposite to the stored value, recover from every single node, all 45 pairs and
-all 200 strikes on the inverted clocks (`make sizing`, `make clock-strikes`). The pair N1 Q has the
+all 200 strikes on the inverted clocks, and all 60 strikes on `dn` (the input inverter's output)
+with D equal to the stored value (`make sizing`, `make clock-strikes`). The pair N1 Q has the
 least margin. A 1 ns clock pulse writes at both corners, also with the writer at 0.8 of its width
 (`make write`). The report "Hardening of the latch" in `doc/` gives the sizes, every run and its
 figures, and the items still open. The same runs on the extracted latch follow once it is drawn.
