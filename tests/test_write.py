@@ -197,7 +197,8 @@ def test_write_time_by_hand(tmp_path):
     assert abs(measured - hand) <= 0.05 * hand + 5e-12
 
 
-def test_least_finger_of_the_writer():
-    print("checking the narrowest fingers: 0.37 um in the input inverter, 0.42 um in CE7 and CE8")
-    assert write.least_finger(write.SCHEMATIC, write.WRITER) == pytest.approx(0.37)
-    assert write.least_finger(write.SCHEMATIC, write.HOLDERS) == pytest.approx(0.42)
+def test_least_finger_of_the_writer(case):
+    print("checking the narrowest fingers of a latch schematic whose gates and CE7, CE8 fingers are known")
+    # gates of 0.42 um in one finger, input inverter 1.48 um in four, CE7 and CE8 0.84 um in two
+    assert write.least_finger(case("latch_fingers.spice"), write.WRITER) == pytest.approx(0.37)
+    assert write.least_finger(case("latch_fingers.spice"), write.HOLDERS) == pytest.approx(0.42)
