@@ -89,9 +89,9 @@ listed but don't decide the sizes. The 10 single nodes bind as well.
 
 You rerun the sizing with
 
-    make sizing WORKERS=6
+    make sizing WORKERS=7
 
-which runs `python -m dnu.seu.sizing --workers 6`. A size set is feasible when it passes three sets
+which runs `python -m dnu.seu.sizing --workers 7`. A size set is feasible when it passes three sets
 of runs, each at both corners.
 
 | Runs | Count | Passes when |
@@ -110,41 +110,122 @@ its corner and stored value, or a write with its data value, corner and writer s
 node strikes of the chosen set to `doc/strikes_45fc.csv`, strikes the chosen set at 100 fC
 (`doc/strikes_100fc.csv`) and writes the chosen sizes into `cells/dnu_dlhq_1.spice`.
 
+### Least finger
+
+No finger of the latch is narrower than 0.30 um. The layout generator puts a source or drain contact
+on every finger, and a contact needs its own width (Cnt.a, 0.16 um) and the Activ enclosure on both
+sides (Cnt.c, 0.07 um each). The kit's models would take fingers down to 0.15 um, and the second
+sizing run used that floor, but its sizes could not be drawn. The unit test
+`test_fold_at_and_past_least_finger` checks the floor against the kit's rule table.
+
+### Search
+
 The devices fall into eight size groups, and the search moves seven of them. The output inverter
 keeps its size, because it sets the drive of Q_pin, which the characterisation judges. CE7 and CE8
 oppose the write, so the search never grows them.
 
 | Group | Devices | Starting NMOS/PMOS W (um) | Searched |
 |---|---|---|---|
-| plain | CE1, CE2, CE5, CE6 | 0.21/0.30 | yes |
-| inverters | INV1, INV2 | 0.16/0.225 | yes |
-| clock-gated | CE3, CE4 | 0.315/0.60 | yes |
+| plain | CE1, CE2, CE5, CE6 | 0.30/0.30 | yes |
+| inverters | INV1, INV2 | 0.30/0.30 | yes |
+| clock-gated | CE3, CE4 | 0.30/0.30 | yes |
 | restoring | CE7, CE8 | 0.84/1.20 | shrink only |
-| gates | the four transmission gates | 0.84/1.20 | yes |
+| gates | the four transmission gates | 0.42/0.60 | yes |
 | input | input inverter | 1.48/2.24 | yes |
-| clock | the four clock inverters | 0.42/0.60 | yes |
+| clock | the four clock inverters | 0.30/0.30 | yes |
 | output | output inverter | 0.74/1.12 | no |
 
-The starting sizes are the chosen sizes of the first sizing run with the writer at twice its widths,
-because at the first sizes a 1 ns pulse wrote only a 1 at the typical corner (Write margin).
+The starting sizes are the chosen sizes of the second sizing run with every width below 0.30 um
+raised to 0.30 um. Their total width is 29.820 um.
 
 Each searched group moves on a ladder of shares of its starting widths (0.375, 0.5, 0.75, 1, 1.5
 and 2), NMOS and PMOS together. A device wider than one finger allows is folded into equal fingers
-of at most 0.44 um (NMOS) or 0.72 um (PMOS), each a whole number of 5 nm, and no finger is narrower
-than the kit's 0.15 um. The search starts from the starting sizes and moves one group one rung at a
-time, in the order of the table. It tries shrinking every group before growing any, and grows only
-while the kept set misses. A move whose widths fold to the same devices as the kept set, as happens
-below 0.15 um, is skipped without a try. While the kept set misses, a move is kept only when it has
-fewer misses, counting binding, clock and write misses together. Once none misses, a move is kept
-when none misses and the total width (the sum of the widths of all 60 devices) is less. The search
-ends after a pass with no kept move or after 20 size sets. The least width is therefore the least
-among the sets on the ladder that the search reached, not a global least.
+of at most 0.44 um (NMOS) or 0.72 um (PMOS), each a whole number of 5 nm, and a finger narrower than
+0.30 um is drawn at 0.30 um. The search starts from the starting sizes and moves one group one rung
+at a time, in the order of the table. It tries shrinking every group before growing any, and grows
+only while the kept set misses. A move whose widths fold to the same devices as the kept set is
+skipped without a try. The groups that start at 0.30/0.30 um can therefore only grow. While the
+kept set misses, a move is kept only when it has fewer misses, counting binding, clock and write
+misses together. Once none misses, a move is kept when none misses and the total width (the sum of
+the drawn widths of all 60 devices) is less. The search ends after a pass with no kept move or after
+20 size sets. The least width is therefore the least among the sets on the ladder that the search
+reached, not a global least.
 
-Compared with the first sizing run, the search counts the clock strikes and the write as misses,
-moves the gates, the input inverter and the clock inverters, and skips moves that fold to the same
-devices. The ladder, the order of moves and the count of 20 size sets are unchanged. One size set
-takes about 105 s with 6 workers, so the count of 20 keeps the whole search near 35 minutes and
-was not lowered.
+### Third sizing run
+
+The table was made by `make sizing WORKERS=7` from the starting sizes above.
+
+| Try | Plain | Inverters | Clock-gated | Restoring | Gates | Input | Clock | Total W (um) | Binding | Clock | Write | Kept | Misses |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 0.30/0.30 | 0.30/0.30 | 0.30/0.30 | 0.84/1.20 | 0.42/0.60 | 1.48/2.24 | 0.30/0.30 | 29.820 | 1 | 0 | 0 | start | N1 Q typ s0 |
+| 2 | 0.30/0.30 | 0.30/0.30 | 0.30/0.30 | 0.63/0.90 | 0.42/0.60 | 1.48/2.24 | 0.30/0.30 | 27.780 | 2 | 0 | 0 | no | N1 Q typ s0; N1 Q slow s0 |
+| 3 | 0.30/0.30 | 0.30/0.30 | 0.30/0.30 | 0.84/1.20 | 0.315/0.45 | 1.48/2.24 | 0.30/0.30 | 28.800 | 1 | 0 | 0 | no | N1 Q typ s0 |
+| 4 | 0.30/0.30 | 0.30/0.30 | 0.30/0.30 | 0.84/1.20 | 0.42/0.60 | 1.11/1.68 | 0.30/0.30 | 28.890 | 1 | 0 | 1 | no | N1 Q typ s0; write 0 slow writer x0.8 |
+| 5 | 0.45/0.45 | 0.30/0.30 | 0.30/0.30 | 0.84/1.20 | 0.42/0.60 | 1.48/2.24 | 0.30/0.30 | 33.420 | 0 | 0 | 0 | yes |  |
+| 6 | 0.45/0.45 | 0.30/0.30 | 0.30/0.30 | 0.63/0.90 | 0.42/0.60 | 1.48/2.24 | 0.30/0.30 | 31.380 | 2 | 0 | 0 | no | N1 Q typ s0; N1 Q slow s0 |
+| 7 | 0.45/0.45 | 0.30/0.30 | 0.30/0.30 | 0.84/1.20 | 0.315/0.45 | 1.48/2.24 | 0.30/0.30 | 32.400 | 0 | 0 | 0 | yes |  |
+| 8 | 0.45/0.45 | 0.30/0.30 | 0.30/0.30 | 0.84/1.20 | 0.315/0.45 | 1.11/1.68 | 0.30/0.30 | 31.470 | 0 | 0 | 1 | no | write 0 slow writer x0.8 |
+| 9 | 0.45/0.45 | 0.30/0.30 | 0.30/0.30 | 0.63/0.90 | 0.315/0.45 | 1.48/2.24 | 0.30/0.30 | 30.360 | 2 | 0 | 0 | no | N1 Q typ s0; N1 Q slow s0 |
+| 10 | 0.45/0.45 | 0.30/0.30 | 0.30/0.30 | 0.84/1.20 | 0.21/0.30 | 1.48/2.24 | 0.30/0.30 | 31.740 | 0 | 0 | 0 | yes |  |
+| 11 | 0.45/0.45 | 0.30/0.30 | 0.30/0.30 | 0.84/1.20 | 0.21/0.30 | 1.11/1.68 | 0.30/0.30 | 30.810 | 0 | 0 | 1 | no | write 0 slow writer x0.8 |
+| 12 | 0.30/0.30 | 0.30/0.30 | 0.30/0.30 | 0.84/1.20 | 0.21/0.30 | 1.48/2.24 | 0.30/0.30 | 28.140 | 1 | 0 | 0 | no | N1 Q typ s0 |
+| 13 | 0.45/0.45 | 0.30/0.30 | 0.30/0.30 | 0.63/0.90 | 0.21/0.30 | 1.48/2.24 | 0.30/0.30 | 29.700 | 2 | 0 | 0 | no | N1 Q typ s0; N1 Q slow s0 |
+
+Widths are the requested NMOS/PMOS widths in um before folding, "s0" means stored 0, and a write
+miss names the data value, the corner and the writer scale. No stretch pair missed in any try. The
+gates at 0.21/0.30 are drawn at 0.30/0.30. A plain NMOS of 0.45 um is past the NMOS finger cap, so
+it is drawn as two fingers of 0.30 um (0.60 um), while the plain PMOS is one finger of 0.45 um.
+
+The starting set missed N1 Q at the typical corner, stored 0 (try 1). No shrink removed that miss
+(tries 2 to 4), and growing the plain C-elements to 0.45/0.45 did (try 5). From then on the kept
+set passed, so no other group was grown. The fourth pass (tries 12 and 13) kept no move, and the
+search ended after 13 size sets, short of its count of 20.
+
+Try 10 is chosen. Every node and binding pair recovers at both corners and both stored values (220
+runs, and no stretch pair fails either), every one of the 200 clock strikes recovers, and the 1 ns
+pulse writes in all 8 write runs. Its total width is 31.740 um over 60 devices, against 29.820 um at
+the start. Its sizes are now in the schematic, as drawn below.
+
+| Devices | NMOS W (um) | NMOS fingers | PMOS W (um) | PMOS fingers |
+|---|---|---|---|---|
+| CE1, CE2, CE5, CE6 | 0.60 | 2 | 0.45 | 1 |
+| INV1, INV2 | 0.30 | 1 | 0.30 | 1 |
+| CE3, CE4 (with their clock devices) | 0.30 | 1 | 0.30 | 1 |
+| CE7, CE8 | 0.84 | 2 | 1.20 | 2 |
+| gates | 0.30 | 1 | 0.30 | 1 |
+| input inverter | 1.48 | 4 | 2.24 | 4 |
+| clock inverters | 0.30 | 1 | 0.30 | 1 |
+| output inverter | 0.74 | 2 | 1.12 | 2 |
+
+Every channel is 0.13 um long. The widths are totals over the fingers.
+
+Every binding miss in the table is on N1 Q with stored 0. The table below gives what held each
+group at its chosen size.
+
+| Group | Chosen, requested (um) | Limited by |
+|---|---|---|
+| plain | 0.45/0.45 | at 0.30/0.30 N1 Q fails at the typical corner, stored 0 (tries 1 and 12) |
+| inverters | 0.30/0.30 | the least finger, and not grown, because the kept set passed from try 5 on |
+| clock-gated | 0.30/0.30 | the least finger, and not grown, as for the inverters |
+| restoring | 0.84/1.20 | at 0.63/0.90 N1 Q fails at both corners, stored 0 (tries 2, 6, 9 and 13) |
+| gates | 0.21/0.30 | the least finger, drawn 0.30/0.30, and the next rung down folds to the same devices |
+| input | 1.48/2.24 | at 1.11/1.68 the 1 ns pulse with the writer at 0.8 of its widths does not write a 0 at the slow corner (tries 4, 8 and 11) |
+| clock | 0.30/0.30 | the least finger, and not grown, as for the inverters |
+| output | 0.74/1.12 | not searched |
+
+### Earlier sizing runs
+
+Two earlier sizing runs chose sizes that are no longer used. Their rows are kept in
+`doc/sizing_45fc_second.csv` and `doc/sizing_45fc_first.csv`, with the same columns and notation as
+the table above.
+
+The second sizing run (`make sizing WORKERS=6`) searched the same groups with the same ladder and
+rules, but with the kit's 0.15 um as the least finger. It started from the first run's choice with
+the writer at twice its widths, because at the first sizes a 1 ns pulse wrote only a 1 at the
+typical corner. It stopped at its count of 20 size sets and chose try 16, 25.620 um over 60
+devices. It was superseded because its plain C-elements, inverters, clock-gated C-elements and clock
+inverters had fingers below 0.30 um, which the layout generator can't draw. A requested width below
+0.15 um was drawn at 0.15 um in that run.
 
 | Try | Plain | Inverters | Clock-gated | Restoring | Gates | Input | Clock | Total W (um) | Binding | Clock | Write | Kept | Misses |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -169,60 +250,57 @@ was not lowered.
 | 19 | 0.105/0.15 | 0.08/0.11 | 0.16/0.30 | 0.84/1.20 | 0.315/0.45 | 1.48/2.24 | 0.21/0.30 | 24.600 | 1 | 0 | 0 | no | N1 Q typ s0 |
 | 20 | 0.105/0.15 | 0.08/0.11 | 0.16/0.30 | 0.84/1.20 | 0.42/0.60 | 1.11/1.68 | 0.21/0.30 | 24.690 | 0 | 0 | 1 | no | write 1 slow writer x0.8 |
 
-Widths are the requested NMOS/PMOS widths in um before folding, "s1" means stored 1, and a write
-miss names the data value, the corner and the writer scale. A requested width below 0.15 um is drawn
-at 0.15 um, so the plain C-elements at 0.105/0.15 and the inverters at 0.08/0.11 are drawn at
-0.15/0.15. The search stopped at its count of 20 size sets. In its third pass the move of the clock
-inverters down to 0.16/0.225 was not reached, so that move is untried.
+The first sizing run (`make sizing WORKERS=5`) was made on a 56-device schematic with one clock
+inverter for each half. It moved only the plain, inverter, clock-gated and restoring groups, and it
+ran neither the clock strikes nor the write. It chose try 15, 28.340 um over 56 devices. It was
+superseded because, with the half clocks, 17 of 92 clock strikes failed at 45 fC on its sizes
+(`make clock-strikes`). Note that the total width of its try 1 counts the clock-gated PMOS as drawn,
+three fingers of 0.535 um.
 
-Try 16 is chosen. Every node and binding pair recovers at both corners and both stored values (220
-runs, and no stretch pair fails either), every one of the 200 clock strikes recovers, and the 1 ns
-pulse writes in all 8 write runs. Its total width is 25.620 um over 60 devices, against 36.320 um at
-the start and 28.340 um for the 56 devices of the first sizing run. Its sizes are now in the
-schematic.
+| Try | Plain | Inverters | Clock-gated | Restoring | Total W (um) | Binding | Kept | Misses |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 0.42/0.60 | 0.42/0.60 | 0.84/1.60 | 0.84/1.20 | 42.870 | 2 | start | N1 Q typ s1; N1 Q slow s1 |
+| 2 | 0.315/0.45 | 0.42/0.60 | 0.84/1.60 | 0.84/1.20 | 40.830 | 0 | yes |  |
+| 3 | 0.315/0.45 | 0.315/0.45 | 0.84/1.60 | 0.84/1.20 | 40.320 | 0 | yes |  |
+| 4 | 0.315/0.45 | 0.315/0.45 | 0.63/1.20 | 0.84/1.20 | 36.630 | 3 | no | N1 Q typ s0; N1 Q typ s1; N1 Q slow s1 |
+| 5 | 0.315/0.45 | 0.315/0.45 | 0.84/1.60 | 0.63/0.90 | 38.280 | 3 | no | N1 Q typ s0; N1 Q typ s1; N1 Q slow s1 |
+| 6 | 0.21/0.30 | 0.315/0.45 | 0.84/1.60 | 0.84/1.20 | 38.280 | 0 | yes |  |
+| 7 | 0.21/0.30 | 0.21/0.30 | 0.84/1.60 | 0.84/1.20 | 37.770 | 0 | yes |  |
+| 8 | 0.21/0.30 | 0.21/0.30 | 0.63/1.20 | 0.84/1.20 | 34.080 | 0 | yes |  |
+| 9 | 0.21/0.30 | 0.21/0.30 | 0.63/1.20 | 0.63/0.90 | 32.040 | 3 | no | N1 Q typ s0; N1 Q typ s1; N1 Q slow s1 |
+| 10 | 0.16/0.225 | 0.21/0.30 | 0.63/1.20 | 0.84/1.20 | 33.080 | 1 | no | N1 Q slow s1 |
+| 11 | 0.21/0.30 | 0.16/0.225 | 0.63/1.20 | 0.84/1.20 | 33.830 | 0 | yes |  |
+| 12 | 0.21/0.30 | 0.16/0.225 | 0.42/0.80 | 0.84/1.20 | 30.170 | 0 | yes |  |
+| 13 | 0.21/0.30 | 0.16/0.225 | 0.42/0.80 | 0.63/0.90 | 28.130 | 3 | no | N1 Q typ s0; N1 Q typ s1; N1 Q slow s1 |
+| 14 | 0.16/0.225 | 0.16/0.225 | 0.42/0.80 | 0.84/1.20 | 29.170 | 2 | no | N1 Q typ s1; N1 Q slow s1 |
+| 15 | 0.21/0.30 | 0.16/0.225 | 0.315/0.60 | 0.84/1.20 | 28.340 | 0 | yes |  |
+| 16 | 0.21/0.30 | 0.16/0.225 | 0.315/0.60 | 0.63/0.90 | 26.300 | 3 | no | N1 Q typ s0; N1 Q typ s1; N1 Q slow s1 |
+| 17 | 0.16/0.225 | 0.16/0.225 | 0.315/0.60 | 0.84/1.20 | 27.340 | 1 | no | N1 Q slow s1 |
 
-| Devices | NMOS W (um) | NMOS fingers | PMOS W (um) | PMOS fingers |
-|---|---|---|---|---|
-| CE1, CE2, CE5, CE6 | 0.15 | 1 | 0.15 | 1 |
-| INV1, INV2 | 0.15 | 1 | 0.15 | 1 |
-| CE3, CE4 (with their clock devices) | 0.16 | 1 | 0.30 | 1 |
-| CE7, CE8 | 0.84 | 2 | 1.20 | 2 |
-| gates | 0.42 | 1 | 0.60 | 1 |
-| input inverter | 1.48 | 4 | 2.24 | 4 |
-| clock inverters | 0.21 | 1 | 0.30 | 1 |
-| output inverter | 0.74 | 2 | 1.12 | 2 |
-
-Every channel is 0.13 um long.
-
-Every binding miss in the table is on N1 Q, as in the first sizing run. Each try that shrank CE7
-and CE8 failed on it (tries 5, 12 and 18), and so did the gates at 0.315/0.45 (try 19). The input
-inverter could not shrink to 1.11/1.68 um, because the 1 ns pulse with the writer at 0.8 of its
-widths then no longer wrote a 1 at the slow corner (tries 7, 14 and 20).
+No stretch pair missed in either earlier run.
 
 ## Strikes at 100 fC
 
 The chosen sizes were struck with 100 fC (5 ps rise, 50 ps fall) on the 10 nodes and 45 pairs by
-`make sizing WORKERS=6`, which writes `doc/strikes_100fc.csv`.
+`make sizing WORKERS=7`, which writes `doc/strikes_100fc.csv`. Two of the 220 runs fail.
 
 | Strike | typ, stored 0 | typ, stored 1 | slow, stored 0 | slow, stored 1 |
 |---|---|---|---|---|
-| N1 Q (binding) | fails | fails | fails | fails |
-| N2 N6 (binding) | recovers | recovers | fails | fails |
+| N1 Q (binding) | fails | recovers | fails | recovers |
 | every other pair and every node | recovers | recovers | recovers | recovers |
 
-The N1 Q runs end with every node on the other value, so the latch has flipped. The N2 N6 runs at
-the slow corner have not flipped, but 2 ns after the strike N9 is still 19% (stored 0, with Q off
-its rail as well) and 12% (stored 1) of the supply away from its rail. N2 N7, the mirror of N1 Q,
-recovers at 100 fC.
+The two N1 Q runs end with every node on the other value, so the latch has flipped. N2 N7, the
+mirror of N1 Q, recovers at 100 fC. N2 N6, which failed at 100 fC at the slow corner on the sizes of
+the second sizing run, now recovers at both corners.
 
 ## Margin of the binding pairs
 
 The least equal charge on both nodes of a binding pair that breaks recovery shows how far the
 chosen sizes are from 45 fC. You rerun it with
 
-    make margin WORKERS=6
+    make margin WORKERS=7
 
-which runs `python -m dnu.seu.margin --workers 6` on the committed schematic and writes
+which runs `python -m dnu.seu.margin --workers 7` on the committed schematic and writes
 `doc/margin_pairs.csv` with both stored values, the lower of the two and the stored value that
 gives it. For each binding pair, corner and stored value it strikes 200 fC first, and
 where that fails it bisects 6 times between 45 and 200 fC (5 ps rise, 50 ps fall), so each result is
@@ -231,13 +309,14 @@ the search assumes that a pair fails at every charge above the least failing one
 
 | Pair | typ, stored 0 | typ, stored 1 | slow, stored 0 | slow, stored 1 |
 |---|---|---|---|---|
-| N1 Q | 47.4 fC | 57.1 fC | 83.8 fC | 78.9 fC |
-| N2 N6 | 154.0 fC | 158.8 fC | 86.2 fC | 100.7 fC |
-| the other 25 binding pairs | above 200 fC | above 200 fC | above 200 fC | above 200 fC |
+| N1 Q | 47.4 fC | 173.4 fC | 62.0 fC | above 200 fC |
+| the other 26 binding pairs, N2 N6 included | above 200 fC | above 200 fC | above 200 fC | above 200 fC |
 
-Note that N1 Q fails from 47.4 fC at the typical corner, stored 0, which is 5% above the test
-charge. At the first sizes it failed from 49.8 fC (typical, stored 1). The extracted netlist adds
-wire capacitance to every node and can move this figure either way.
+Note that N1 Q fails from 47.4 fC at the typical corner, stored 0. That is the lowest result the
+bisection can give, so the least failing charge lies between 45 and 47.4 fC, barely above the test
+charge. On the sizes of the second sizing run the same figure was 47.4 fC as well, and N2 N6 failed
+from 86.2 fC at the slow corner (`make margin WORKERS=6`). The extracted netlist adds wire
+capacitance to every node and can move these figures either way.
 
 ## Strikes on the inverted clocks
 
@@ -246,9 +325,9 @@ Each gate has its own inverted clock (see the table at the top). With the latch 
 inverted clock low opens the PMOS of one gate, and that gate drives 1 into its node. You rerun these
 strikes with
 
-    make clock-strikes WORKERS=6
+    make clock-strikes WORKERS=7
 
-which runs `python -m dnu.seu.clock --workers 6` on the committed schematic and writes
+which runs `python -m dnu.seu.clock --workers 7` on the committed schematic and writes
 `doc/clock_strikes_45fc.csv`. It strikes each inverted clock alone, every pair of them, and each of
 them together with each of the 10 nodes, with 45 fC (5 ps rise, 50 ps fall), D opposite to the
 stored value, at both corners and both stored values (200 runs). A node at 1 before the strike
@@ -256,10 +335,10 @@ sinks to VSS, so the clocks are pulled low. The columns `low_clkb_1` to `low_clk
 lowest level of each clock after the strike.
 
 All 200 runs recover, including the 24 runs of the six pairs of clocks. A struck clock falls to
-about -1.0 V (lowest -0.999 V on `clkb_q`). The widest swing of a node not struck is that of N1
-when `clkb_1` and N8 are struck together, and of N2 for `clkb_2` with N9. At the typical corner,
-stored 1, N1 swings by 1.38 times the supply (column `widest_swing`), and it is back within 10% of
-its rail 2 ns after the strike.
+between -0.841 V and -0.989 V, lowest on `clkb_7` and on `clkb_q`. The widest swing of a node not
+struck is that of N1 when `clkb_1` and N8 are struck together, and of N2 for `clkb_2` with N9. At
+the typical corner, stored 1, N1 swings by 1.324 times the supply (column `widest_swing`), and it
+is back within 10% of its rail 2 ns after the strike.
 
 With one clock inverter for each half (`clkb_a` for the gates into N1 and N7, `clkb_b` for those
 into N2 and Q) and the first sizes, 17 of 92 clock runs failed at 45 fC. A struck half clock opened
@@ -305,45 +384,49 @@ steps, fails the testbench.
 
 The writer is scaled together with its input inverter, and not as the gates alone, because wider
 gates also let CE7 and CE8 pull `dn` further from its rail, so the outcome does not change steadily
-with the gates' width.
+with the gates' width. The gates are drawn at the least finger of 0.30 um, so a writer below its
+own widths can't be drawn. The writer margin and the x0.8 runs measure drive, not a size that can
+be used.
 
 The table was made by `make write` on the chosen sizes.
 
 | Corner | Write | CE7, CE8 margin | Writer margin | N1 (ps) | N2 (ps) | Q (ps) | Settled (ps) | 1 ns pulse, writer |
 |---|---|---|---|---|---|---|---|---|
-| `typ_1p20V_25C` | 1 over 0 | 2.38 | at least 2.47 (writer at the kit's least width) | 195 | 194 | 98 | 484 | x1 writes, x0.8 writes |
-| `typ_1p20V_25C` | 0 over 1 | 3.22 | at least 2.47 (writer at the kit's least width) | 240 | 240 | 136 | 405 | x1 writes, x0.8 writes |
-| `slow_1p08V_125C` | 1 over 0 | 1.19 | 1.53 | 348 | 346 | 157 | 860 | x1 writes, x0.8 writes |
-| `slow_1p08V_125C` | 0 over 1 | 1.80 | 2.00 | 379 | 378 | 208 | 650 | x1 writes, x0.8 writes |
+| `typ_1p20V_25C` | 1 over 0 | 3.62 | at least 2.00 (writer at the kit's least width) | 243 | 243 | 131 | 459 | x1 writes, x0.8 writes |
+| `typ_1p20V_25C` | 0 over 1 | 4.52 | at least 2.00 (writer at the kit's least width) | 328 | 328 | 210 | 525 | x1 writes, x0.8 writes |
+| `slow_1p08V_125C` | 1 over 0 | 1.84 | at least 2.00 (writer at the kit's least width) | 395 | 394 | 212 | 725 | x1 writes, x0.8 writes |
+| `slow_1p08V_125C` | 0 over 1 | 1.82 | 1.28 | 518 | 518 | 330 | 815 | x1 writes, x0.8 writes |
 
 The 1 ns pulse writes at both corners and both data values, with the writer at its own widths and
-at 0.8 of them. At the typical corner the write still completes with the narrowest writer finger
-at 0.15 um, so the writer margin there is a bound. Writing a 1 at the slow corner is the tight case.
-CE7 and CE8 can grow by only 19% and the writer can shrink only to 1/1.53 of its widths before N6
-is left below its band (0.967 V against 0.972 V at the end of the pulse). Note that the doubled CE7
-and CE8 considered for strike recovery would therefore not write at that corner. At the first sizes
-(56 devices, one clock inverter for each half) the last node settled 1746 ps after D at the slow
-corner when writing a 0, and the 1 ns pulse wrote only a 1 at the typical corner (`make write` with
-a 2 ns pulse on those sizes).
+at 0.8 of them. In three of the four cases the write still completes with the narrowest writer
+finger (the gates) at 0.15 um, half its drawn width, so the writer margin there is a bound. Writing
+a 0 at the slow corner is the tight case. There the writer can shrink only to 1/1.28 of its widths.
+At 0.771 of them Q is left below its band at the end of the pulse (0.968 V against 0.972 V). CE7
+and CE8 can grow by 84% when writing a 1 and by 82% when writing a 0 at the slow corner, so CE7 and
+CE8 at twice their widths would not write there.
 
 ## Open items
 
-With the chosen sizes, no binding node or pair and no clock strike fails at 45 fC on the schematic,
-and the 1 ns pulse writes. These stay open on the pending list:
+With the chosen sizes, no node, binding pair or stretch pair and no clock strike fails at 45 fC on
+the schematic, and the 1 ns pulse writes. The same runs on the extracted netlist are not made yet,
+because the latch is not drawn. These stay open on the pending list:
 
 | Item | Result |
 |---|---|
-| N1 Q at 100 fC | fails at both corners and both stored values |
-| N2 N6 at 100 fC | fails at the slow corner, both stored values |
-| N1 Q margin | fails from 47.4 fC at the typical corner, stored 0 |
+| N1 Q at 100 fC | fails at both corners with stored 0, recovers with stored 1 |
+| N1 Q margin | fails from 47.4 fC at the typical corner and 62.0 fC at the slow corner, both stored 0 |
 
 ## Run times
 
+The third sizing run, 13 size sets at 45 fC and the chosen one at 100 fC (5,460 strike runs, 104
+write runs and 220 runs at 100 fC with 7 workers), took 1,159 s (`make sizing WORKERS=7`). One size
+set took about 86 s, of which its 420 strike runs took 76 to 93 s, and the 100 fC runs took 40 s.
+The clock strikes (200 runs) took 37 s (`make clock-strikes WORKERS=7`), and the margin search (108
+searches, 7 at once) took 26 s (`make margin WORKERS=7`). These were measured on a machine of 8
+cores shared with other work. The write bench's time was not logged in that run. A rerun of
+`make write` (4 cases, 4 at once) on the same committed sizes, on the same machine with little
+other load, took 30 s and gave the same table.
+
 One strike run of the schematic (3 ns window, one ngspice thread) took 1.5 to 1.6 s on an otherwise
-quiet machine, timed around the Python call for N1 Q and for N8 with `clkb_1` at both corners. One
-size set (420 strike runs and 8 write runs with 6 workers) took about 105 s. The whole sizing run,
-20 size sets at 45 fC and the chosen one at 100 fC (8,400 strike runs, 160 write runs and 220 runs
-at 100 fC), took 2,187 s (`make sizing WORKERS=6`). The clock strikes (200 runs) took 41 s
-(`make clock-strikes WORKERS=6`), the margin search (108 searches, 6 at once) took 37 s
-(`make margin WORKERS=6`), and the write bench (4 cases, 4 at once) took 22 s (`make write`). They
-were measured on a machine of 8 cores shared with other work.
+quiet machine, timed around the Python call for N1 Q and for N8 with `clkb_1` at both corners on the
+sizes of the second sizing run. It was not timed again on the present sizes.
