@@ -390,7 +390,7 @@ router on ``dnu_cgcelem2_1`` or a Verilog simulation.
      - The plan's "succeeds with margin" is now a requirement: at both corners and both data values a
        1 ns CLK pulse writes, and still does with the writer (the four gates and the input
        inverter) at 0.8 of its width. The sizing run holds every size set to it, starting with the
-       writer at twice the plan's width
+       input inverter at twice the plan's width
      - ``make write`` and ``make sizing`` (Hardening of the latch, Write margin and Sizing)
    * - 29
      - The clock-gated C-element's two clock nets can't be wired on Metal1 alone
