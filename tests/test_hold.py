@@ -1,5 +1,7 @@
 """Hold-time bench of the clock-gated C-element"""
 
+import math
+
 import pytest
 
 from dnu.char import hold
@@ -246,3 +248,60 @@ def test_history_in_band_is_more_than_the_window(fine_histories):
     print(f"checking that 11 -> 00 -> 10 stays in band: {found.text()}")
     assert found.seconds is None
     assert found.text() == "more than 0.01 us"
+
+
+LEAKY = hold.Case("settled", "disabled", 0, 0, 0)
+LEAKY_CORNER = spice.extra_corner("ff", 1.08, 125.0)
+LEAKY_WINDOWS_US = (0.05,)
+CHECK_HZ = 1e9
+RATIO_LIMITS = (0.67, 1.5)
+
+
+def forced_deck(corner, case, analysis):
+    """The cell with the case's inputs and Y held by a source halfway from its rail to the band's edge."""
+    vdd = corner.vdd
+    middle = abs(case.held - hold.BAND / 2) * vdd
+    clk = 1 if case.mode == "disabled" else 0
+    lines = [f"* dnu_cgcelem2_1 with Y forced to {middle:g} V at {corner.name}", *spice.model_lines(corner),
+             spice.schematic(hold.SCHEMATIC), f"VDD vdd 0 {vdd:g}", "VSS vss 0 0",
+             f"VA a 0 {case.a * vdd:g}", f"VB b 0 {case.b * vdd:g}", f"VK clk 0 {clk * vdd:g}",
+             f"VY y 0 dc {middle:g} ac 1", "X0 y a b clk vdd vss dnu_cgcelem2_1",
+             ".control", *analysis, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def test_leakage_hold_matches_charge_over_current(tmp_path):
+    """At 1 GHz the PMOS stack's inner nodes no longer follow Y, so C_Y is Y's own capacitance.
+
+    They follow at 100 kHz, where C_Y is 1.36 fF instead of 0.99 fF; both lie inside the limits.
+    """
+    print(f"checking the leakage hold of {LEAKY.describe()} at {LEAKY_CORNER.name} against C_Y * 0.1 VDD / I_leak")
+    assert LEAKY_CORNER in hold.CORNERS
+    vdd = LEAKY_CORNER.vdd
+
+    # time the hold on the bench
+    holds = hold.corner_holds(LEAKY_CORNER, 0.0, str(tmp_path / "bench"), windows=LEAKY_WINDOWS_US,
+                              chosen=[LEAKY])
+    assert len(holds) == 1 and holds[0].resolved, f"bench hold {holds[0].text()} is not a timed hold"
+    bench = holds[0].seconds
+
+    # find the leakage into Y at the middle of its travel
+    leak = spice.run(forced_deck(LEAKY_CORNER, LEAKY, ["op", "let leak = i(vy)", "print leak"]),
+                     str(tmp_path / "op"), ["leak"])["leak"]
+    print(f"current into Y at {abs(LEAKY.held - hold.BAND / 2) * vdd:g} V: {leak:.4g} A")
+    assert leak > 0, "leakage should pull a held 0 up, into Y"
+
+    # find the capacitance on Y where the node is capacitive
+    ac = spice.run(forced_deck(LEAKY_CORNER, LEAKY, [f"ac lin 1 {CHECK_HZ:g} {CHECK_HZ:g}",
+                                                    "let inphase = real(i(vy))", "let quadrature = imag(i(vy))",
+                                                    "print inphase quadrature"]),
+                   str(tmp_path / "ac"), ["inphase", "quadrature"])
+    assert abs(ac["inphase"]) < 0.1 * abs(ac["quadrature"]), f"Y is not capacitive at {CHECK_HZ:g} Hz: {ac}"
+    capacitance = math.hypot(ac["inphase"], ac["quadrature"]) / (2 * math.pi * CHECK_HZ)
+    print(f"capacitance on Y at {CHECK_HZ:g} Hz: {capacitance * 1e15:.4g} fF")
+
+    # compare
+    calculated = capacitance * hold.BAND * vdd / leak
+    ratio = bench / calculated
+    print(f"bench hold {bench * 1e9:.4g} ns, C_Y * 0.1 VDD / I_leak {calculated * 1e9:.4g} ns, ratio {ratio:.3f}")
+    assert RATIO_LIMITS[0] < ratio < RATIO_LIMITS[1]
