@@ -346,6 +346,21 @@ two gates at once, and with an input of CE7 (N6, N8) or of CE8 (N4, N9) struck a
 wrote its node while the struck input held off the C-element that drives it. A clock inverter for
 each gate removes that case.
 
+## Strikes on dn
+
+`dn`, the input inverter's output, drives the four gates. In hold with D equal to the stored value,
+which is the normal state, `dn` holds the value of N1, N2, N7 and Q, and a strike drives it past a
+rail. The gates' devices then see their source beyond the rail and conduct, so all four gates write
+the opposite value at once for as long as the pulse lasts. The same `make clock-strikes` run strikes
+`dn` alone, with each of the 10 nodes and with each of the four inverted clocks, with D equal to the
+stored value, 45 fC, 5 ps rise and 50 ps fall, at both corners and both stored values (60 runs), and
+writes `doc/input_strikes_45fc.csv`, whose `data` column reads `equal`.
+
+All 60 runs recover at the chosen sizes. The study took 55 s together with the clock strikes
+(`make clock-strikes WORKERS=7`). On the 60-device schematic of the second review, with the plan's
+gates and twice its input inverter, `dn` with N4 failed from 97.3 fC at the slow corner (design
+review finding 33), so the pair `dn` N4 and its mirror `dn` N6 join the spacing pairs of the layout.
+
 ## Write margin
 
 While CLK = 1 the input inverter drives `dn`, and the four transmission gates pass it to N1 and N7
@@ -407,8 +422,8 @@ CE8 at twice their widths would not write there.
 
 ## Open items
 
-With the chosen sizes, no node, binding pair or stretch pair and no clock strike fails at 45 fC on
-the schematic, and the 1 ns pulse writes. The same runs on the extracted netlist are not made yet,
+With the chosen sizes, no node, binding pair or stretch pair, no clock strike and no strike on `dn`
+fails at 45 fC on the schematic, and the 1 ns pulse writes. The same runs on the extracted netlist are not made yet,
 because the latch is not drawn. These stay open on the pending list:
 
 | Item | Result |
