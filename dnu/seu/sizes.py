@@ -61,14 +61,20 @@ def fold(width_nm, kind):
     return fingers, fingers * finger
 
 
+def device_line(line):
+    """Fields of one M line, or a failure for a line the reader doesn't know."""
+    match = DEVICE.match(line)
+    if not match:
+        raise SpiceError(f"can't read device line: {line}")
+    return match
+
+
 def devices(text):
     """Names and kinds of the M lines of a schematic, in order."""
     found = []
     for line in text.splitlines():
         if line.startswith("M"):
-            match = DEVICE.match(line)
-            if not match:
-                raise SpiceError(f"can't read device line: {line}")
+            match = device_line(line)
             found.append((match.group(1), match.group(7)))
     return found
 
@@ -93,9 +99,7 @@ def resize(text, groups):
     lines = []
     for line in text.splitlines():
         if line.startswith("M"):
-            match = DEVICE.match(line)
-            if not match:
-                raise SpiceError(f"can't read device line: {line}")
+            match = device_line(line)
             name, kind = match.group(1), match.group(7)
             requested = groups[group_of(name)][0 if kind == "nmos" else 1]
             fingers, total = fold(requested, kind)
