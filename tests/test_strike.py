@@ -294,11 +294,11 @@ def test_every_device_in_one_group(root):
 
 
 def test_resize_to_starting_sizes(root, case):
-    print("checking that the starting sizes give the starting total width of 29.82 um over 60 devices")
+    print("checking that the starting sizes give the starting total width of 37.695 um over 60 devices")
     with open(os.path.join(root, "cells", "dnu_dlhq_1.spice")) as handle:
         text = resize(handle.read(), STARTING)
-    assert total_width(text) == pytest.approx(29.82)
-    assert "MPI dn D VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=4" in text
+    assert total_width(text) == pytest.approx(37.695)
+    assert "MPI dn D VDD VDD sg13_lv_pmos w=3.375u l=0.13u ng=5" in text
     assert "MNC7 clkb_7 CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1" in text
 
 
@@ -401,13 +401,15 @@ def test_passing_set_must_stay_passing_and_narrow():
 
 
 def test_score_counts_binding_clock_and_write_misses():
-    print("checking that the score counts binding, clock and write misses and not stretch misses")
+    print("checking that the score counts binding, clock, write and margin misses and not stretch misses")
     stretch = Result(Run("typ_1p20V_25C", 1, ("N3", "N5"), PULSE), {}, ("N3",), 0.9, {}, {})
     clock = Result(Run("slow_1p08V_125C", 0, ("N3", "clkb_q"), PULSE), {}, ("N3",), 0.9, {}, {})
     written = {("slow_1p08V_125C", 0, 0.8): Outcome(False, ("n1 0.5 V at the end of the pulse",)),
                ("slow_1p08V_125C", 0, 1.0): Outcome(True, ())}
     assert score([result(1, 0.9), stretch, result(0, 0.0)], {}, 30.0) == (1, 30.0)
     assert score([result(1, 0.9), stretch, clock], written, 30.0) == (3, 30.0)
+    # a binding miss at a margin pulse counts, a stretch one doesn't
+    assert score([result(0, 0.0)], {}, 30.0, margin=[result(1, 0.9), stretch]) == (1, 30.0)
 
 
 def test_write_requirement_run_that_fails_raises(tmp_path, case):

@@ -27,18 +27,19 @@ GROUPS = {
     "output": r"M[NP]O",
 }
 
-# starting widths in nm, NMOS then PMOS: the second sizing run's choice, raised
-# to the least contacted finger
+# starting widths in nm, NMOS then PMOS: the third sizing run's choice with CE7,
+# CE8 and the input inverter one rung up, which a probe found to pass the margin
 STARTING = {
-    "plain": (300, 300),
-    "restoring": (840, 1200),
+    "plain": (450, 450),
+    "restoring": (1260, 1800),
     "clock_gated": (300, 300),
     "inverters": (300, 300),
-    "gates": (420, 600),
-    "input": (1480, 2240),
+    "gates": (210, 300),
+    "input": (2220, 3360),
     "clock": (300, 300),
     "output": (740, 1120),
 }
+
 
 DEVICE = re.compile(r"^(M\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_(nmos|pmos))\s+(.*)$")
 

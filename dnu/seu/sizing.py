@@ -17,6 +17,11 @@ SCHEMATIC = "cells/dnu_dlhq_1.spice"
 TEST_PULSE = Pulse(45, 5, 50)
 HEAVY_PULSE = Pulse(100, 5, 50)
 
+# A set passes only with some margin over the test pulse, because a pair that
+# recovers at 45 fC and 50 ps alone failed with 55 ps of fall or 0.3 fF more
+# on N1 (design review 37).
+MARGIN_PULSES = (Pulse(55, 5, 50), Pulse(45, 5, 75))
+
 # groups the search moves, in the order it tries them
 SEARCHED = ("plain", "inverters", "clock_gated", "restoring", "gates", "input", "clock")
 
@@ -50,10 +55,16 @@ def deciding(result):
     return not result.recovered and (clocked(result.run.nodes) or binding(result.run.nodes))
 
 
-def score(results, written, width):
-    """Misses that make a set infeasible (binding, clock and write), and the total width."""
+def score(results, written, width, margin=()):
+    """Misses that make a set infeasible (binding, clock, write and margin), and the total width."""
     failed_writes = sum(1 for outcome in written.values() if not outcome.passed)
-    return (sum(1 for result in results if deciding(result)) + failed_writes, width)
+    failed_margin = sum(1 for result in margin if deciding(result))
+    return (sum(1 for result in results if deciding(result)) + failed_writes + failed_margin, width)
+
+
+def binding_strikes():
+    """The 10 nodes and the 27 binding pairs."""
+    return [nodes for nodes in strikes() if binding(nodes)]
 
 
 def same_sizes(rungs, trial):
@@ -80,9 +91,10 @@ def short_corner(name):
     return "typ" if name.startswith("typ") else "slow"
 
 
-def describe(result):
+def describe(result, pulse=False):
     run = result.run
-    return f"{label(run.nodes)} {short_corner(run.corner)} s{run.stored}"
+    stress = f" {run.pulse.charge_fc:g} fC {run.pulse.fall_ps:g} ps" if pulse else ""
+    return f"{label(run.nodes)} {short_corner(run.corner)} s{run.stored}{stress}"
 
 
 def describe_write(case):
@@ -105,21 +117,29 @@ def try_sizes(root, number, rungs, workers):
     results = campaign(netlist, runs(TEST_PULSE, strikes() + clock_strikes()), folder, workers)
     written = write_bench.requirement(path, os.path.join(folder, "write"), workers)
 
+    # strike the nodes and binding pairs with the margin pulses
+    margin = []
+    for index, pulse in enumerate(MARGIN_PULSES):
+        margin += campaign(netlist, runs(pulse, binding_strikes()), os.path.join(folder, f"margin{index}"), workers)
+
     # count the misses of each kind
     missed = misses(results)
+    margin_missed = [result for result in misses(margin) if deciding(result)]
     failed_writes = [case for case, outcome in written.items() if not outcome.passed]
     row = {"try": number, **{f"{group}_nm": f"{sized[group][0]}/{sized[group][1]}" for group in SEARCHED},
            "total_width_um": f"{width:.3f}",
            "binding_misses": sum(1 for result in missed if binding(result.run.nodes) and not clocked(result.run.nodes)),
            "clock_misses": sum(1 for result in missed if clocked(result.run.nodes)),
            "write_misses": len(failed_writes),
+           "margin_misses": len(margin_missed),
            "stretch_misses": sum(1 for result in missed if not deciding(result)),
-           "runs": len(results) + len(written),
+           "runs": len(results) + len(written) + len(margin),
            "missed": "; ".join([describe(result) for result in missed]
-                               + [describe_write(case) for case in failed_writes])}
-    print(f"try {number}: {row['binding_misses']} binding, {row['clock_misses']} clock, {row['write_misses']} write"
-          f" and {row['stretch_misses']} stretch misses in {row['runs']} runs", flush=True)
-    return row, results, score(results, written, width), sized, text
+                               + [describe_write(case) for case in failed_writes]
+                               + [describe(result, pulse=True) for result in margin_missed])}
+    print(f"try {number}: {row['binding_misses']} binding, {row['clock_misses']} clock, {row['write_misses']} write,"
+          f" {row['margin_misses']} margin and {row['stretch_misses']} stretch misses in {row['runs']} runs", flush=True)
+    return row, results, score(results, written, width, margin), sized, text
 
 
 def search(root, workers):
