@@ -470,5 +470,47 @@ router on ``dnu_cgcelem2_1`` or a Verilog simulation.
        um over 60 devices
      - ``make sizing``, ``tests/test_strike.py`` (the floor and a width just below it)
 
-The fixes of findings 31, 32 and 36, the third sizing run and the five kit cells added to
-``library.abuts`` came after that reading and have had no reading of their own.
+The fixes of findings 31, 32 and 36, the third sizing run, the strikes on ``dn`` and the five kit
+cells added to ``library.abuts`` then had a reading of their own, given only the plan and a
+description of them. It ran strikes on the third run's sizes with longer fall times, added wire
+capacitance on single nodes and on all nodes, D toggling during hold, N1 Q with D equal to the
+stored value, and the hold bench with other clock and input timings. It found 37 and 38. It did not
+run the held-0 bench, writes with slow edges or a load on Q, stretch pairs under the longer fall, the
+fast corner or any extracted netlist, and it measured nothing of the kit's GDS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 16 24 8 24 25
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - The third run's sizes recovered N1 Q only at exactly the test pulse
+     - Schematic, N1 and Q struck with 45 fC, typical corner, stored 0: a 55 ps fall flips the
+       latch (75 ps at the slow corner), and so does 0.3 fF more on N1 with the 50 ps fall. The least
+       failing charge was 47.4 fC, 5% over the test charge, less than the wiring of a drawn N1 can
+       move it
+     - blocks sign-off (the extracted ``dnu_N1_Q`` row would likely fail)
+     - Every size set must also recover every node and binding pair at 55 fC with 50 ps fall and at
+       45 fC with 75 ps fall, at both corners and stored values. A probe found that CE7 and CE8 one
+       rung up (1.26/1.80 um) meet it, and the input inverter one rung up (2.22/3.36 um) then keeps
+       the write requirement. The fourth sizing run starts there
+     - ``make sizing`` (Hardening of the latch, Sizing at 45 fC), ``tests/test_strike.py`` (score
+       with margin misses)
+   * - 38
+     - The held-0 heavy-load row fails with a light load too
+     - Extracted ``dnu_celem2_1``, slow corner, A and B low for 300 ps, then B high: the new 0 is lost
+       with 1 fF as with 300 fF (finding 32), so the row judges the cell's least input overlap as much
+       as its load
+     - cosmetic (the row's name)
+     - None: the row stays as defined, because a C-element must keep a new value after the overlap
+       that the case names, whatever its load, and the cell fails it. The keeper fault planted for
+       finding 25 is caught by the held-1 row
+     - Row ``celem_hold0_heavy_load`` (pending)
+
+The fourth sizing run and the margin of finding 37 came after that reading and have had no reading
+of their own.
