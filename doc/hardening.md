@@ -91,7 +91,7 @@ You rerun the sizing with
 
     make sizing WORKERS=7
 
-which runs `python -m dnu.seu.sizing --workers 7`. A size set is feasible when it passes three sets
+which runs `python -m dnu.seu.sizing --workers 7`. A size set is feasible when it passes four sets
 of runs, each at both corners.
 
 | Runs | Count | Passes when |
@@ -99,6 +99,11 @@ of runs, each at both corners.
 | the 10 nodes and 45 pairs at both stored values, 45 fC, 5 ps rise, 50 ps fall | 220 | every node and binding pair recovers |
 | the 50 clock strikes of Strikes on the inverted clocks at both stored values, same pulse | 200 | every run recovers |
 | one 1 ns CLK pulse for each data value, with the writer at 1 and at 0.8 of its widths | 8 | every run writes, as in Write margin |
+| the 10 nodes and 27 binding pairs at both stored values, at 55 fC with 50 ps fall and at 45 fC with 75 ps fall | 296 | every run recovers |
+
+The last set is a margin over the test pulse. Sizes that recover N1 Q at exactly 45 fC and 50 ps can
+fail with a 55 ps fall, or with 0.3 fF more on N1, which the wiring of the drawn latch will add
+(design review finding 37).
 
 The writer is the four gates (`MNG*`, `MPG*`) and the input inverter (`MPI`, `MNI`). A write run is
 judged by the write bench's own deck and judge, and a run that fails in ngspice, or a latch that
@@ -106,7 +111,8 @@ does not hold the old value before the pulse, stops the search. Such a run never
 recovery or a write.
 
 The run keeps a row for every size set in `doc/sizing_45fc.csv` with each miss named (a strike with
-its corner and stored value, or a write with its data value, corner and writer scale), writes the
+its corner and stored value, and its charge and fall time when it is a margin run, or a write with
+its data value, corner and writer scale), writes the
 node strikes of the chosen set to `doc/strikes_45fc.csv`, strikes the chosen set at 100 fC
 (`doc/strikes_100fc.csv`) and writes the chosen sizes into `cells/dnu_dlhq_1.spice`.
 
@@ -126,17 +132,19 @@ oppose the write, so the search never grows them.
 
 | Group | Devices | Starting NMOS/PMOS W (um) | Searched |
 |---|---|---|---|
-| plain | CE1, CE2, CE5, CE6 | 0.30/0.30 | yes |
+| plain | CE1, CE2, CE5, CE6 | 0.45/0.45 | yes |
 | inverters | INV1, INV2 | 0.30/0.30 | yes |
 | clock-gated | CE3, CE4 | 0.30/0.30 | yes |
-| restoring | CE7, CE8 | 0.84/1.20 | shrink only |
-| gates | the four transmission gates | 0.42/0.60 | yes |
-| input | input inverter | 1.48/2.24 | yes |
+| restoring | CE7, CE8 | 1.26/1.80 | shrink only |
+| gates | the four transmission gates | 0.21/0.30 | yes |
+| input | input inverter | 2.22/3.36 | yes |
 | clock | the four clock inverters | 0.30/0.30 | yes |
 | output | output inverter | 0.74/1.12 | no |
 
-The starting sizes are the chosen sizes of the second sizing run with every width below 0.30 um
-raised to 0.30 um. Their total width is 29.820 um.
+The starting sizes are the chosen sizes of the third sizing run with CE7, CE8 and the input inverter
+one rung up. A probe of N1 Q with the margin pulses found that CE7 and CE8 at 1.26/1.80 um recover,
+where growing any other single group did not, and the input inverter at 2.22/3.36 um then keeps
+the write with the writer at 0.8. Their total width is 37.695 um as drawn.
 
 Each searched group moves on a ladder of shares of its starting widths (0.375, 0.5, 0.75, 1, 1.5
 and 2), NMOS and PMOS together. A device wider than one finger allows is folded into equal fingers
@@ -145,8 +153,8 @@ of at most 0.44 um (NMOS) or 0.72 um (PMOS), each a whole number of 5 nm, and a 
 at a time, in the order of the table. It tries shrinking every group before growing any, and grows
 only while the kept set misses. A move whose widths fold to the same devices as the kept set is
 skipped without a try. The groups that start at 0.30/0.30 um can therefore only grow. While the
-kept set misses, a move is kept only when it has fewer misses, counting binding, clock and write
-misses together. Once none misses, a move is kept when none misses and the total width (the sum of
+kept set misses, a move is kept only when it has fewer misses, counting binding, clock, write and
+margin misses together. Once none misses, a move is kept when none misses and the total width (the sum of
 the drawn widths of all 60 devices) is less. The search ends after a pass with no kept move or after
 20 size sets. The least width is therefore the least among the sets on the ladder that the search
 reached, not a global least.
