@@ -143,8 +143,8 @@ oppose the write, so the search never grows them.
 
 The starting sizes are the chosen sizes of the third sizing run with CE7, CE8 and the input inverter
 one rung up. A probe of N1 Q with the margin pulses found that CE7 and CE8 at 1.26/1.80 um recover,
-where growing any other single group did not, and the input inverter at 2.22/3.36 um then keeps
-the write with the writer at 0.8. Their total width is 37.695 um as drawn.
+where growing the plain C-elements, INV1 and INV2, or CE3 and CE4 did not, and the input inverter at
+2.22/3.36 um then keeps the write with the writer at 0.8. Their total width is 37.695 um as drawn.
 
 Each searched group moves on a ladder of shares of its starting widths (0.375, 0.5, 0.75, 1, 1.5
 and 2), NMOS and PMOS together. A device wider than one finger allows is folded into equal fingers
