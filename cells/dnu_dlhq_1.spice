@@ -2,8 +2,8 @@
 .subckt dnu_dlhq_1 Q D CLK VDD VSS
 *.PININFO D:I CLK:I Q:O VDD:B VSS:B
 * input inverter, dn = !D drives the four gates
-MPI dn D VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=4
-MNI dn D VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=4
+MPI dn D VDD VDD sg13_lv_pmos w=3.375u l=0.13u ng=5
+MNI dn D VSS VSS sg13_lv_nmos w=2.22u l=0.13u ng=6
 * clock inverters, one for each gate
 * A struck inverted clock opens only its own gate, because two gates opened
 * by one strike let D write a node while the strike holds off its C-element.
@@ -36,15 +36,15 @@ MNV1 N3 N1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 MPV2 N5 N2 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 MNV2 N5 N2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 * CE1, N4 from N1 and nq
-MP1A ce1p N1 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
-MP1B N4 nq ce1p VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
-MN1B N4 nq ce1n VSS sg13_lv_nmos w=0.60u l=0.13u ng=2
-MN1A ce1n N1 VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=2
+MP1A ce1p N1 VDD VDD sg13_lv_pmos w=0.34u l=0.13u ng=1
+MP1B N4 nq ce1p VDD sg13_lv_pmos w=0.34u l=0.13u ng=1
+MN1B N4 nq ce1n VSS sg13_lv_nmos w=0.34u l=0.13u ng=1
+MN1A ce1n N1 VSS VSS sg13_lv_nmos w=0.34u l=0.13u ng=1
 * CE2, N6 from N2 and N7
-MP2A ce2p N2 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
-MP2B N6 N7 ce2p VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
-MN2B N6 N7 ce2n VSS sg13_lv_nmos w=0.60u l=0.13u ng=2
-MN2A ce2n N2 VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=2
+MP2A ce2p N2 VDD VDD sg13_lv_pmos w=0.34u l=0.13u ng=1
+MP2B N6 N7 ce2p VDD sg13_lv_pmos w=0.34u l=0.13u ng=1
+MN2B N6 N7 ce2n VSS sg13_lv_nmos w=0.34u l=0.13u ng=1
+MN2A ce2n N2 VSS VSS sg13_lv_nmos w=0.34u l=0.13u ng=1
 * CE3, clock-gated, N7 from N3 and N4
 MP3C ce3pc CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 MP3A ce3p N3 ce3pc VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
@@ -60,25 +60,25 @@ MN4B nq N6 ce4n VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 MN4A ce4n N5 ce4nc VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 MN4C ce4nc clkb_q VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 * CE5, N8 from N7 and nq
-MP5A ce5p N7 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
-MP5B N8 nq ce5p VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
-MN5B N8 nq ce5n VSS sg13_lv_nmos w=0.60u l=0.13u ng=2
-MN5A ce5n N7 VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=2
+MP5A ce5p N7 VDD VDD sg13_lv_pmos w=0.34u l=0.13u ng=1
+MP5B N8 nq ce5p VDD sg13_lv_pmos w=0.34u l=0.13u ng=1
+MN5B N8 nq ce5n VSS sg13_lv_nmos w=0.34u l=0.13u ng=1
+MN5A ce5n N7 VSS VSS sg13_lv_nmos w=0.34u l=0.13u ng=1
 * CE6, N9 from N7 and nq
-MP6A ce6p N7 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
-MP6B N9 nq ce6p VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
-MN6B N9 nq ce6n VSS sg13_lv_nmos w=0.60u l=0.13u ng=2
-MN6A ce6n N7 VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=2
+MP6A ce6p N7 VDD VDD sg13_lv_pmos w=0.34u l=0.13u ng=1
+MP6B N9 nq ce6p VDD sg13_lv_pmos w=0.34u l=0.13u ng=1
+MN6B N9 nq ce6n VSS sg13_lv_nmos w=0.34u l=0.13u ng=1
+MN6A ce6n N7 VSS VSS sg13_lv_nmos w=0.34u l=0.13u ng=1
 * CE7, N1 from N6 and N8
-MP7A ce7p N6 VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=2
-MP7B N1 N8 ce7p VDD sg13_lv_pmos w=1.20u l=0.13u ng=2
-MN7B N1 N8 ce7n VSS sg13_lv_nmos w=0.84u l=0.13u ng=2
-MN7A ce7n N6 VSS VSS sg13_lv_nmos w=0.84u l=0.13u ng=2
+MP7A ce7p N6 VDD VDD sg13_lv_pmos w=1.80u l=0.13u ng=3
+MP7B N1 N8 ce7p VDD sg13_lv_pmos w=1.80u l=0.13u ng=3
+MN7B N1 N8 ce7n VSS sg13_lv_nmos w=1.26u l=0.13u ng=3
+MN7A ce7n N6 VSS VSS sg13_lv_nmos w=1.26u l=0.13u ng=3
 * CE8, N2 from N4 and N9
-MP8A ce8p N4 VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=2
-MP8B N2 N9 ce8p VDD sg13_lv_pmos w=1.20u l=0.13u ng=2
-MN8B N2 N9 ce8n VSS sg13_lv_nmos w=0.84u l=0.13u ng=2
-MN8A ce8n N4 VSS VSS sg13_lv_nmos w=0.84u l=0.13u ng=2
+MP8A ce8p N4 VDD VDD sg13_lv_pmos w=1.80u l=0.13u ng=3
+MP8B N2 N9 ce8p VDD sg13_lv_pmos w=1.80u l=0.13u ng=3
+MN8B N2 N9 ce8n VSS sg13_lv_nmos w=1.26u l=0.13u ng=3
+MN8A ce8n N4 VSS VSS sg13_lv_nmos w=1.26u l=0.13u ng=3
 * output inverter, Q = !nq
 MPO Q nq VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=2
 MNO Q nq VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=2
