@@ -159,9 +159,69 @@ the drawn widths of all 60 devices) is less. The search ends after a pass with n
 20 size sets. The least width is therefore the least among the sets on the ladder that the search
 reached, not a global least.
 
-### Third sizing run
+### Fourth sizing run
 
 The table was made by `make sizing WORKERS=7` from the starting sizes above.
+
+| Try | Plain | Inverters | Clock-gated | Restoring | Gates | Input | Clock | Total W (um) | Binding | Clock | Write | Margin | Kept | Misses |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 0.45/0.45 | 0.30/0.30 | 0.30/0.30 | 1.26/1.80 | 0.21/0.30 | 2.22/3.36 | 0.30/0.30 | 37.695 | 0 | 0 | 0 | 0 | start |  |
+| 2 | 0.34/0.34 | 0.30/0.30 | 0.30/0.30 | 1.26/1.80 | 0.21/0.30 | 2.22/3.36 | 0.30/0.30 | 34.735 | 0 | 0 | 0 | 0 | yes |  |
+| 3 | 0.34/0.34 | 0.30/0.30 | 0.30/0.30 | 0.945/1.35 | 0.21/0.30 | 2.22/3.36 | 0.30/0.30 | 31.675 | 0 | 0 | 0 | 3 | no | N1 Q typ s0 55 fC 50 ps; N1 Q typ s0 45 fC 75 ps; N1 Q slow s0 45 fC 75 ps |
+| 4 | 0.34/0.34 | 0.30/0.30 | 0.30/0.30 | 1.26/1.80 | 0.21/0.30 | 1.665/2.52 | 0.30/0.30 | 33.340 | 0 | 0 | 2 | 0 | no | write 1 slow writer x0.8; write 0 slow writer x0.8 |
+| 5 | 0.225/0.225 | 0.30/0.30 | 0.30/0.30 | 1.26/1.80 | 0.21/0.30 | 2.22/3.36 | 0.30/0.30 | 34.095 | 0 | 0 | 1 | 0 | no | write 1 slow writer x0.8 |
+
+Widths are the requested NMOS/PMOS widths in um before folding, "s0" means stored 0, a margin miss
+gives its charge and fall time, and a write miss names the data value, the corner and the writer
+scale. No stretch pair missed in any try. A requested width below 0.30 um is drawn at 0.30 um, so
+the plain C-elements of try 5 are drawn at 0.30/0.30.
+
+The plain C-elements shrank to 0.34/0.34 (try 2), one finger each where 0.45 um NMOS had needed two.
+Shrinking CE7 and CE8 lost the margin on N1 Q (try 3), shrinking the input inverter lost the write
+with the writer at 0.8 at the slow corner (try 4), and the plain C-elements at 0.30 um lost it too
+(try 5), because CE5 and CE6 then release CE7 and CE8 later. The next pass kept no move, and the
+search ended after 5 size sets.
+
+Try 2 is chosen. Every node and binding pair recovers at both corners and both stored values (220
+runs, and no stretch pair fails either), every one of the 200 clock strikes recovers, the 1 ns pulse
+writes in all 8 write runs, and all 296 margin runs recover. Its total width is 34.735 um over 60
+devices. Its sizes are now in the schematic, as drawn below.
+
+| Devices | NMOS W (um) | NMOS fingers | PMOS W (um) | PMOS fingers |
+|---|---|---|---|---|
+| CE1, CE2, CE5, CE6 | 0.34 | 1 | 0.34 | 1 |
+| INV1, INV2 | 0.30 | 1 | 0.30 | 1 |
+| CE3, CE4 (with their clock devices) | 0.30 | 1 | 0.30 | 1 |
+| CE7, CE8 | 1.26 | 3 | 1.80 | 3 |
+| gates | 0.30 | 1 | 0.30 | 1 |
+| input inverter | 2.22 | 6 | 3.375 | 5 |
+| clock inverters | 0.30 | 1 | 0.30 | 1 |
+| output inverter | 0.74 | 2 | 1.12 | 2 |
+
+Every channel is 0.13 um long. The widths are totals over the fingers, and the input inverter's
+PMOS is 3.375 um because five equal fingers of 0.672 um are rounded up to the 5 nm grid.
+
+| Group | Chosen, requested (um) | Limited by |
+|---|---|---|
+| plain | 0.34/0.34 | at 0.225/0.225 (drawn 0.30/0.30) the write with the writer at 0.8 fails a 1 at the slow corner (try 5) |
+| inverters | 0.30/0.30 | the least finger |
+| clock-gated | 0.30/0.30 | the least finger |
+| restoring | 1.26/1.80 | at 0.945/1.35 N1 Q fails the margin runs (try 3) |
+| gates | 0.21/0.30 | the least finger, drawn 0.30/0.30 |
+| input | 2.22/3.36 | at 1.665/2.52 the write with the writer at 0.8 fails at the slow corner (try 4) |
+| clock | 0.30/0.30 | the least finger |
+| output | 0.74/1.12 | not searched |
+
+### Earlier sizing runs
+
+Three earlier sizing runs chose sizes that are no longer used. Their rows are kept in
+`doc/sizing_45fc_third.csv`, `doc/sizing_45fc_second.csv` and `doc/sizing_45fc_first.csv`, with the
+same columns and notation as the table above, less the margin column.
+
+The third sizing run (`make sizing WORKERS=7`) had the 0.30 um least finger but no margin runs. It
+started from the second run's choice raised to the least finger (29.820 um) and chose try 10,
+31.740 um over 60 devices. It was superseded because that set recovered N1 Q only at exactly the
+test pulse (design review finding 37). Its rows are in `doc/sizing_45fc_third.csv`.
 
 | Try | Plain | Inverters | Clock-gated | Restoring | Gates | Input | Clock | Total W (um) | Binding | Clock | Write | Kept | Misses |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -184,48 +244,9 @@ miss names the data value, the corner and the writer scale. No stretch pair miss
 gates at 0.21/0.30 are drawn at 0.30/0.30. A plain NMOS of 0.45 um is past the NMOS finger cap, so
 it is drawn as two fingers of 0.30 um (0.60 um), while the plain PMOS is one finger of 0.45 um.
 
-The starting set missed N1 Q at the typical corner, stored 0 (try 1). No shrink removed that miss
-(tries 2 to 4), and growing the plain C-elements to 0.45/0.45 did (try 5). From then on the kept
-set passed, so no other group was grown. The fourth pass (tries 12 and 13) kept no move, and the
-search ended after 13 size sets, short of its count of 20.
-
-Try 10 is chosen. Every node and binding pair recovers at both corners and both stored values (220
-runs, and no stretch pair fails either), every one of the 200 clock strikes recovers, and the 1 ns
-pulse writes in all 8 write runs. Its total width is 31.740 um over 60 devices, against 29.820 um at
-the start. Its sizes are now in the schematic, as drawn below.
-
-| Devices | NMOS W (um) | NMOS fingers | PMOS W (um) | PMOS fingers |
-|---|---|---|---|---|
-| CE1, CE2, CE5, CE6 | 0.60 | 2 | 0.45 | 1 |
-| INV1, INV2 | 0.30 | 1 | 0.30 | 1 |
-| CE3, CE4 (with their clock devices) | 0.30 | 1 | 0.30 | 1 |
-| CE7, CE8 | 0.84 | 2 | 1.20 | 2 |
-| gates | 0.30 | 1 | 0.30 | 1 |
-| input inverter | 1.48 | 4 | 2.24 | 4 |
-| clock inverters | 0.30 | 1 | 0.30 | 1 |
-| output inverter | 0.74 | 2 | 1.12 | 2 |
-
-Every channel is 0.13 um long. The widths are totals over the fingers.
-
-Every binding miss in the table is on N1 Q with stored 0. The table below gives what held each
-group at its chosen size.
-
-| Group | Chosen, requested (um) | Limited by |
-|---|---|---|
-| plain | 0.45/0.45 | at 0.30/0.30 N1 Q fails at the typical corner, stored 0 (tries 1 and 12) |
-| inverters | 0.30/0.30 | the least finger, and not grown, because the kept set passed from try 5 on |
-| clock-gated | 0.30/0.30 | the least finger, and not grown, as for the inverters |
-| restoring | 0.84/1.20 | at 0.63/0.90 N1 Q fails at both corners, stored 0 (tries 2, 6, 9 and 13) |
-| gates | 0.21/0.30 | the least finger, drawn 0.30/0.30, and the next rung down folds to the same devices |
-| input | 1.48/2.24 | at 1.11/1.68 the 1 ns pulse with the writer at 0.8 of its widths does not write a 0 at the slow corner (tries 4, 8 and 11) |
-| clock | 0.30/0.30 | the least finger, and not grown, as for the inverters |
-| output | 0.74/1.12 | not searched |
-
-### Earlier sizing runs
-
-Two earlier sizing runs chose sizes that are no longer used. Their rows are kept in
-`doc/sizing_45fc_second.csv` and `doc/sizing_45fc_first.csv`, with the same columns and notation as
-the table above.
+In that run the starting set missed N1 Q at the typical corner, stored 0, and growing the plain
+C-elements to 0.45/0.45 cured it (try 5). It chose gates of 0.21/0.30 (drawn 0.30/0.30), CE7 and
+CE8 at 0.84/1.20 and the input inverter at 1.48/2.24 um.
 
 The second sizing run (`make sizing WORKERS=6`) searched the same groups with the same ladder and
 rules, but with the kit's 0.15 um as the least finger. It started from the first run's choice with
@@ -290,16 +311,16 @@ No stretch pair missed in either earlier run.
 ## Strikes at 100 fC
 
 The chosen sizes were struck with 100 fC (5 ps rise, 50 ps fall) on the 10 nodes and 45 pairs by
-`make sizing WORKERS=7`, which writes `doc/strikes_100fc.csv`. Two of the 220 runs fail.
+`make sizing WORKERS=7`, which writes `doc/strikes_100fc.csv`. One of the 220 runs fails.
 
 | Strike | typ, stored 0 | typ, stored 1 | slow, stored 0 | slow, stored 1 |
 |---|---|---|---|---|
-| N1 Q (binding) | fails | recovers | fails | recovers |
+| N1 Q (binding) | fails | recovers | recovers | recovers |
 | every other pair and every node | recovers | recovers | recovers | recovers |
 
-The two N1 Q runs end with every node on the other value, so the latch has flipped. N2 N7, the
-mirror of N1 Q, recovers at 100 fC. N2 N6, which failed at 100 fC at the slow corner on the sizes of
-the second sizing run, now recovers at both corners.
+The N1 Q run ends with every node on the other value, so the latch has flipped. N2 N7, the mirror
+of N1 Q, recovers at 100 fC. On the third run's sizes N1 Q failed at 100 fC at both corners, stored
+0, and on the second run's sizes N2 N6 failed at the slow corner.
 
 ## Margin of the binding pairs
 
@@ -317,14 +338,14 @@ the search assumes that a pair fails at every charge above the least failing one
 
 | Pair | typ, stored 0 | typ, stored 1 | slow, stored 0 | slow, stored 1 |
 |---|---|---|---|---|
-| N1 Q | 47.4 fC | 173.4 fC | 62.0 fC | above 200 fC |
-| the other 26 binding pairs, N2 N6 included | above 200 fC | above 200 fC | above 200 fC | above 200 fC |
+| N1 Q | 78.9 fC | above 200 fC | 115.2 fC | above 200 fC |
+| N2 N6 | above 200 fC | above 200 fC | 180.6 fC | above 200 fC |
+| the other 25 binding pairs | above 200 fC | above 200 fC | above 200 fC | above 200 fC |
 
-Note that N1 Q fails from 47.4 fC at the typical corner, stored 0. That is the lowest result the
-bisection can give, so the least failing charge lies between 45 and 47.4 fC, barely above the test
-charge. On the sizes of the second sizing run the same figure was 47.4 fC as well, and N2 N6 failed
-from 86.2 fC at the slow corner (`make margin WORKERS=6`). The extracted netlist adds wire
-capacitance to every node and can move these figures either way.
+N1 Q fails from 78.9 fC at the typical corner, stored 0, 75% over the test charge. On the third
+run's sizes the same figure was 47.4 fC, the lowest result the bisection can give, and it was the
+reason for the margin runs of the sizing. The extracted netlist adds wire capacitance to every node
+and can move these figures either way.
 
 ## Strikes on the inverted clocks
 
@@ -343,10 +364,10 @@ sinks to VSS, so the clocks are pulled low. The columns `low_clkb_1` to `low_clk
 lowest level of each clock after the strike.
 
 All 200 runs recover, including the 24 runs of the six pairs of clocks. A struck clock falls to
-between -0.841 V and -0.989 V, lowest on `clkb_7` and on `clkb_q`. The widest swing of a node not
-struck is that of N1 when `clkb_1` and N8 are struck together, and of N2 for `clkb_2` with N9. At
-the typical corner, stored 1, N1 swings by 1.324 times the supply (column `widest_swing`), and it
-is back within 10% of its rail 2 ns after the strike.
+between -0.841 V (`clkb_2`) and -0.989 V (`clkb_7`). The widest swing of a node not struck is that
+of N1 when `clkb_1` and N8 are struck together: at the typical corner, stored 1, N1 swings by 1.373
+times the supply (column `widest_swing`), and it is back within 10% of its rail 2 ns after the
+strike.
 
 With one clock inverter for each half (`clkb_a` for the gates into N1 and N7, `clkb_b` for those
 into N2 and Q) and the first sizes, 17 of 92 clock runs failed at 45 fC. A struck half clock opened
@@ -364,8 +385,8 @@ the opposite value at once for as long as the pulse lasts. The same `make clock-
 stored value, 45 fC, 5 ps rise and 50 ps fall, at both corners and both stored values (60 runs), and
 writes `doc/input_strikes_45fc.csv`, whose `data` column reads `equal`.
 
-All 60 runs recover at the chosen sizes. The study took 55 s together with the clock strikes
-(`make clock-strikes WORKERS=7`). On the 60-device schematic of the second review, with the plan's
+All 60 runs recover at the chosen sizes. The widest swing of a node not struck is 1.065 times the
+supply, on N3. The study took 54 s together with the clock strikes (`make clock-strikes WORKERS=7`). On the 60-device schematic of the second review, with the plan's
 gates and twice its input inverter, `dn` with N4 failed from 97.3 fC at the slow corner (design
 review finding 33), so the pair `dn` N4 and its mirror `dn` N6 join the spacing pairs of the layout.
 
@@ -415,40 +436,37 @@ The table was made by `make write` on the chosen sizes.
 
 | Corner | Write | CE7, CE8 margin | Writer margin | N1 (ps) | N2 (ps) | Q (ps) | Settled (ps) | 1 ns pulse, writer |
 |---|---|---|---|---|---|---|---|---|
-| `typ_1p20V_25C` | 1 over 0 | 3.62 | at least 2.00 (writer at the kit's least width) | 243 | 243 | 131 | 459 | x1 writes, x0.8 writes |
-| `typ_1p20V_25C` | 0 over 1 | 4.52 | at least 2.00 (writer at the kit's least width) | 328 | 328 | 210 | 525 | x1 writes, x0.8 writes |
-| `slow_1p08V_125C` | 1 over 0 | 1.84 | at least 2.00 (writer at the kit's least width) | 395 | 394 | 212 | 725 | x1 writes, x0.8 writes |
-| `slow_1p08V_125C` | 0 over 1 | 1.82 | 1.28 | 518 | 518 | 330 | 815 | x1 writes, x0.8 writes |
+| `typ_1p20V_25C` | 1 over 0 | 2.22 | at least 2.00 (writer at the kit's least width) | 254 | 254 | 103 | 565 | x1 writes, x0.8 writes |
+| `typ_1p20V_25C` | 0 over 1 | 2.90 | at least 2.00 (writer at the kit's least width) | 321 | 321 | 158 | 535 | x1 writes, x0.8 writes |
+| `slow_1p08V_125C` | 1 over 0 | 1.19 | 1.45 | 407 | 407 | 166 | 884 | x1 writes, x0.8 writes |
+| `slow_1p08V_125C` | 0 over 1 | 1.32 | 1.30 | 502 | 502 | 250 | 847 | x1 writes, x0.8 writes |
 
 The 1 ns pulse writes at both corners and both data values, with the writer at its own widths and
-at 0.8 of them. In three of the four cases the write still completes with the narrowest writer
-finger (the gates) at 0.15 um, half its drawn width, so the writer margin there is a bound. Writing
-a 0 at the slow corner is the tight case. There the writer can shrink only to 1/1.28 of its widths.
-At 0.771 of them Q is left below its band at the end of the pulse (0.968 V against 0.972 V). CE7
-and CE8 can grow by 84% when writing a 1 and by 82% when writing a 0 at the slow corner, so CE7 and
-CE8 at twice their widths would not write there.
+at 0.8 of them. At the typical corner the write still completes with the narrowest writer finger
+(the gates) at 0.15 um, half its drawn width, so the writer margin there is a bound. The slow corner
+is the tight case, where the writer can shrink only to 1/1.45 (writing a 1) and 1/1.30 (writing a
+0) of its widths, and CE7 and CE8 can grow by only 19% and 32%. The last node settles 884 ps after D
+at the slow corner, so the latch's least clock pulse there is close to 1 ns.
 
 ## Open items
 
 With the chosen sizes, no node, binding pair or stretch pair, no clock strike and no strike on `dn`
-fails at 45 fC on the schematic, and the 1 ns pulse writes. The same runs on the extracted netlist are not made yet,
-because the latch is not drawn. These stay open on the pending list:
+fails at 45 fC on the schematic, no node or binding pair fails the margin runs, and the 1 ns pulse
+writes. The same runs on the extracted netlist are not made yet, because the latch is not drawn. These stay open on the pending list:
 
 | Item | Result |
 |---|---|
-| N1 Q at 100 fC | fails at both corners with stored 0, recovers with stored 1 |
-| N1 Q margin | fails from 47.4 fC at the typical corner and 62.0 fC at the slow corner, both stored 0 |
+| N1 Q at 100 fC | fails at the typical corner with stored 0, recovers otherwise |
+| N1 Q margin | fails from 78.9 fC at the typical corner and 115.2 fC at the slow corner, both stored 0 |
 
 ## Run times
 
-The third sizing run, 13 size sets at 45 fC and the chosen one at 100 fC (5,460 strike runs, 104
-write runs and 220 runs at 100 fC with 7 workers), took 1,159 s (`make sizing WORKERS=7`). One size
-set took about 86 s, of which its 420 strike runs took 76 to 93 s, and the 100 fC runs took 40 s.
-The clock strikes (200 runs) took 37 s (`make clock-strikes WORKERS=7`), and the margin search (108
-searches, 7 at once) took 26 s (`make margin WORKERS=7`). These were measured on a machine of 8
-cores shared with other work. The write bench's time was not logged in that run. A rerun of
-`make write` (4 cases, 4 at once) on the same committed sizes, on the same machine with little
-other load, took 30 s and gave the same table.
+The fourth sizing run, 5 size sets (each 716 strike runs and 8 write runs with 7 workers) and the
+chosen one at 100 fC (220 runs), took 764 s (`make sizing WORKERS=7`), about 2.4 minutes a size set.
+The clock and `dn` strikes (260 runs) took 54 s (`make clock-strikes WORKERS=7`), and the margin
+search (108 searches, 7 at once) took 30 s (`make margin WORKERS=7`). These were measured on a
+machine of 8 cores with no other large work running. The write bench's time was not logged. The
+third sizing run, 13 size sets with no margin runs, took 1,159 s.
 
 One strike run of the schematic (3 ns window, one ngspice thread) took 1.5 to 1.6 s on an otherwise
 quiet machine, timed around the Python call for N1 Q and for N8 with `clkb_1` at both corners on the
