@@ -498,9 +498,10 @@ fast corner or any extracted netlist, and it measured nothing of the kit's GDS.
      - Every size set must also recover every node and binding pair at 55 fC with 50 ps fall and at
        45 fC with 75 ps fall, at both corners and stored values. A probe found that CE7 and CE8 one
        rung up (1.26/1.80 um) meet it, and the input inverter one rung up (2.22/3.36 um) then keeps
-       the write requirement. The fourth sizing run starts there
-     - ``make sizing`` (Hardening of the latch, Sizing at 45 fC), ``tests/test_strike.py`` (score
-       with margin misses)
+       the write requirement. The fourth sizing run started there and chose 34.735 um; N1 Q now
+       fails from 78.9 fC (typical) and 115.2 fC (slow)
+     - ``make sizing`` and ``make margin`` (Hardening of the latch, Sizing at 45 fC and Margin of the
+       binding pairs), ``tests/test_strike.py`` (score with margin misses)
    * - 38
      - The held-0 heavy-load row fails with a light load too
      - Extracted ``dnu_celem2_1``, slow corner, A and B low for 300 ps, then B high: the new 0 is lost
