@@ -389,8 +389,9 @@ router on ``dnu_cgcelem2_1`` or a Verilog simulation.
      - blocks sign-off (timing)
      - The plan's "succeeds with margin" is now a requirement: at both corners and both data values a
        1 ns CLK pulse writes, and still does with the writer (the four gates and the input
-       inverter) at 0.8 of its width. The sizing run holds every size set to it, starting with the
-       input inverter at twice the plan's width
+       inverter) at 0.8 of its width. The sizing run holds every size set to it. The chosen input
+       inverter is three times the plan's width (2.22/3.375 um), and the last node settles 884 ps
+       after D at the slow corner
      - ``make write`` and ``make sizing`` (Hardening of the latch, Write margin and Sizing)
    * - 29
      - The clock-gated C-element's two clock nets can't be wired on Metal1 alone
