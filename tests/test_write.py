@@ -154,7 +154,9 @@ def test_scaling_reads_widths_from_the_schematic():
     for name in ("XMNG1", "XMPGQ", "XMNI"):
         width = float(re.search(rf"(?m)^{name} .*?w=([0-9.]+)u", text).group(1))
         assert re.search(rf"(?m)^{name} .*w={width * 0.5:.6g}u ", scaled)
-    assert re.search(r"(?m)^XMN7A .*w=0.84u", scaled)
+    # devices outside the writer keep their committed widths
+    restoring = re.search(r"(?m)^XMN7A .*?(w=[0-9.]+u)", text).group(1)
+    assert re.search(rf"(?m)^XMN7A .*{restoring} ", scaled)
 
 
 @pytest.mark.parametrize("name,message", [("latch_garbled_width.spice", "can't read the width"),
