@@ -1,6 +1,7 @@
 """Hold-time bench of the clock-gated C-element"""
 
 import math
+import re
 
 import pytest
 
@@ -304,4 +305,90 @@ def test_leakage_hold_matches_charge_over_current(tmp_path):
     calculated = capacitance * hold.BAND * vdd / leak
     ratio = bench / calculated
     print(f"bench hold {bench * 1e9:.4g} ns, C_Y * 0.1 VDD / I_leak {calculated * 1e9:.4g} ns, ratio {ratio:.3f}")
+    assert RATIO_LIMITS[0] < ratio < RATIO_LIMITS[1]
+
+
+SHARED = hold.histories()[0]
+SHARE_CORNER = spice.CORNERS["typ_1p20V_25C"]
+
+
+def sharing_deck(corner, case):
+    """The bench's copy of the history, with the levels of pa and Y before B falls and at the end of the span."""
+    stop = hold.WINDOWS_US[0] * 1e3
+    step = stop / hold.POINTS
+    last = stop - step
+    lines = [f"* levels of pa and Y in {case.inputs} at {corner.name}", *spice.model_lines(corner),
+             spice.schematic(hold.SCHEMATIC), f"VDD vdd 0 {corner.vdd:g}", "VSS vss 0 0",
+             *hold.copy_lines(0, case, corner, 0.0),
+             f".meas tran pa_before find v(x0.pa) at={case.checked:g}n",
+             f".meas tran y_before find v(y0) at={case.checked:g}n",
+             f".meas tran pa_after find v(x0.pa) at={last:g}n",
+             f".meas tran y_after find v(y0) at={last:g}n",
+             f".tran {step:g}n {stop:g}n 0 {step:g}n", ".end", ""]
+    return "\n".join(lines)
+
+
+def tapped_deck(corner, levels, driven):
+    """The cell with pa brought out as a pin, A = B = 1, CLK = 0, and Y and pa forced to their levels.
+
+    Only the source on the driven node carries the small signal; the other holds its node still.
+    """
+    vdd = corner.vdd
+    text, count = re.subn(r"(?mi)^(\.subckt\s+dnu_cgcelem2_1\s.*)$", r"\1 pa", spice.schematic(hold.SCHEMATIC))
+    assert count == 1, "the schematic should hold one dnu_cgcelem2_1 subcircuit"
+    lines = [f"* dnu_cgcelem2_1 with {driven} driven at {CHECK_HZ:g} Hz at {corner.name}", *spice.model_lines(corner),
+             text, f"VDD vdd 0 {vdd:g}", "VSS vss 0 0", f"VA a 0 {vdd:g}", f"VB b 0 {vdd:g}", "VK clk 0 0",
+             f"VY y 0 dc {levels['y']:g} ac {int(driven == 'y')}",
+             f"VPA pa 0 dc {levels['pa']:g} ac {int(driven == 'pa')}",
+             "X0 y a b clk vdd vss pa dnu_cgcelem2_1",
+             ".control", f"ac lin 1 {CHECK_HZ:g} {CHECK_HZ:g}", f"let inphase = real(i(v{driven}))",
+             f"let quadrature = imag(i(v{driven}))", "print inphase quadrature", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="bench move 0.330 V (27.5 % of VDD) against VDD * C_pa / (C_pa + C_Y) = 0.525 V "
+                          "(C_pa 1.38 fF at 1.43 V, C_Y 1.78 fF), ratio 0.628, below 0.67")
+def test_charge_sharing_matches_capacitance_ratio(tmp_path):
+    """Y's move when B falls against VDD * C_pa / (C_pa + C_Y), the capacitances taken just before B falls.
+
+    With A = B = 1 the NMOS stack drives Y, so the current into Y has a large in-phase part, the
+    stack's conductance; the capacitance is read from the quadrature part alone.
+    """
+    print(f"checking the charge-sharing move of Y in {SHARED.inputs} at {SHARE_CORNER.name}, no load, "
+          f"against VDD * C_pa / (C_pa + C_Y)")
+    assert SHARE_CORNER in hold.PEAK_CORNERS and 0.0 in hold.PEAK_LOADS_FF
+    vdd = SHARE_CORNER.vdd
+
+    # take the move from the bench
+    peaks = hold.corner_peaks(SHARE_CORNER, (0.0,), str(tmp_path / "bench"))
+    found = [item for item in peaks if item.case == SHARED]
+    assert len(found) == 1, f"the bench gave {len(found)} peaks for {SHARED.inputs}"
+    bench = found[0].share * vdd
+
+    # find the levels of pa and Y just before B falls
+    levels = spice.run(sharing_deck(SHARE_CORNER, SHARED), str(tmp_path / "levels"),
+                       ["pa_before", "y_before", "pa_after", "y_after"])
+    print(f"before B falls: pa {levels['pa_before']:.4g} V, Y {levels['y_before']:.4g} V; "
+          f"at the end of the span: pa {levels['pa_after']:.4g} V, Y {levels['y_after']:.4g} V")
+    if not levels["pa_before"] > (1 - hold.BAND) * vdd or not abs(levels["y_before"]) < hold.BAND * vdd:
+        pytest.fail(f"the copy is not in the state to check, pa near VDD and Y at 0: {levels}")
+
+    # find the capacitances of pa and Y at those levels
+    forced = {"pa": levels["pa_before"], "y": levels["y_before"]}
+    capacitances = {}
+    for node in ("pa", "y"):
+        ac = spice.run(tapped_deck(SHARE_CORNER, forced, node), str(tmp_path / f"ac_{node}"),
+                       ["inphase", "quadrature"])
+        if not ac["quadrature"] < 0:
+            pytest.fail(f"{node} is not capacitive at {CHECK_HZ:g} Hz: {ac}")
+        capacitances[node] = -ac["quadrature"] / (2 * math.pi * CHECK_HZ)
+        print(f"{node} at {forced[node]:.4g} V: {capacitances[node] * 1e15:.4g} fF, "
+              f"in-phase conductance {abs(ac['inphase']) * 1e6:.4g} uS")
+
+    # compare
+    calculated = vdd * capacitances["pa"] / (capacitances["pa"] + capacitances["y"])
+    ratio = bench / calculated
+    print(f"bench move {bench:.4g} V ({found[0].share:.1%} of VDD), VDD * C_pa / (C_pa + C_Y) {calculated:.4g} V, "
+          f"ratio {ratio:.3f}")
     assert RATIO_LIMITS[0] < ratio < RATIO_LIMITS[1]
