@@ -9,14 +9,16 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 from dnu.seu import spice
+from dnu.seu.strike import STORED_ONE
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 SCHEMATIC = os.path.join(ROOT, "cells", "dnu_dlhq_1.spice")
 FOLDER = os.path.join(ROOT, "build", "write")
 
-# stored nodes that take the inverse of D, and those that take D
-INVERTED = ("n1", "n2", "n7", "nq")
-FOLLOWING = ("n3", "n4", "n5", "n6", "n8", "n9", "q")
+# stored nodes that take the inverse of D, and those that take D, from the
+# strike runs' table of levels while the output holds 1
+INVERTED = tuple(node.lower() for node, level in STORED_ONE.items() if level == 0)
+FOLLOWING = tuple(node.lower() for node, level in STORED_ONE.items() if level == 1)
 NODES = INVERTED + FOLLOWING
 
 # device groups that a search scales, by name in the schematic
