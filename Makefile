@@ -12,7 +12,7 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/dnu_site.lef
 # ngspice runs at once in the strike runs
 WORKERS ?= 2
 
-.PHONY: all gds lef views test pytest signoff write hold clean sizing clock-strikes margin
+.PHONY: all gds lef views test pytest signoff write hold clean sizing clock-strikes margin spacing
 
 all: gds lef
 
@@ -59,6 +59,10 @@ clock-strikes: build/pylib/.installed
 margin: build/pylib/.installed
 	$(PYTHON) -m dnu.seu.margin --workers $(WORKERS)
 
+# drain spacing of the latch's node pairs, nets named by the kit's LVS deck
+spacing: build/gds/dnu_dlhq_1.gds | build/pylib/.installed
+	$(PYTHON) -m dnu.seu.spacing
+
 # write margin and write time of the latch's schematic, both library corners
 write: build/pylib/.installed
 	$(PYTHON) -m dnu.seu.write --pulse 1 --jobs 4
@@ -68,4 +72,4 @@ hold: build/pylib/.installed
 	$(PYTHON) -m dnu.char.hold
 
 clean:
-	rm -rf build/gds build/lef build/signoff build/extracted
+	rm -rf build/gds build/lef build/signoff build/extracted build/spacing
