@@ -283,9 +283,9 @@ def write_csv(path, table, command):
         handle.write("\n".join(lines) + "\n")
 
 
-def markdown(table, command):
+def markdown(table, command, gds):
     header = ["A", "B", "Hold values", "Binding", "n+ to n+ (um)", "p+ to p+ (um)", "Across (um)", "Measure (um)"]
-    lines = [f"The table below was written by `{command}` from the kit's LVS of `{GDS}`.", "",
+    lines = [f"The table below was written by `{command}` from the kit's LVS of `{gds}`.", "",
              "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(cells(row)) + " |" for row in table]
     return "\n".join(lines)
@@ -316,6 +316,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR, description="Drain spacing of the latch's node pairs from its GDS")
     parser.add_argument("--gds", default=GDS)
     parser.add_argument("--schematic", default=SCHEMATIC)
+    parser.add_argument("--cell", default=CELL)
     parser.add_argument("--run-dir", default=os.path.join(RUN_ROOT, CELL))
     parser.add_argument("--csv", default=CSV)
     parser.add_argument("--report", default=REPORT)
@@ -328,14 +329,14 @@ def main(argv=None):
     split_report(arguments.report)
 
     # find the nets and measure every pair
-    database = run_deck(arguments.gds, arguments.schematic, CELL, arguments.run_dir)
+    database = run_deck(arguments.gds, arguments.schematic, arguments.cell, arguments.run_dir)
     pairs = latch_pairs()
     nodes = sorted({node for pair in pairs for node in pair})
-    found, dbu = diffusions(database, CELL, nodes)
+    found, dbu = diffusions(database, arguments.cell, nodes)
     table = rows(found, pairs, dbu)
 
     # write both tables only when every pair is measured
-    text = markdown(table, command)
+    text = markdown(table, command, arguments.gds)
     print(text)
     write_csv(arguments.csv, table, command)
     write_table(arguments.report, text)
