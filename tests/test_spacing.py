@@ -18,11 +18,7 @@ THRESHOLD = 1.000
 
 def deck_run(tmp_path_factory, root, variant, schematic="spacing_pair.spice"):
     folder = tmp_path_factory.mktemp(f"spacing_{variant}")
-    sys.path.insert(0, os.path.join(root, "tests", "cases"))
-    try:
-        import spacing_pair
-    finally:
-        sys.path.pop(0)
+    spacing_pair = load_recipe(f"{ROOT}/tests/cases/spacing_pair.py")
     gds = str(folder / f"{variant}.gds")
     spacing_pair.draw(variant, gds)
     print(f"drew {variant} into {gds}")
@@ -164,6 +160,15 @@ def test_mismatch_fails(tmp_path_factory, root):
         spacing.diffusions(database, "spacing_pair", ["P", "Q"])
 
 
+def test_ambiguous_nets_fail(tmp_path, root):
+    spacing_twin = load_recipe(f"{ROOT}/tests/cases/spacing_twin.py")
+    gds = str(tmp_path / "twin.gds")
+    spacing_twin.draw(gds)
+    database = spacing.run_deck(gds, f"{root}/tests/cases/spacing_twin.spice", spacing_twin.CELL, str(tmp_path / "run"))
+    with pytest.raises(SpacingError, match="ambiguous"):
+        spacing.diffusions(database, spacing_twin.CELL, ["P", "Q"])
+
+
 def test_missing_gds_fails(tmp_path, root):
     with pytest.raises(SpacingError, match="missing"):
         spacing.run_deck(str(tmp_path / "none.gds"), f"{root}/tests/cases/spacing_pair.spice", "spacing_pair",
@@ -227,11 +232,7 @@ def test_csv_lines(tmp_path):
 
 # whole command on one inverter a node
 def test_command_on_node_inverters(tmp_path, root):
-    sys.path.insert(0, os.path.join(root, "tests", "cases"))
-    try:
-        import spacing_nodes
-    finally:
-        sys.path.pop(0)
+    spacing_nodes = load_recipe(f"{ROOT}/tests/cases/spacing_nodes.py")
     gds = str(tmp_path / "nodes.gds")
     spacing_nodes.draw(gds)
     report = tmp_path / "hardening.md"
