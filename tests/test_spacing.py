@@ -76,6 +76,20 @@ def test_only_one_diffusion_type_gives_none(measured):
     assert p_p is None and across is None
 
 
+# distance between shapes
+def test_diagonal_and_touching_shapes():
+    import klayout.db as db
+    near = db.Region(db.Box(0, 0, 100, 100))
+    corner = db.Region(db.Box(400, 500, 600, 700))
+    assert abs(spacing.least_distance(near, corner, NM) - 0.5) < 1e-9
+    assert abs(spacing.least_distance(corner, near, NM) - 0.5) < 1e-9
+    assert spacing.least_distance(near, db.Region(), NM) is None
+    with pytest.raises(SpacingError, match="touch"):
+        spacing.least_distance(near, db.Region(db.Box(100, 100, 200, 200)), NM)
+    with pytest.raises(SpacingError, match="overlap"):
+        spacing.least_distance(near, db.Region(db.Box(50, 50, 200, 200)), NM)
+
+
 # least pair, in both orders
 def test_least_pair_in_both_orders(measured):
     for variant, expected in (("above", ("P", "Q")), ("below", ("R", "S"))):
