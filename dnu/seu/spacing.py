@@ -62,7 +62,11 @@ def measure(a, b, n_n, p_p, across):
 
 # kit LVS run
 def run_deck(gds, schematic, cell, folder, progress=sys.stdout):
-    """Run the kit's KLayout LVS deck in its own folder and return the database path."""
+    """Run the kit's KLayout LVS deck in its own folder and return the database path.
+
+    The deck exits with 0 when the netlists don't match, so the match is
+    judged from the database's cross-reference, never from the exit code.
+    """
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SpacingError("PDK_ROOT is not set, so the kit's LVS deck can't be found")
