@@ -516,3 +516,65 @@ fast corner or any extracted netlist, and it measured nothing of the kit's GDS.
 
 The fourth sizing run and the margin of finding 37 came after that reading and have had no reading
 of their own.
+
+Changes while drawing the latch
+-------------------------------
+
+Two routers on Metal1 and Metal2 could not wire the latch. A channel router with one Metal2 trunk a
+net in each row found no order among several thousand placer tries, because the six nets that cross
+the middle rail (CLK, N4, N6, N7, ``dn`` and ``nq``) had no room for their risers. A grid router
+with negotiated congestion left 80 to 400 conflicts on the eight best orders of ``make place``
+(seed 1, 300 tries). Metal1 is taken by the transistors' own stubs, since every NMOS and PMOS gate
+pair of one net joins through the channel on Metal1, so Metal2 must carry both directions. The latch
+therefore may also route on Metal3, horizontally, with Metal2 for the vertical runs. Every Metal2
+and Metal3 piece is an obstruction in the LEF, a pin's column stays free of other nets' Metal2 and
+Metal3, and Metal3 keeps off the rails, where the power grid's via stacks land. A reading given
+only the requirements and this change probed the platform's power grid and OpenROAD's detailed
+router with a dummy 20.16 by 7.56 um macro among kit inverters. It found 39 to 41. It did not read
+the drawn latch, run the kit's DRC or LVS on Metal3, or check density, antennas or two latches side
+by side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 16 24 8 24 25
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - The change put the latch's Metal3 on the tech LEF's 0.42 um grid, but the block routes Metal3
+       on 0.48 um tracks
+     - The platform's ``make_tracks.tcl`` sets Metal3 tracks 0.48 um apart, and rows start at
+       multiples of 3.78 um (7.875 tracks). One full-width Metal3 wire in the cell takes 1.625 block
+       tracks on average over the row origins, against 1.0 on a matching grid. The kit's cells have
+       no Metal3, so every Metal3 wire of the latch is new blockage on the block's only horizontal
+       layer below Metal5
+     - blocks routing (cost)
+     - None that aligns in every row, because 3.78 um is not a whole number of 0.48 um tracks. The
+       router prices Metal3 above Metal2 so that it is used only where needed, and the README tells
+       you how many Metal3 pieces the latch has and that a block routes over it on Metal4 and Metal5
+     - The routed block's DRC and LVS (``dnu:routed``, pending)
+   * - 40
+     - A pin column free of Metal2 and Metal3 only over the pin's width leaves the pin unreachable
+     - Dummy macro with Metal3 broken 0.24 um either side of each pin column, ``pdngen``,
+       ``global_route`` and ``detailed_route``: 23 violations on the four pin nets (Metal2 and
+       Metal3 spacing and shorts), though pin access reported every pin reachable. With the break
+       0.60 um either side, 8 Metal3 spacing errors; 0.84 um either side, or no Metal3 in the cell,
+       none
+     - blocks routing
+     - Other nets' Metal3 keeps 0.84 um either side of a pin's column over the pin's length, so that
+       a block Metal3 track and a Via2 landing fit above the pin in either row parity
+     - The latch router's pin reservation; the routed block (pending)
+   * - 41
+     - A Via2 landing next to a rail would come too close to the power grid's via stack
+     - Arithmetic from the tech LEF: the stack's Metal3 landing is 1.93 by 0.20 um on the rail. A
+       cell wire on the track 0.42 um from the rail keeps 0.22 um (0.21 needed), but a 0.29 um tall
+       Via2 landing there keeps 0.175 um, and a one-pitch Metal3 jumper with such landings has
+       0.136 um2, under M3.d. Reasoning only, no failing case
+     - blocks sign-off (if it occurs)
+     - Metal3 and Via2 sit only on the tracks from 0.84 to 2.94 um above a VSS rail (mirrored in the
+       upper row), at least 0.84 um from every rail, and the router lengthens short Metal3 to Mn.d
+     - The latch router's track list and area step; the kit's DRC on the latch (``signoff`` drc)
