@@ -1,7 +1,7 @@
 """Layout generation"""
 
-from .devices import Diff, Gate, Row, Schematic
+from .devices import Bar, Diff, Gate, Row, Schematic
 from .frame import Canvas, Geometry, LayoutError, draw_frame
-from .rings import draw_rings
+from .rings import draw_bars, draw_rings
 from .rules import Rules, RulesError
-from .wiring import metal1, metal2, pin, rail_pins, via1
+from .wiring import metal1, metal2, pin, rail_pins, via1, via1_across

@@ -35,3 +35,24 @@ def draw_rings(canvas, row=0):
     for x in (x0, x1 - bar):
         canvas.box("Activ", x, g.p_ring_bottom, x + bar, ROW_HEIGHT, row)
     canvas.box("Activ", x0, g.p_ring_bottom, x1, g.p_ring_top, row)
+
+
+def draw_bars(canvas, bars, margin, row=0):
+    """Inner ring segments at the given left edges, each a p+ bar and an n+ bar.
+
+    The p+ bar runs from the VSS tie into the p+ ring segment and the n+ bar
+    from the n+ ring segment into the VDD tie, so that the regions either side
+    share them.  margin is the bar's implant past its Activ on each side.
+    """
+    g = canvas.geometry
+    bar = g.activ_min
+    for x in bars:
+        if x - margin < g.n_ring_x or x + bar + margin > canvas.width - g.n_ring_x:
+            raise LayoutError(f"{canvas.name}: inner bar at {x} nm runs into the side rings")
+
+        # p+ bar tied to VSS
+        canvas.box("Activ", x, 0, x + bar, g.n_ring_top, row)
+        canvas.box("pSD", x - margin, 0, x + bar + margin, g.n_ring_psd_top, row)
+
+        # n+ bar tied to VDD
+        canvas.box("Activ", x, g.p_ring_bottom, x + bar, ROW_HEIGHT, row)
