@@ -4,7 +4,7 @@ PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 export PYTHONPATH := $(CURDIR):$(CURDIR)/build/pylib
 export PDK ?= ihp-sg13g2
 
-CELLS := dnu_tap dnu_inv_1 dnu_celem2_1 dnu_cgcelem2_1
+CELLS := dnu_tap dnu_inv_1 dnu_celem2_1 dnu_cgcelem2_1 dnu_dlhq_1
 LAYOUT := $(wildcard dnu/layout/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/dnu_site.lef
@@ -12,7 +12,7 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/dnu_site.lef
 # ngspice runs at once in the strike runs
 WORKERS ?= 2
 
-.PHONY: all gds lef views test pytest signoff write hold clean sizing clock-strikes margin
+.PHONY: all gds lef views test pytest signoff write hold clean sizing clock-strikes margin place
 
 all: gds lef
 
@@ -30,11 +30,21 @@ lef: $(LEF)
 build/gds/%.gds: cells/%.py cells/%.spice $(LAYOUT) | build/pylib/.installed
 	$(PYTHON) -m dnu.layout.build $< $@
 
+# the latch draws the column order that make place chose
+build/gds/dnu_dlhq_1.gds: cells/dnu_dlhq_1.order
+
 build/lef/%.lef: build/gds/%.gds cells/%.spice $(LAYOUT)
 	$(PYTHON) -m dnu.layout.lef $< cells/$*.spice $@
 
 build/lef/dnu_site.lef: $(LAYOUT) | build/pylib/.installed
 	$(PYTHON) -m dnu.layout.lef --site $@
+
+# search the latch's column orders, fixed seed and count
+PLACE_SEED ?= 1
+PLACE_TRIES ?= 300
+
+place: build/pylib/.installed
+	$(PYTHON) -m dnu.layout.placer cells/dnu_dlhq_1.py --seed $(PLACE_SEED) --tries $(PLACE_TRIES) --out cells/dnu_dlhq_1.order
 
 # copy the built abstracts into the committed views
 views: lef

@@ -152,6 +152,7 @@ class Row:
         self.stubs = stubs
         self.pads = {"nmos": {}, "pmos": {}}
         self.terminals = []
+        self.rails = []
         self._check_items()
         seen = set()
         for item in items:
@@ -274,8 +275,10 @@ class Row:
                     x = previous.x + 2 * edge + g.activ_space
                 elif isinstance(previous, Bar):
                     x = previous.x + g.activ_min + self.bar_gap + edge
-                if self.slotted(item):
-                    x = max(x, last_slot + pitch)
+                # Rail columns keep a stub pitch from heads too, so that a head's
+                # stub may drop to the via track over the diffusion.
+                if self.slotted(item) or item.contact:
+                    x = max(x, last_slot + pitch, getattr(item, "slot_min", x))
                     if item.grid:
                         x = math.ceil(x / SITE_WIDTH) * SITE_WIDTH
                     last_slot = x
@@ -293,7 +296,7 @@ class Row:
                     if group_right is not None:
                         head_floor = group_right + g.endcap
                     x = max(x, head_floor + length // 2)
-                    pad = max(last_slot + pitch, head_floor + head_half, previous.x)
+                    pad = max(last_slot + pitch, head_floor + head_half, previous.x, getattr(item, "slot_min", 0))
                     if item.grid:
                         pad = math.ceil(pad / SITE_WIDTH) * SITE_WIDTH
                     item.pad = pad - x
@@ -442,6 +445,8 @@ class Row:
                     y0 = 0
                 else:
                     y1 = ROW_HEIGHT
+                if self.stubs:
+                    self.rails.append((item.x, y0, y1))
             elif self.stubs:
                 self.terminals.append(Terminal(item.x, kind, net, "diff", y0, y1, self.row))
             elif kind == "nmos":

@@ -9,8 +9,9 @@ from .wiring import via1_across
 # (make_tracks.tcl of the ihp-sg13g2 platform in OpenROAD-flow-scripts)
 TRACK_PITCH = 420
 
-# tries of the track search before it counts as undecided
-SEARCH_LIMIT = 20000
+# tries of the track and riser searches before they count as undecided
+SEARCH_LIMIT = 1500
+RISER_LIMIT = 400
 
 
 class Route:
@@ -20,6 +21,7 @@ class Route:
         self.tracks = {}
         self.spans = {}
         self.risers = {}
+        self.blocks = {}
         self.direct = {}
         self.stubs = {}
         self.pins = {}
@@ -37,7 +39,7 @@ class Router:
     nets by a bounded search, so that a net is drawn whole or not at all.
     """
 
-    def __init__(self, geometry, terminals, pins=None):
+    def __init__(self, geometry, terminals, pins=None, rails=None):
         g = geometry
         self.geometry = g
         self.terminals = terminals
@@ -52,7 +54,10 @@ class Router:
         self.least_m2 = g.grid_up(g.rules.um("Mn_d") * 1e6 / g.metal2_width)
         self.riser_gap = g.metal2_width + self.m2_space
         self.column = self.m2_half + self.m2_space
+        self.clearance = self.landing_side + g.metal1_width // 2 + self.m1_space
+        self.rails = dict(rails or {})
         self.tracks = self._tracks()
+        self.deep = self._deep()
 
     # tracks whose via landing keeps M1.b to both rails
     def _tracks(self):
@@ -64,9 +69,22 @@ class Router:
                 tracks.append(y)
         return tracks
 
-    def fixed(self, rail_metal):
-        self.rail_top, self.rail_bottom = rail_metal
-        return self
+    # Metal2 tracks between a rail and the nearest via track, reached by a jog
+    def _deep(self):
+        deep = {}
+        below = self.tracks[0] - TRACK_PITCH
+        above = self.tracks[-1] + TRACK_PITCH
+        if below - self.m2_half > 0:
+            deep["nmos"] = (below, self.tracks[0])
+        if above + self.m2_half < ROW_HEIGHT:
+            deep["pmos"] = (above, self.tracks[-1])
+        return deep
+
+    def via_y(self, y):
+        for track, via in self.deep.values():
+            if y == track:
+                return via
+        return y
 
     # Metal1 extent of a stub from its terminal to a via on track y
     def extent(self, terminal, y):
@@ -81,11 +99,16 @@ class Router:
         return bottom, top
 
     def allowed(self, terminal, y):
+        """True where a stub to a via at y keeps M1.b to the rails and the rail columns."""
         bottom, top = self.extent(terminal, y)
-        own_diff = terminal.role == "diff"
-        floor = RAIL_WIDTH // 2 if (own_diff and terminal.kind == "nmos") else self.rail_top
-        ceiling = ROW_HEIGHT - RAIL_WIDTH // 2 if (own_diff and terminal.kind == "pmos") else self.rail_bottom
-        return bottom >= floor + self.m1_space and top <= ceiling - self.m1_space
+        rail = RAIL_WIDTH // 2
+        if bottom < rail + self.m1_space or top > ROW_HEIGHT - rail - self.m1_space:
+            return False
+        for x, low, high in self.rails.get(terminal.row, []):
+            if abs(x - terminal.x) < self.clearance:
+                if top + self.m1_space > low and high + self.m1_space > bottom:
+                    return False
+        return True
 
     def route(self):
         route = Route()
@@ -97,63 +120,150 @@ class Router:
 
         # nets held in one stub column stay on Metal1
         for net, found in sorted(nets.items()):
-            if net in crossing:
-                continue
             if len(found) < 2:
                 raise LayoutError(f"net {net} has a single terminal, nothing to join")
-            if len({t.x for t in found}) == 1 and len({t.kind for t in found}) == len(found):
-                route.direct[net] = found
+            for row in rows:
+                here = [t for t in found if t.row == row]
+                if here and len({t.x for t in here}) == 1 and len({t.kind for t in here}) == len(here):
+                    if len(here) > 1 or net in crossing:
+                        route.direct[(row, net)] = here
 
-        # risers, least trunk growth first, then leftmost
-        for net in crossing:
-            found = nets[net]
-            spans = {row: (min(t.x for t in found if t.row == row), max(t.x for t in found if t.row == row))
-                     for row in rows}
-            best = None
-            for x in sorted({t.x for t in found}):
-                if any(abs(x - other) < self.riser_gap for other in route.risers.values()):
-                    continue
-                if any(abs(x - px) < self.column + self.m2_half for name, (_, px) in self.pins.items() if name != net):
-                    continue
-                growth = sum(max(0, low - x) + max(0, x - high) for low, high in spans.values())
-                if best is None or growth < best[0]:
-                    best = (growth, x)
-            if best is None:
-                raise LayoutError(f"net {net}: no room for a riser across the middle rail")
-            route.risers[net] = best[1]
-
+        self._risers(route, nets, crossing, rows)
         for row in rows:
             self._route_row(route, row, nets)
         self._check_pins(route)
         return route
 
+    # landing of a riser on a PMOS stub: the highest via track it reaches
+    def landing_of(self, terminal):
+        if terminal.kind != "pmos" or "pmos" not in self.deep:
+            return None
+        usable = [y for y in self.tracks if self.allowed(terminal, y)]
+        return max(usable) if usable else None
+
+    def _riser_blocks(self, ends, cross, levels):
+        """Metal2 a riser takes on each row's tracks, as (row, y, low, high).
+
+        Each landing rises to its row's level, runs along that track to the
+        crossing point and rises there across the middle rail.
+        """
+        blocks = []
+        for row, (x, y) in ends.items():
+            level = levels[row]
+            blocks.append((row, y, x - self.pad, x + self.pad))
+            for track in self.tracks + [self.deep["pmos"][0]]:
+                if y < track < level:
+                    blocks.append((row, track, x - self.m2_half, x + self.m2_half))
+                if track > level:
+                    blocks.append((row, track, cross - self.m2_half, cross + self.m2_half))
+            low, high = min(x, cross) - self.m2_half, max(x, cross) + self.m2_half
+            short = self.least_m2 - (high - low) if x != cross else 0
+            if short > 0:
+                low, high = low - short // 2 - short % 2, high + short // 2
+            blocks.append((row, level, low, high))
+        return blocks
+
+    def _levels(self, y):
+        """Tracks a riser may run along in a row: beside the middle rail or a via track above its landing."""
+        return [self.deep["pmos"][0]] + [track for track in reversed(self.tracks) if track >= y]
+
+    def _clash(self, first, second):
+        return any(a[0] == b[0] and a[1] == b[1] and a[3] + self.m2_space > b[2] and b[3] + self.m2_space > a[2]
+                   for a in first for b in second)
+
+    def _risers(self, route, nets, crossing, rows):
+        """Each crossing net lands on a PMOS stub in both rows and joins the two
+        landings on the Metal2 track next to the middle rail of one row."""
+        if not crossing:
+            return
+        if len(rows) != 2 or "pmos" not in self.deep:
+            raise LayoutError("risers need two rows and a Metal2 track beside the middle rail")
+        options = {}
+        for net in crossing:
+            ends = {row: [] for row in rows}
+            for t in nets[net]:
+                y = self.landing_of(t)
+                if y is not None:
+                    ends[t.row].append((t.x, y, t))
+            found = []
+            pinned = [px for name, (_, px) in self.pins.items() if name != net]
+            for x0, y0, t0 in ends[rows[0]]:
+                for x1, y1, t1 in ends[rows[1]]:
+                    crosses = sorted({x0, x1, self.geometry.grid_up((x0 + x1) / 2)})
+                    for cross in crosses:
+                        if any(abs(cross - px) < self.column + self.m2_half for px in pinned):
+                            continue
+                        point = {rows[0]: (x0, y0), rows[1]: (x1, y1)}
+                        for level0 in self._levels(y0):
+                            for level1 in self._levels(y1):
+                                levels = {rows[0]: level0, rows[1]: level1}
+                                found.append((abs(x0 - x1), -level0 - level1, x0, x1, cross, point, (t0, t1), levels))
+            found.sort(key=lambda option: option[:5])
+            if not found:
+                raise LayoutError(f"net {net}: no PMOS stub to land a riser on in both rows")
+            options[net] = found
+
+        chosen = {}
+        count = [0]
+        hardest = sorted(crossing, key=lambda net: (-options[net][0][0], net))
+
+        def place(index):
+            if index == len(hardest):
+                return True
+            count[0] += 1
+            if count[0] > RISER_LIMIT:
+                raise LayoutError(f"riser search undecided after {RISER_LIMIT} tries")
+            net = hardest[index]
+            for option in options[net]:
+                cross, point, levels = option[4], option[5], option[7]
+                blocks = self._riser_blocks(point, cross, levels)
+                if any(abs(cross - other[4]) < self.riser_gap for other in chosen.values()):
+                    continue
+                if any(self._clash(blocks, other[-1]) for other in chosen.values()):
+                    continue
+                chosen[net] = option + (blocks,)
+                if place(index + 1):
+                    return True
+                del chosen[net]
+            return False
+
+        if not place(0):
+            raise LayoutError(f"nets {crossing}: risers don't fit beside the middle rail")
+        for net, option in chosen.items():
+            route.risers[net] = {"ends": option[5], "cross": option[4], "landed": option[6], "levels": option[7]}
+            route.blocks[net] = option[-1]
+
     def _route_row(self, route, row, nets):
         members = {}
         for net, found in nets.items():
             here = [t for t in found if t.row == row]
-            if here and net not in route.direct:
+            if here and (row, net) not in route.direct:
                 members[net] = here
 
-        # trunk spans with via pads and risers, at least Mn.d long
+        # trunk spans with via pads, at least Mn.d long
         spans = {}
         for net, found in members.items():
             low = min(t.x for t in found) - self.pad
             high = max(t.x for t in found) + self.pad
-            if net in route.risers:
-                low = min(low, route.risers[net] - self.m2_half)
-                high = max(high, route.risers[net] + self.m2_half)
             short = self.least_m2 - (high - low)
             if short > 0:
                 low -= short // 2 + short % 2
                 high += short // 2
             spans[net] = (low, high)
+        blocked = [(net, block) for net, blocks in route.blocks.items() for block in blocks if block[0] == row]
 
         # tracks every stub of a net can reach
         choices = {}
         for net, found in members.items():
             usable = [y for y in self.tracks if all(self.allowed(t, y) for t in found)]
+            kinds = {t.kind for t in found}
+            if len(kinds) == 1 and all(t.role == "diff" for t in found) and kinds <= set(self.deep) \
+                    and net not in route.risers:
+                track, via = self.deep[kinds.pop()]
+                if via in usable:
+                    usable.append(track)
             centre = sum(t.bottom + t.top for t in found) / (2 * len(found))
-            usable.sort(key=lambda y: (abs(y - centre), y))
+            usable.sort(key=lambda y: (y not in self.tracks, abs(y - centre), y))
             if not usable:
                 raise LayoutError(f"net {net} in row {row}: no track that all its stubs reach")
             choices[net] = usable
@@ -170,41 +280,41 @@ class Router:
                     if low.net != high.net and low.kind == "nmos" and high.kind == "pmos":
                         pairs.append((low, high))
 
-        # a riser passes every trunk near it from above
-        under = []
-        for net, x in route.risers.items():
-            if net not in members:
-                continue
-            for other, (low, high) in spans.items():
-                if other != net and high > x - self.column - self.m2_half and low < x + self.column + self.m2_half:
-                    under.append((other, net))
-
         order = sorted(members, key=lambda net: (len(choices[net]), spans[net][0], net))
         assigned = {}
         count = [0]
+        jogs = {net: [t.x for t in found] for net, found in members.items()}
+
+        def overlap(first, second):
+            return first[1] + self.m2_space > second[0] and second[1] + self.m2_space > first[0]
+
+        def jogged(net, y, other, track):
+            if y != self.via_y(y) and track == self.via_y(y):
+                a, b = spans[other]
+                return any(b > x - self.column - self.m2_half and a < x + self.column + self.m2_half
+                           for x in jogs[net])
+            return False
 
         def fits(net, y):
-            low, high = spans[net]
+            for other, block in blocked:
+                if other != net and block[1] == y and overlap(spans[net], block[2:]):
+                    return False
+                if other != net and y != self.via_y(y) and block[1] == self.via_y(y) and \
+                        any(overlap((x - self.column, x + self.column), block[2:]) for x in jogs[net]):
+                    return False
             for other, track in assigned.items():
-                if track == y:
-                    a, b = spans[other]
-                    if high + self.m2_space > a and b + self.m2_space > low:
-                        return False
-            for below, above in under:
-                if net in (below, above):
-                    other = above if net == below else below
-                    if other in assigned:
-                        yb = y if net == below else assigned[other]
-                        ya = assigned[other] if net == below else y
-                        if yb >= ya:
-                            return False
+                if track == y and overlap(spans[net], spans[other]):
+                    return False
+                if jogged(net, y, other, track) or jogged(other, track, net, y):
+                    return False
             for low_t, high_t in pairs:
                 if net in (low_t.net, high_t.net):
                     other = high_t.net if net == low_t.net else low_t.net
                     if other in assigned:
                         yl = y if net == low_t.net else assigned[other]
                         yh = assigned[other] if net == low_t.net else y
-                        if self.extent(low_t, yl)[1] + self.m1_space > self.extent(high_t, yh)[0]:
+                        if self.extent(low_t, self.via_y(yl))[1] + self.m1_space > \
+                                self.extent(high_t, self.via_y(yh))[0]:
                             return False
             return True
 
@@ -233,40 +343,65 @@ class Router:
     # a pin's column in its own row stays clear of other nets' Metal2
     def _check_pins(self, route):
         for net, (row, x) in self.pins.items():
-            for (other_row, other), (low, high) in route.spans.items():
+            pieces = [((r, other), span) for (r, other), span in route.spans.items()]
+            pieces += [((block[0], other), block[2:]) for other, blocks in route.blocks.items() for block in blocks]
+            for (other_row, other), (low, high) in pieces:
                 if other_row == row and other != net and high > x - self.column and low < x + self.column:
                     raise LayoutError(f"pin {net}: Metal2 of {other} in its column at x = {x} nm")
-            for other, riser in route.risers.items():
-                if other != net and abs(riser - x) < self.column + self.m2_half:
-                    raise LayoutError(f"pin {net}: riser of {other} in its column at x = {x} nm")
             route.pins[net] = (row, x)
 
 
 def draw_route(canvas, router, route):
     """Stubs, vias, trunks and risers of a finished route."""
     half = canvas.geometry.metal1_width // 2
+    landings = {}
+    for net, riser in route.risers.items():
+        for terminal, (row, (x, y)) in zip(riser["landed"], sorted(riser["ends"].items())):
+            landings[id(terminal)] = y
 
-    # direct nets on one Metal1 column
-    for net, found in route.direct.items():
+    def stub(terminal, y):
+        bottom, top = router.extent(terminal, y) if y is not None else (terminal.bottom, terminal.top)
+        if id(terminal) in landings:
+            low, high = router.extent(terminal, landings[id(terminal)])
+            bottom, top = min(bottom, low), max(top, high)
+        canvas.box("Metal1", terminal.x - half, bottom, terminal.x + half, top, terminal.row)
+
+    # nets held in one column
+    for (row, net), found in route.direct.items():
         x = found[0].x
-        bottom = min(t.bottom for t in found)
-        top = max(t.top for t in found)
-        canvas.box("Metal1", x - half, bottom, x + half, top, found[0].row)
+        canvas.box("Metal1", x - half, min(t.bottom for t in found), x + half, max(t.top for t in found), row)
+        for terminal in found:
+            stub(terminal, None)
 
     # stubs and vias
     for (row, net), y in sorted(route.tracks.items()):
+        via = router.via_y(y)
         for terminal in route.stubs[(row, net)]:
-            bottom, top = router.extent(terminal, y)
-            canvas.box("Metal1", terminal.x - half, bottom, terminal.x + half, top, row)
-            via1_across(canvas, terminal.x, y, row)
+            stub(terminal, via)
+            via1_across(canvas, terminal.x, via, row)
+            if via != y:
+                canvas.box("Metal2", terminal.x - router.m2_half, min(y, via) - router.m2_half,
+                           terminal.x + router.m2_half, max(y, via) + router.m2_half, row)
         low, high = route.spans[(row, net)]
         canvas.box("Metal2", low, y - router.m2_half, high, y + router.m2_half, row)
 
-    # risers across the middle rail
-    for net, x in sorted(route.risers.items()):
-        ends = [canvas.flip(route.tracks[(row, net)], row) for row in (0, 1)]
-        canvas.box("Metal2", x - router.m2_half, min(ends) - router.m2_half,
-                   x + router.m2_half, max(ends) + router.m2_half)
+    # risers: landings, runs along their level and the crossing
+    for net, riser in sorted(route.risers.items()):
+        cross = riser["cross"]
+        for row, (x, y) in riser["ends"].items():
+            level = riser["levels"][row]
+            via1_across(canvas, x, y, row)
+            if level > y:
+                canvas.box("Metal2", x - router.m2_half, y, x + router.m2_half, level + router.m2_half, row)
+            if x != cross:
+                low, high = min(x, cross) - router.m2_half, max(x, cross) + router.m2_half
+                short = router.least_m2 - (high - low)
+                if short > 0:
+                    low, high = low - short // 2 - short % 2, high + short // 2
+                canvas.box("Metal2", low, level - router.m2_half, high, level + router.m2_half, row)
+        ends = [canvas.flip(riser["levels"][row], row) for row in (0, 1)]
+        canvas.box("Metal2", cross - router.m2_half, min(ends) - router.m2_half,
+                   cross + router.m2_half, max(ends) + router.m2_half)
     return route
 
 

@@ -1,0 +1,262 @@
+"""DNU-recoverable latch"""
+
+import json
+import os
+
+from dnu.layout import Bar, Canvas, Diff, Gate, LayoutError, Row, Schematic, draw_bars, draw_frame, draw_rings
+from dnu.layout import pin, rail_pins
+from dnu.layout.devices import check_fingers
+from dnu.layout.frame import SITE_WIDTH
+from dnu.layout.router import Router, cell_width, draw_route
+
+NAME = "dnu_dlhq_1"
+HERE = os.path.dirname(os.path.abspath(__file__))
+ORDER = os.path.join(HERE, f"{NAME}.order")
+
+# CE7's and CE8's output columns.  A fault case that cuts CE7 from N1 renames
+# CE7_OUT here and in the schematic, so that the router leaves the columns
+# joined among themselves only.
+CE7_OUT = "N1"
+CE8_OUT = "N2"
+
+
+def d(nmos, pmos, contact=True, grid=False):
+    return ("d", nmos, pmos, contact, grid)
+
+
+def g(nmos, pmos, grid=False):
+    return ("g", nmos, pmos, grid)
+
+
+# units of each half, which the placer orders and flips
+HALVES = {
+    "A": {
+        "inv1": [d("N3", "N3"), g("MNV1", "MPV1"), d("VSS", "VDD")],
+        "ce1": [d("N4", "N4"), g("MN1B", "MP1B"), d("ce1n", "ce1p", False), g("MN1A", "MP1A"), d("VSS", "VDD")],
+        "ce3": [d("N7", "N7"), g("MN3B", "MP3B"), d("ce3n", "ce3p", False), g("MN3A", "MP3A"),
+                d("ce3nc", "ce3pc", False), g("MN3C", "MP3C"), d("VSS", "VDD")],
+        "ce5": [d("N8", "N8"), g("MN5B", "MP5B"), d("ce5n", "ce5p", False), g("MN5A", "MP5A"), d("VSS", "VDD")],
+        "ce7": [d("VSS", "VDD"), g("MN7A", "MP7A"), d("ce7n", "ce7p"), g("MN7B", "MP7B"), d(CE7_OUT, CE7_OUT),
+                g("MN7B", "MP7B"), d("ce7n", "ce7p"), g("MN7A", "MP7A"), d("VSS", "VDD"), g("MN7A", "MP7A"),
+                d("ce7n", "ce7p"), g("MN7B", "MP7B"), d(CE7_OUT, CE7_OUT)],
+        "clocks": [d("clkb_1", "clkb_1"), g("MNC1", "MPC1", grid=True), d("VSS", "VDD"), g("MNC7", "MPC7"),
+                   d("clkb_7", "clkb_7")],
+        "gates": [d("N1", "N1"), g("MNG1", "MPG1"), d("dn", "dn"), g("MNG7", "MPG7"), d("N7", "N7")],
+    },
+    "B": {
+        "inv2": [d("N5", "N5"), g("MNV2", "MPV2"), d("VSS", "VDD")],
+        "ce2": [d("N6", "N6"), g("MN2B", "MP2B"), d("ce2n", "ce2p", False), g("MN2A", "MP2A"), d("VSS", "VDD")],
+        "ce4": [d("nq", "nq"), g("MN4B", "MP4B"), d("ce4n", "ce4p", False), g("MN4A", "MP4A"),
+                d("ce4nc", "ce4pc", False), g("MN4C", "MP4C"), d("VSS", "VDD")],
+        "ce6": [d("N9", "N9"), g("MN6B", "MP6B"), d("ce6n", "ce6p", False), g("MN6A", "MP6A"), d("VSS", "VDD")],
+        "ce8": [d("VSS", "VDD"), g("MN8A", "MP8A"), d("ce8n", "ce8p"), g("MN8B", "MP8B"), d(CE8_OUT, CE8_OUT),
+                g("MN8B", "MP8B"), d("ce8n", "ce8p"), g("MN8A", "MP8A"), d("VSS", "VDD"), g("MN8A", "MP8A"),
+                d("ce8n", "ce8p"), g("MN8B", "MP8B"), d(CE8_OUT, CE8_OUT)],
+        "clocks": [d("clkb_2", "clkb_2"), g("MNC2", "MPC2"), d("VSS", "VDD"), g("MNCQ", "MPCQ"),
+                   d("clkb_q", "clkb_q")],
+        "gates": [d("N2", "N2"), g("MNG2", "MPG2"), d("dn", "dn"), g("MNGQ", "MPGQ"), d("nq", "nq")],
+    },
+}
+
+# Inverter regions, each in a ring of its own.  The input inverter is split
+# four NMOS and three PMOS fingers beside half A, two and two beside half B,
+# with a column that has the sixth NMOS finger only.
+INVERTERS = {
+    "A": {
+        "input": [d("VSS", "VDD"), g("MNI", "MPI", grid=True), d("dn", "dn"), g("MNI", "MPI"), d("VSS", "VDD"),
+                  g("MNI", "MPI"), d("dn", "dn"), g("MNI", None), d("VSS", None)],
+    },
+    "B": {
+        "input": [d("VSS", "VDD"), g("MNI", "MPI"), d("dn", "dn"), g("MNI", "MPI"), d("VSS", "VDD")],
+        "output": [d("VSS", "VDD"), g("MNO", "MPO"), d("Q", "Q", grid=True), g("MNO", "MPO"), d("VSS", "VDD")],
+    },
+}
+
+# units that hold the mirror devices of the other half
+MIRROR_UNITS = {"inv1": "inv2", "ce1": "ce2", "ce3": "ce4", "ce5": "ce6", "ce7": "ce8", "clocks": "clocks",
+                "gates": "gates"}
+MIRROR_UNITS.update({b: a for a, b in list(MIRROR_UNITS.items())})
+
+
+def default_order():
+    """Units as listed, half A in the lower row, inverters at the left end."""
+    return {
+        "lower": "A",
+        "halves": {"A": [[unit, False] for unit in HALVES["A"]],
+                   "B": [[MIRROR_UNITS[unit], False] for unit in HALVES["A"]]},
+        "inverters": {half: [[name, "left"] for name in found] for half, found in INVERTERS.items()},
+    }
+
+
+def read_order(path=ORDER):
+    try:
+        with open(path) as handle:
+            text = "".join(line for line in handle if not line.startswith("#"))
+    except FileNotFoundError:
+        raise LayoutError(f"order file {path} is missing; make place writes it")
+    try:
+        order = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise LayoutError(f"order file {path} is garbled: {error}")
+    check_order(order)
+    return order
+
+
+def check_order(order):
+    try:
+        if order["lower"] not in HALVES:
+            raise LayoutError(f"order names an unknown lower half {order['lower']}")
+        for half, units in HALVES.items():
+            if sorted(name for name, _ in order["halves"][half]) != sorted(units):
+                raise LayoutError(f"order of half {half} doesn't hold its units {sorted(units)}")
+            if sorted(name for name, _ in order["inverters"][half]) != sorted(INVERTERS[half]):
+                raise LayoutError(f"order of half {half} doesn't hold its inverters")
+            if any(side not in ("left", "right") for _, side in order["inverters"][half]):
+                raise LayoutError("an inverter region must take the left or right end")
+    except (KeyError, TypeError, ValueError) as error:
+        raise LayoutError(f"order is garbled: {error!r}")
+
+
+# items of one unit sequence, sharing equal end columns
+def _items(units):
+    items = []
+    for unit in units:
+        for index, entry in enumerate(unit):
+            if entry[0] == "d":
+                _, nmos, pmos, contact, grid = entry
+                if index == 0 and items and isinstance(items[-1], Diff) \
+                        and items[-1].nets == {"nmos": nmos, "pmos": pmos} and items[-1].contact == contact:
+                    continue
+                items.append(Diff(nmos, pmos, contact=contact, grid=grid))
+            else:
+                _, nmos, pmos, grid = entry
+                items.append(Gate(nmos, pmos, grid=grid))
+    return items
+
+
+def row_items(order, half):
+    units = [HALVES[half][name][::-1] if flip else HALVES[half][name] for name, flip in order["halves"][half]]
+    left = [INVERTERS[half][name] for name, side in order["inverters"][half] if side == "left"]
+    right = [INVERTERS[half][name] for name, side in order["inverters"][half] if side == "right"]
+    regions = [_items([unit]) for unit in left] + [_items(units)] + [_items([unit]) for unit in right]
+    items = []
+    for region in regions:
+        if items:
+            items.append(Bar())
+        items += region
+    return items
+
+
+def _pins(rows):
+    found = {}
+    for row in rows:
+        for item in row.items:
+            if isinstance(item, Diff) and item.grid:
+                found[item.nets["nmos"]] = (row.row, item.x)
+            if isinstance(item, Gate) and item.grid and item.first is item:
+                net = row.schematic.device(item.devices["nmos"]).gate
+                found[net] = (row.row, item.x + item.pad)
+    for net, (_, x) in found.items():
+        if x % SITE_WIDTH:
+            raise LayoutError(f"{NAME}: pin {net} at {x} nm is off the 0.48 um grid")
+    return found
+
+
+def _slot(item):
+    return item.x + item.pad if isinstance(item, Gate) else item.x
+
+
+def _pmos_stubs(row, cells):
+    found = {}
+    for item in row.items:
+        if isinstance(item, Diff) and item.contact and item.nets["pmos"] not in (None, "VDD"):
+            found.setdefault(item.nets["pmos"], []).append(item)
+        elif isinstance(item, Gate) and item.first is item and item.devices["pmos"] is not None:
+            found.setdefault(cells.device(item.devices["pmos"]).gate, []).append(item)
+    return found
+
+
+def _pairs(rows, cells):
+    """One PMOS stub of each crossing net in each row, nearest first, in the same order in both rows."""
+    lower, upper = (_pmos_stubs(row, cells) for row in rows)
+    options = []
+    for net in sorted(set(lower) & set(upper)):
+        for first in lower[net]:
+            for second in upper[net]:
+                options.append((abs(_slot(first) - _slot(second)), net, first, second))
+    options.sort(key=lambda option: (option[0], option[1], _slot(option[2]), _slot(option[3])))
+    chosen = {}
+    for _, net, first, second in options:
+        if net in chosen:
+            continue
+        if all((_slot(first) - _slot(a)) * (_slot(second) - _slot(b)) > 0 for a, b in chosen.values()):
+            chosen[net] = (first, second)
+    return [chosen[net] for net in sorted(chosen)]
+
+
+def place_rows(rules, order, cells):
+    """Rows of one column order, one PMOS stub of each crossing net lined up
+    where the order allows, and the nets lined up."""
+    check_order(order)
+    halves = [order["lower"]] + [half for half in HALVES if half != order["lower"]]
+    draft = Canvas(rules, NAME, SITE_WIDTH)
+    strips = [row_items(order, half) for half in halves]
+    rows = [Row(draft, cells, items, row=index, stubs=True) for index, items in enumerate(strips)]
+    check_fingers(cells, strips)
+
+    # line up one PMOS stub of each crossing net in both rows
+    pairs = _pairs(rows, cells)
+    for _ in range(4 * len(pairs) + 4):
+        moved = False
+        for first, second in pairs:
+            low, high = sorted((first, second), key=_slot)
+            if _slot(low) != _slot(high):
+                low.slot_min = _slot(high)
+                moved = True
+        if not moved:
+            break
+        rows = [Row(draft, cells, items, row=index, stubs=True) for index, items in enumerate(strips)]
+    else:
+        raise LayoutError(f"{NAME}: crossing nets don't line up")
+    lined = {cells.device(pair[0].devices["pmos"]).gate if isinstance(pair[0], Gate) else pair[0].nets["pmos"]
+             for pair in pairs}
+    return rows, lined
+
+
+def layout(rules, order, schematic=f"cells/{NAME}.spice"):
+    """Canvas, rows and route of one column order."""
+    cells = Schematic(schematic)
+    rows, _ = place_rows(rules, order, cells)
+    draft = rows[0].canvas
+
+    # frame and strips at the wider row's width
+    canvas = Canvas(rules, NAME, cell_width(draft.geometry, rows, SITE_WIDTH))
+    draw_frame(canvas)
+    for row in rows:
+        row.canvas = canvas
+        row.draw()
+        draw_rings(canvas, row.row)
+        draw_bars(canvas, row.bars, row.bar_margin, row.row)
+
+    # wiring from the placed terminals
+    pins = _pins(rows)
+    terminals = [terminal for row in rows for terminal in row.terminals]
+    router = Router(canvas.geometry, terminals, pins, {row.row: row.rails for row in rows})
+    route = router.route()
+    draw_route(canvas, router, route)
+
+    # pins on their stubs
+    rail_pins(canvas)
+    middle = canvas.geometry.channel_middle
+    for net, (row, x) in sorted(pins.items()):
+        if net == "Q":
+            pin(canvas, net, x, middle, row=row)
+        else:
+            stub = [t for t in terminals if t.row == row and t.x == x and t.kind == "nmos"]
+            pin(canvas, net, x, (stub[0].bottom + stub[0].top) // 2, row=row)
+    return canvas, rows, route
+
+
+def build(rules, schematic=f"cells/{NAME}.spice", order=None):
+    canvas, _, _ = layout(rules, order or read_order(), schematic)
+    return canvas
