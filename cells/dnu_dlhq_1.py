@@ -41,7 +41,8 @@ HALVES = {
                 d("ce7n", "ce7p"), g("MN7B", "MP7B"), d(CE7_OUT, CE7_OUT)],
         "clocks": [d("clkb_1", "clkb_1"), g("MNC1", "MPC1", grid=True), d("VSS", "VDD"), g("MNC7", "MPC7"),
                    d("clkb_7", "clkb_7")],
-        "gates": [d("N1", "N1"), g("MNG1", "MPG1"), d("dn", "dn"), g("MNG7", "MPG7"), d("N7", "N7")],
+        "gates": [d("N1", "N1"), g("MNG1", "MPG1"), d("dn", "dn"), g("MNG7", None), d("N7", "dn"),
+                  g(None, "MPG7"), d(None, "N7")],
     },
     "B": {
         "inv2": [d("N5", "N5"), g("MNV2", "MPV2"), d("VSS", "VDD")],
@@ -54,9 +55,15 @@ HALVES = {
                 d("ce8n", "ce8p"), g("MN8B", "MP8B"), d(CE8_OUT, CE8_OUT)],
         "clocks": [d("clkb_2", "clkb_2"), g("MNC2", "MPC2"), d("VSS", "VDD"), g("MNCQ", "MPCQ"),
                    d("clkb_q", "clkb_q")],
-        "gates": [d("N2", "N2"), g("MNG2", "MPG2"), d("dn", "dn"), g("MNGQ", "MPGQ"), d("nq", "nq")],
+        "gates": [d("N2", "N2"), g("MNG2", "MPG2"), d("dn", "dn"), g("MNGQ", None), d("nq", "dn"),
+                  g(None, "MPGQ"), d(None, "nq")],
     },
 }
+
+# The gate into N7 (and into nq) stands in two columns, its NMOS (CLK) before
+# its PMOS (clkb_7).  In one column the CLK stub would have to end below the
+# clkb_7 stub, while CE3's clock column needs the opposite, and the router
+# can't give either net two heights.
 
 # Inverter regions, each in a ring of its own.  The input inverter is split
 # four NMOS and three PMOS fingers beside half A, two and two beside half B,
@@ -205,14 +212,20 @@ def place_rows(rules, order, cells):
     check_fingers(cells, strips)
 
     # line up one PMOS stub of each crossing net in both rows
+    # Landings keep their Via1 pads Mn.b apart on the track they share.
     pairs = _pairs(rows, cells)
-    for _ in range(4 * len(pairs) + 4):
+    apart = rules.nm("V1_a") + 2 * rules.nm("Mn_c1") + rules.nm("Mn_b")
+    for _ in range(8 * len(pairs) + 8):
         moved = False
-        for first, second in pairs:
+        previous = None
+        for first, second in sorted(pairs, key=lambda pair: _slot(pair[0])):
             low, high = sorted((first, second), key=_slot)
-            if _slot(low) != _slot(high):
-                low.slot_min = _slot(high)
-                moved = True
+            target = _slot(high) if previous is None else max(_slot(high), previous + apart)
+            for item in (low, high):
+                if _slot(item) < target:
+                    item.slot_min = target
+                    moved = True
+            previous = target
         if not moved:
             break
         rows = [Row(draft, cells, items, row=index, stubs=True) for index, items in enumerate(strips)]

@@ -15,6 +15,9 @@ from .rules import Rules
 
 MARGIN_FILE = "doc/margin_pairs.csv"
 CAP_FC = 200.0
+
+# trunks over one stub column that the tracks take with room to spare
+CROWD = 5
 MIRROR = {"N1": "N2", "N2": "N1", "N3": "N5", "N5": "N3", "N4": "N6", "N6": "N4",
           "N7": "nq", "nq": "N7", "N8": "N9", "N9": "N8"}
 
@@ -161,9 +164,10 @@ def moved(recipe, order, random_source):
 
 
 def congestion(recipe, rules, order, schematic):
-    """Three for each trunk over the most crowded point of each row, a
-    twentieth of the trunk length in um and four for each crossing net that
-    doesn't line up, for an order that can't be routed."""
+    """Trunks past CROWD summed over the stub columns of each row, the most
+    trunks over one column, a twentieth of the trunk length in um and twelve
+    for each crossing net that doesn't line up, for an order that can't be
+    routed."""
     from .devices import Schematic
     from .frame import Canvas
     cells = Schematic(schematic)
@@ -178,10 +182,11 @@ def congestion(recipe, rules, order, schematic):
             nets.setdefault(terminal.net, set()).add(terminal.x)
         crossing = set(nets) if crossing is None else crossing & set(nets)
         spans = {net: (min(xs), max(xs)) for net, xs in nets.items() if len(xs) > 1}
-        points = [low for low, _ in spans.values()]
-        total += 3 * max(sum(1 for low, high in spans.values() if low <= x <= high) for x in points)
+        points = sorted({x for xs in nets.values() for x in xs})
+        crowd = [sum(1 for low, high in spans.values() if low <= x <= high) for x in points]
+        total += sum(max(0, count - CROWD) for count in crowd) + max(crowd)
         total += sum(high - low for low, high in spans.values()) / 20000
-    return total + 4 * len(crossing - lined)
+    return total + 12 * len(crossing - lined)
 
 
 def evaluate(recipe, rules, order, weights, stored, schematic):
@@ -206,14 +211,22 @@ def search(recipe, rules, seed, tries, weights, stored, schematic, keep=5, log=p
     current_result = None
     current_congestion = None
     for attempt in range(tries):
+        if attempt and attempt % 250 == 0:
+            best = f", best {describe(results[0])}" if results else ""
+            log(f"placer: {attempt} of {tries} tries, {rejected} rejected{best}")
         order = current if attempt == 0 else moved(recipe, current, random_source)
         try:
             result = evaluate(recipe, rules, order, weights, stored, schematic)
         except LayoutError:
             rejected += 1
+            # Until an order routes, a move that raises the congestion is
+            # still taken now and then, less often as the count runs out, to
+            # leave a local least.
             if current_result is None:
                 level = congestion(recipe, rules, order, schematic)
-                if current_congestion is None or level <= current_congestion:
+                allowance = 3.0 * (1 - attempt / tries)
+                if current_congestion is None or level <= current_congestion or \
+                        random_source.random() < math.exp(-(level - current_congestion) / max(allowance, 1e-9)):
                     current, current_congestion = order, level
             continue
         result["attempt"] = attempt

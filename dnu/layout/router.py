@@ -14,6 +14,11 @@ SEARCH_LIMIT = 1500
 RISER_LIMIT = 400
 
 
+def base(net):
+    """Net of a trunk, which may be one of two trunks of the net."""
+    return net.split("#")[0]
+
+
 class Route:
     """Tracks, risers and pins that the router chose, ready to draw."""
 
@@ -22,6 +27,7 @@ class Route:
         self.spans = {}
         self.risers = {}
         self.blocks = {}
+        self.bars = {}
         self.direct = {}
         self.stubs = {}
         self.pins = {}
@@ -48,6 +54,7 @@ class Router:
         self.landing_side = g.via1 // 2 + g.metal1_beside_via1
         self.pad = g.via1 // 2 + g.metal2_over_via1
         self.m1_space = g.metal1_space
+        self.m1_half = g.metal1_width // 2
         self.m2_space = g.rules.nm("Mn_b")
         self.m2_half = g.metal2_width // 2
         self.least_m1 = g.grid_up(g.rules.um("M1_d") * 1e6 / g.metal1_width)
@@ -58,6 +65,9 @@ class Router:
         self.rails = dict(rails or {})
         self.tracks = self._tracks()
         self.deep = self._deep()
+        below = [y for y in self.tracks if y < g.channel_middle]
+        above = [y for y in self.tracks if y > g.channel_middle]
+        self.level = (below[-1] + above[0]) // 2 if below and above else None
 
     # tracks whose via landing keeps M1.b to both rails
     def _tracks(self):
@@ -199,6 +209,7 @@ class Router:
                                 levels = {rows[0]: level0, rows[1]: level1}
                                 found.append((abs(x0 - x1), -level0 - level1, x0, x1, cross, point, (t0, t1), levels))
             found.sort(key=lambda option: option[:5])
+            found = [option + (self._riser_blocks(option[5], option[4], option[7]),) for option in found]
             if not found:
                 raise LayoutError(f"net {net}: no PMOS stub to land a riser on in both rows")
             options[net] = found
@@ -214,18 +225,25 @@ class Router:
             if count[0] > RISER_LIMIT:
                 raise LayoutError(f"riser search undecided after {RISER_LIMIT} tries")
             net = hardest[index]
-            for option in options[net]:
-                cross, point, levels = option[4], option[5], option[7]
-                blocks = self._riser_blocks(point, cross, levels)
-                if any(abs(cross - other[4]) < self.riser_gap for other in chosen.values()):
-                    continue
-                if any(self._clash(blocks, other[-1]) for other in chosen.values()):
-                    continue
-                chosen[net] = option + (blocks,)
-                if place(index + 1):
+            for option in usable(net):
+                chosen[net] = option
+                if all(usable(other, first=True) for other in hardest[index + 1:]) and place(index + 1):
                     return True
                 del chosen[net]
             return False
+
+        # options of a net that agree with the risers chosen so far
+        def usable(net, first=False):
+            found = []
+            for option in options[net]:
+                if any(abs(option[4] - other[4]) < self.riser_gap for other in chosen.values()):
+                    continue
+                if any(self._clash(option[-1], other[-1]) for other in chosen.values()):
+                    continue
+                found.append(option)
+                if first:
+                    break
+            return found
 
         if not place(0):
             raise LayoutError(f"nets {crossing}: risers don't fit beside the middle rail")
@@ -239,6 +257,16 @@ class Router:
             here = [t for t in found if t.row == row]
             if here and (row, net) not in route.direct:
                 members[net] = here
+
+        # A net of four or more stub columns runs on two trunks, which may take
+        # different tracks and meet on the stub of its middle column.
+        for net in list(members):
+            xs = sorted({t.x for t in members[net]})
+            if len(xs) >= 4:
+                middle = xs[len(xs) // 2]
+                found = members.pop(net)
+                members[f"{net}#0"] = [t for t in found if t.x <= middle]
+                members[f"{net}#1"] = [t for t in found if t.x >= middle]
 
         # trunk spans with via pads, at least Mn.d long
         spans = {}
@@ -258,7 +286,7 @@ class Router:
             usable = [y for y in self.tracks if all(self.allowed(t, y) for t in found)]
             kinds = {t.kind for t in found}
             if len(kinds) == 1 and all(t.role == "diff" for t in found) and kinds <= set(self.deep) \
-                    and net not in route.risers:
+                    and base(net) not in route.risers:
                 track, via = self.deep[kinds.pop()]
                 if via in usable:
                     usable.append(track)
@@ -268,19 +296,60 @@ class Router:
                 raise LayoutError(f"net {net} in row {row}: no track that all its stubs reach")
             choices[net] = usable
 
+        # A net whose stub columns follow one another, with no other net's
+        # column between them, joins on a Metal1 bar at the channel height
+        # instead of a Metal2 trunk.
+        slots = sorted({t.x for found in nets.values() for t in found if t.row == row})
+        flat = {}
+        for net, found in members.items():
+            xs = sorted({t.x for t in found})
+            first, last = slots.index(xs[0]), slots.index(xs[-1])
+            if last - first + 1 == len(xs) and base(net) not in route.risers:
+                bars = [y for y in choices[net] if y in self.tracks and self._bar_clear(row, xs[0], xs[-1], y)]
+                if bars:
+                    flat[net] = (xs[0] - self.m1_half, xs[-1] + self.m1_half)
+                    choices[net] = bars
+
+        # Any other net may run on a Metal1 bar at the channel level, where the
+        # stubs of other nets under the bar must end below or above it.
+        level = self.level
+        bands = {}
+        for net, found in members.items():
+            xs = sorted({t.x for t in found})
+            bands[net] = (xs[0] - self.m1_half, xs[-1] + self.m1_half)
+            if net not in flat and level is not None and self._bar_clear(row, xs[0], xs[-1], level) \
+                    and all(self.allowed(t, level) for t in found):
+                choices[net].append(level)
+
+        def metal1(net, y):
+            return net in flat or y == level
+
+        def under_bar(bar, other, y):
+            low, high = bands[bar]
+            if base(bar) == base(other):
+                return True
+            for t in members[other]:
+                if low + self.m1_half < t.x < high - self.m1_half:
+                    bottom, top = self.extent(t, self.via_y(y))
+                    if t.kind == "nmos" and top + self.m1_space > level - self.m1_half:
+                        return False
+                    if t.kind == "pmos" and bottom - self.m1_space < level + self.m1_half:
+                        return False
+            return True
+
         # stubs in one column: the NMOS stub must end below the PMOS stub
         pairs = []
         columns = {}
         for net, found in members.items():
             for t in found:
-                columns.setdefault(t.x, []).append(t)
+                columns.setdefault(t.x, []).append((net, t))
         for x, found in columns.items():
-            for low in found:
-                for high in found:
+            for low_net, low in found:
+                for high_net, high in found:
                     if low.net != high.net and low.kind == "nmos" and high.kind == "pmos":
-                        pairs.append((low, high))
+                        pairs.append((low_net, low, high_net, high))
 
-        order = sorted(members, key=lambda net: (len(choices[net]), spans[net][0], net))
+        order = sorted(members, key=lambda net: (len(choices[net]), spans[net][0] - spans[net][1], net))
         assigned = {}
         count = [0]
         jogs = {net: [t.x for t in found] for net, found in members.items()}
@@ -296,49 +365,85 @@ class Router:
             return False
 
         def fits(net, y):
-            for other, block in blocked:
-                if other != net and block[1] == y and overlap(spans[net], block[2:]):
+            for other, track in assigned.items():
+                if track == level and y != level and not under_bar(other, net, y):
                     return False
-                if other != net and y != self.via_y(y) and block[1] == self.via_y(y) and \
+                if y == level and track != level and not under_bar(net, other, track):
+                    return False
+            if metal1(net, y):
+                for other, track in assigned.items():
+                    if metal1(other, track) and track == y and base(other) != base(net) and \
+                            bands[net][1] + self.m1_space > bands[other][0] and bands[other][1] + self.m1_space > bands[net][0]:
+                        return False
+                return vertical(net, y)
+            for other, block in blocked:
+                if other != base(net) and block[1] == y and overlap(spans[net], block[2:]):
+                    return False
+                if other != base(net) and y != self.via_y(y) and block[1] == self.via_y(y) and \
                         any(overlap((x - self.column, x + self.column), block[2:]) for x in jogs[net]):
                     return False
             for other, track in assigned.items():
+                if metal1(other, track) or base(other) == base(net):
+                    continue
                 if track == y and overlap(spans[net], spans[other]):
                     return False
                 if jogged(net, y, other, track) or jogged(other, track, net, y):
                     return False
-            for low_t, high_t in pairs:
-                if net in (low_t.net, high_t.net):
-                    other = high_t.net if net == low_t.net else low_t.net
+            return vertical(net, y)
+
+        def vertical(net, y):
+            for low_net, low_t, high_net, high_t in pairs:
+                if net in (low_net, high_net):
+                    other = high_net if net == low_net else low_net
                     if other in assigned:
-                        yl = y if net == low_t.net else assigned[other]
-                        yh = assigned[other] if net == low_t.net else y
+                        yl = y if net == low_net else assigned[other]
+                        yh = assigned[other] if net == low_net else y
                         if self.extent(low_t, self.via_y(yl))[1] + self.m1_space > \
                                 self.extent(high_t, self.via_y(yh))[0]:
                             return False
             return True
 
+        # the net with the fewest fitting tracks goes next
         def search(index):
             if index == len(order):
                 return True
             count[0] += 1
             if count[0] > SEARCH_LIMIT:
                 raise LayoutError(f"row {row}: track search undecided after {SEARCH_LIMIT} tries")
-            net = order[index]
-            for y in choices[net]:
-                if fits(net, y):
-                    assigned[net] = y
-                    if search(index + 1):
-                        return True
-                    del assigned[net]
+            best = None
+            for net in order:
+                if net in assigned:
+                    continue
+                fitting = [y for y in choices[net] if fits(net, y)]
+                if best is None or len(fitting) < len(best[1]):
+                    best = (net, fitting)
+                if not fitting:
+                    return False
+            net, fitting = best
+            for y in fitting:
+                assigned[net] = y
+                if search(index + 1):
+                    return True
+                del assigned[net]
             return False
 
         if not search(0):
             raise LayoutError(f"row {row}: nets {sorted(members)} don't fit on tracks {self.tracks}")
         for net, y in assigned.items():
-            route.tracks[(row, net)] = y
-            route.spans[(row, net)] = spans[net]
+            if metal1(net, y):
+                route.bars[(row, net)] = (y, bands[net])
+            else:
+                route.tracks[(row, net)] = y
+                route.spans[(row, net)] = spans[net]
             route.stubs[(row, net)] = members[net]
+
+    def _bar_clear(self, row, low, high, y):
+        """True where a Metal1 bar at y from low to high keeps M1.b to every rail column."""
+        for x, bottom, top in self.rails.get(row, []):
+            if low - self.m1_half - self.m1_space < x + self.m1_half and x - self.m1_half < high + self.m1_half + self.m1_space:
+                if y + self.m1_half + self.m1_space > bottom and top + self.m1_space > y - self.m1_half:
+                    return False
+        return True
 
     # a pin's column in its own row stays clear of other nets' Metal2
     def _check_pins(self, route):
@@ -346,7 +451,7 @@ class Router:
             pieces = [((r, other), span) for (r, other), span in route.spans.items()]
             pieces += [((block[0], other), block[2:]) for other, blocks in route.blocks.items() for block in blocks]
             for (other_row, other), (low, high) in pieces:
-                if other_row == row and other != net and high > x - self.column and low < x + self.column:
+                if other_row == row and base(other) != net and high > x - self.column and low < x + self.column:
                     raise LayoutError(f"pin {net}: Metal2 of {other} in its column at x = {x} nm")
             route.pins[net] = (row, x)
 
@@ -373,13 +478,38 @@ def draw_route(canvas, router, route):
         for terminal in found:
             stub(terminal, None)
 
-    # stubs and vias
+    # Metal1 bars between neighbouring stubs
+    for (row, net), (y, (low, high)) in sorted(route.bars.items()):
+        for terminal in route.stubs[(row, net)]:
+            stub(terminal, y)
+        canvas.box("Metal1", low, y - half, high, y + half, row)
+
+    # Via1 of one net closer than V1.b: one via, and the landings joined on Metal1
+    vias = {}
+    for (row, net), y in route.tracks.items():
+        for terminal in route.stubs[(row, net)]:
+            vias.setdefault((row, router.via_y(y), base(net)), set()).add(terminal.x)
+    for net, riser in route.risers.items():
+        for row, (x, y) in riser["ends"].items():
+            vias.setdefault((row, y, net), set()).add(x)
+    least = router.geometry.via1 + router.geometry.rules.nm("V1_b")
+    placed = set()
+    for (row, y, net), xs in sorted(vias.items()):
+        kept = None
+        for x in sorted(xs):
+            if kept is not None and x - kept < least:
+                canvas.box("Metal1", kept, y - router.landing, x, y + router.landing, row)
+                continue
+            via1_across(canvas, x, y, row)
+            placed.add((row, x, y))
+            kept = x
+
+    # stubs and trunks
     for (row, net), y in sorted(route.tracks.items()):
         via = router.via_y(y)
         for terminal in route.stubs[(row, net)]:
             stub(terminal, via)
-            via1_across(canvas, terminal.x, via, row)
-            if via != y:
+            if via != y and (row, terminal.x, via) in placed:
                 canvas.box("Metal2", terminal.x - router.m2_half, min(y, via) - router.m2_half,
                            terminal.x + router.m2_half, max(y, via) + router.m2_half, row)
         low, high = route.spans[(row, net)]
@@ -390,7 +520,6 @@ def draw_route(canvas, router, route):
         cross = riser["cross"]
         for row, (x, y) in riser["ends"].items():
             level = riser["levels"][row]
-            via1_across(canvas, x, y, row)
             if level > y:
                 canvas.box("Metal2", x - router.m2_half, y, x + router.m2_half, level + router.m2_half, row)
             if x != cross:
