@@ -65,16 +65,16 @@ HALVES = {
 # clkb_7 stub, while CE3's clock column needs the opposite, and the router
 # can't give either net two heights.
 
-# Inverter regions, each in a ring of its own.  The input inverter is split
-# four NMOS and three PMOS fingers beside half A, two and two beside half B,
-# with a column that has the sixth NMOS finger only.
+# Inverter regions, each in a ring of its own: the input inverter beside half
+# A, with a column that has the sixth NMOS finger only, and the output
+# inverter beside half B, which drives nq.
 INVERTERS = {
     "A": {
         "input": [d("VSS", "VDD"), g("MNI", "MPI", grid=True), d("dn", "dn"), g("MNI", "MPI"), d("VSS", "VDD"),
-                  g("MNI", "MPI"), d("dn", "dn"), g("MNI", None), d("VSS", None)],
+                  g("MNI", "MPI"), d("dn", "dn"), g("MNI", "MPI"), d("VSS", "VDD"), g("MNI", "MPI"),
+                  d("dn", "dn"), g("MNI", None), d("VSS", None)],
     },
     "B": {
-        "input": [d("VSS", "VDD"), g("MNI", "MPI"), d("dn", "dn"), g("MNI", "MPI"), d("VSS", "VDD")],
         "output": [d("VSS", "VDD"), g("MNO", "MPO"), d("Q", "Q", grid=True), g("MNO", "MPO"), d("VSS", "VDD")],
     },
 }
@@ -86,12 +86,14 @@ MIRROR_UNITS.update({b: a for a, b in list(MIRROR_UNITS.items())})
 
 
 def default_order():
-    """Units as listed, half A in the lower row, inverters at the left end."""
+    """A start that keeps the crossing nets in one left-to-right order in both
+    rows: N6 leaves CE2 and CE4 at the left, N4 leaves CE1 and CE3 in the
+    middle, and nq's users stand left in both halves."""
     return {
         "lower": "A",
-        "halves": {"A": [[unit, False] for unit in HALVES["A"]],
-                   "B": [[MIRROR_UNITS[unit], False] for unit in HALVES["A"]]},
-        "inverters": {half: [[name, "left"] for name in found] for half, found in INVERTERS.items()},
+        "halves": {"A": [[unit, False] for unit in ("ce7", "ce5", "ce1", "inv1", "ce3", "gates", "clocks")],
+                   "B": [[unit, False] for unit in ("ce2", "ce4", "ce8", "ce6", "inv2", "gates", "clocks")]},
+        "inverters": {"A": [["input", "right"]], "B": [["output", "left"]]},
     }
 
 

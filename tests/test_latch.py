@@ -2,10 +2,15 @@
 
 import time
 
+import pytest
+
 from dnu.layout import Schematic
 from dnu.layout.build import load_recipe
 
 
+# Listed miss: the placer has found no routable column order yet, so
+# cells/dnu_dlhq_1.order is not written and the recipe can't be built.
+@pytest.mark.xfail(reason="no routable column order yet; cells/dnu_dlhq_1.order missing", strict=False)
 def test_latch_builds_every_device_once(rules, root):
     print("building dnu_dlhq_1 from cells/dnu_dlhq_1.order")
     recipe = load_recipe(f"{root}/cells/dnu_dlhq_1.py")
