@@ -85,3 +85,10 @@ def test_single_terminal_fails(rules):
     canvas = Canvas(rules, "lone", 4800)
     with pytest.raises(LayoutError, match="single terminal"):
         Router(canvas.geometry, [Terminal(1000, "nmos", "n0", "diff", 500, 760, 0)]).route()
+
+
+def test_bar_into_side_ring_fails(rules):
+    print("checking that a bar whose implant would reach the side ring stops the build")
+    canvas = Canvas(rules, "edge", 2880)
+    with pytest.raises(LayoutError, match="side rings"):
+        draw_bars(canvas, [200], 80)

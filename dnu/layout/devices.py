@@ -344,14 +344,6 @@ class Row:
         return 0 <= index < len(self.items) and isinstance(self.items[index], Gate) \
             and self.items[index].devices[kind] is not None
 
-    @property
-    def rail_metal(self):
-        """Top of NMOS and bottom of PMOS rail-column Metal1 with stubs, lower-row nm."""
-        g = self.geometry
-        low = g.n_activ_floor + g.activ_over_contact
-        high = g.p_activ_ceiling - g.activ_over_contact
-        return low + g.contact + g.metal1_endcap, high - g.contact - g.metal1_endcap
-
     def _draw_strip(self, kind):
         g = self.geometry
         canvas = self.canvas

@@ -9,7 +9,7 @@ import random
 import sys
 
 from .build import load_recipe
-from .devices import Diff, Gate
+from .devices import Diff
 from .frame import CELL_HEIGHT, LayoutError
 from .rules import Rules
 
