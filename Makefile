@@ -42,9 +42,10 @@ build/lef/dnu_site.lef: $(LAYOUT) | build/pylib/.installed
 # search the latch's column orders, fixed seed and count
 PLACE_SEED ?= 1
 PLACE_TRIES ?= 300
+PLACE_ROUTES ?= 8
 
 place: build/pylib/.installed
-	$(PYTHON) -m dnu.layout.placer cells/dnu_dlhq_1.py --seed $(PLACE_SEED) --tries $(PLACE_TRIES) --out cells/dnu_dlhq_1.order
+	$(PYTHON) -m dnu.layout.placer cells/dnu_dlhq_1.py --seed $(PLACE_SEED) --tries $(PLACE_TRIES) --routes $(PLACE_ROUTES) --out cells/dnu_dlhq_1.order
 
 # copy the built abstracts into the committed views
 views: lef

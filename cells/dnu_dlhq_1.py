@@ -7,7 +7,7 @@ from dnu.layout import Bar, Canvas, Diff, Gate, LayoutError, Row, Schematic, dra
 from dnu.layout import pin, rail_pins
 from dnu.layout.devices import check_fingers
 from dnu.layout.frame import SITE_WIDTH
-from dnu.layout.router import Router, cell_width, draw_route
+from dnu.layout.maze import ITERATIONS, MazeRouter, check_fixed, draw_maze
 
 NAME = "dnu_dlhq_1"
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -18,6 +18,8 @@ ORDER = os.path.join(HERE, f"{NAME}.order")
 # joined among themselves only.
 CE7_OUT = "N1"
 CE8_OUT = "N2"
+
+NODES = ["N1", "N2", "N3", "N4", "N5", "N6", "N7", "N8", "N9", "nq", "dn"]
 
 
 def d(nmos, pmos, contact=True, grid=False):
@@ -171,81 +173,30 @@ def _pins(rows):
     return found
 
 
-def _slot(item):
-    return item.x + item.pad if isinstance(item, Gate) else item.x
-
-
-def _pmos_stubs(row, cells):
-    found = {}
-    for item in row.items:
-        if isinstance(item, Diff) and item.contact and item.nets["pmos"] not in (None, "VDD"):
-            found.setdefault(item.nets["pmos"], []).append(item)
-        elif isinstance(item, Gate) and item.first is item and item.devices["pmos"] is not None:
-            found.setdefault(cells.device(item.devices["pmos"]).gate, []).append(item)
-    return found
-
-
-def _pairs(rows, cells):
-    """One PMOS stub of each crossing net in each row, nearest first, in the same order in both rows."""
-    lower, upper = (_pmos_stubs(row, cells) for row in rows)
-    options = []
-    for net in sorted(set(lower) & set(upper)):
-        for first in lower[net]:
-            for second in upper[net]:
-                options.append((abs(_slot(first) - _slot(second)), net, first, second))
-    options.sort(key=lambda option: (option[0], option[1], _slot(option[2]), _slot(option[3])))
-    chosen = {}
-    for _, net, first, second in options:
-        if net in chosen:
-            continue
-        if all((_slot(first) - _slot(a)) * (_slot(second) - _slot(b)) > 0 for a, b in chosen.values()):
-            chosen[net] = (first, second)
-    return [chosen[net] for net in sorted(chosen)]
-
-
 def place_rows(rules, order, cells):
-    """Rows of one column order, one PMOS stub of each crossing net lined up
-    where the order allows, and the nets lined up."""
+    """Stubbed rows of one column order, on a draft canvas."""
     check_order(order)
     halves = [order["lower"]] + [half for half in HALVES if half != order["lower"]]
     draft = Canvas(rules, NAME, SITE_WIDTH)
     strips = [row_items(order, half) for half in halves]
     rows = [Row(draft, cells, items, row=index, stubs=True) for index, items in enumerate(strips)]
     check_fingers(cells, strips)
-
-    # line up one PMOS stub of each crossing net in both rows
-    # Landings keep their Via1 pads Mn.b apart on the track they share.
-    pairs = _pairs(rows, cells)
-    apart = rules.nm("V1_a") + 2 * rules.nm("Mn_c1") + rules.nm("Mn_b")
-    for _ in range(8 * len(pairs) + 8):
-        moved = False
-        previous = None
-        for first, second in sorted(pairs, key=lambda pair: _slot(pair[0])):
-            low, high = sorted((first, second), key=_slot)
-            target = _slot(high) if previous is None else max(_slot(high), previous + apart)
-            for item in (low, high):
-                if _slot(item) < target:
-                    item.slot_min = target
-                    moved = True
-            previous = target
-        if not moved:
-            break
-        rows = [Row(draft, cells, items, row=index, stubs=True) for index, items in enumerate(strips)]
-    else:
-        raise LayoutError(f"{NAME}: crossing nets don't line up")
-    lined = {cells.device(pair[0].devices["pmos"]).gate if isinstance(pair[0], Gate) else pair[0].nets["pmos"]
-             for pair in pairs}
-    return rows, lined
+    return rows
 
 
-def layout(rules, order, schematic=f"cells/{NAME}.spice"):
+def cell_width(geometry, rows):
+    right = max(row.activ_right for row in rows) + geometry.activ_left
+    return -(-right // SITE_WIDTH) * SITE_WIDTH
+
+
+def layout(rules, order, schematic=f"cells/{NAME}.spice", iterations=ITERATIONS, log=None):
     """Canvas, rows and route of one column order."""
     cells = Schematic(schematic)
-    rows, _ = place_rows(rules, order, cells)
+    rows = place_rows(rules, order, cells)
     draft = rows[0].canvas
 
     # frame and strips at the wider row's width
-    canvas = Canvas(rules, NAME, cell_width(draft.geometry, rows, SITE_WIDTH))
+    canvas = Canvas(rules, NAME, cell_width(draft.geometry, rows))
     draw_frame(canvas)
     for row in rows:
         row.canvas = canvas
@@ -256,19 +207,22 @@ def layout(rules, order, schematic=f"cells/{NAME}.spice"):
     # wiring from the placed terminals
     pins = _pins(rows)
     terminals = [terminal for row in rows for terminal in row.terminals]
-    router = Router(canvas.geometry, terminals, pins, {row.row: row.rails for row in rows})
+    router = MazeRouter(canvas.geometry, terminals, canvas.width, pins, {row.row: row.rails for row in rows},
+                        iterations=iterations, log=log)
+    check_fixed(canvas, router)
     route = router.route()
-    draw_route(canvas, router, route)
+    draw_maze(canvas, route)
 
     # pins on their stubs
     rail_pins(canvas)
-    middle = canvas.geometry.channel_middle
     for net, (row, x) in sorted(pins.items()):
-        if net == "Q":
-            pin(canvas, net, x, middle, row=row)
-        else:
-            stub = [t for t in terminals if t.row == row and t.x == x and t.kind == "nmos"]
-            pin(canvas, net, x, (stub[0].bottom + stub[0].top) // 2, row=row)
+        stub = [t for t in terminals if t.row == row and t.x == x and t.kind == "nmos"]
+        pin(canvas, net, x, (stub[0].bottom + stub[0].top) // 2, row=row)
+
+    # labels on the stored nodes, so that LVS pairs the mirror nets by name
+    for net in NODES:
+        stub = min((t for t in terminals if t.net == net), key=lambda t: (t.role != "diff", t.row, t.x, t.kind))
+        canvas.text("Metal1.text", net, stub.x, canvas.flip((stub.bottom + stub.top) // 2, stub.row))
     return canvas, rows, route
 
 

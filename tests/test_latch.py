@@ -8,7 +8,7 @@ from dnu.layout import Schematic
 from dnu.layout.build import load_recipe
 
 
-# Listed miss: the placer has found no routable column order yet, so
+# Listed miss: neither router has routed a column order yet, so
 # cells/dnu_dlhq_1.order is not written and the recipe can't be built.
 @pytest.mark.xfail(reason="no routable column order yet; cells/dnu_dlhq_1.order missing", strict=False)
 def test_latch_builds_every_device_once(rules, root):

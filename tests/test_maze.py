@@ -106,3 +106,14 @@ def test_router_conflict_table_uses_the_rule(rules):
     pairs = sum(len(resource.neighbours) for resource in found.resources) // 2
     print(f"{len(found.resources)} resources, {pairs} conflict pairs at M1.b = {space} nm")
     assert pairs > 0
+
+
+# Listed miss: the latch's default order ends its 40 iterations with about a
+# hundred conflicts, and the orders the placer ranks best with more.
+@pytest.mark.xfail(raises=LayoutError, strict=True, reason="latch default order doesn't route on two layers")
+def test_latch_default_order_routes(rules, root):
+    from dnu.layout.build import load_recipe
+    recipe = load_recipe(f"{root}/cells/dnu_dlhq_1.py")
+    print("routing dnu_dlhq_1 on its default order")
+    canvas, _, route = recipe.layout(rules, recipe.default_order(), f"{root}/cells/dnu_dlhq_1.spice", log=print)
+    print(f"routed {canvas.width / 1000:.2f} um wide in {route.iterations} iterations")

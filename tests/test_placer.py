@@ -77,8 +77,8 @@ def test_corner_gap_is_euclidean():
 @pytest.mark.parametrize("swap", [False, True])
 def test_least_width_first(swap):
     print(f"checking that the narrower order wins whatever its spacing, given {'second' if swap else 'first'}")
-    narrow = {"width": 15840, "weighted": 10.0}
-    wide = {"width": 16320, "weighted": 99.0}
+    narrow = {"width": 15840, "weighted": 10.0, "crowd": 4}
+    wide = {"width": 16320, "weighted": 99.0, "crowd": 4}
     first, second = (wide, narrow) if swap else (narrow, wide)
     assert better(first, second) == (first is narrow)
 
@@ -108,43 +108,61 @@ class StandIn:
                 "inverters": {half: [[name, "left"] for name in found] for half, found in self.INVERTERS.items()}}
 
 
-def stand_in_evaluate(recipe, rules, order, weights, stored, schematic):
-    from dnu.layout.frame import LayoutError
+def stand_in_measure(recipe, rules, order, weights, stored, schematic):
     units = [name for name, _ in order["halves"]["A"]]
-    if not recipe.routable(order):
-        raise LayoutError("stand-in: not routable")
     width = 480 * (30 + units.index("a1"))
     weighted = sum(i * (1 + flip) for i, (_, flip) in enumerate(order["halves"]["B"]))
     return {"order": order, "width": width, "weighted": float(weighted), "distances": {("N1", "nq"): 1000.0},
-            "least": 1000.0, "crossings": []}
+            "least": 1000.0, "crowd": 4}
+
+
+def stand_in_route(recipe):
+    def route(_, rules, order, schematic):
+        from dnu.layout.frame import LayoutError
+        if not recipe.routable(order):
+            raise LayoutError("stand-in: not routable")
+        return {"crossings": [], "metal2_pieces": 0, "iterations": 1}
+    return route
+
+
+def run(recipe, seed, tries, routes=8):
+    return placer.search(recipe, None, seed, tries, {}, {}, None, routes=routes, log=print,
+                         measure=stand_in_measure, route=stand_in_route(recipe))
 
 
 def test_same_seed_same_order():
-    print("checking that two searches with seed 7 and 40 tries give the same best order")
+    print("checking that two searches with seed 7 and 40 tries give the same chosen order")
     recipe = StandIn(lambda order: True)
-    runs = [placer.search(recipe, None, 7, 40, {}, {}, None, evaluate=stand_in_evaluate,
-                          congestion=lambda *args: 0)[0] for _ in range(2)]
-    assert runs[0][0]["order"] == runs[1][0]["order"]
-    assert [r["width"] for r in runs[0]] == [r["width"] for r in runs[1]]
+    runs = [run(recipe, 7, 40)[0] for _ in range(2)]
+    assert runs[0]["order"] == runs[1]["order"]
+    assert runs[0]["width"] == runs[1]["width"]
 
 
-def test_count_reached_is_normal():
-    print("checking that a search that uses its whole count and rejects some orders still returns")
-    recipe = StandIn(lambda order: order["lower"] == "A")
-    results, first, rejected = placer.search(recipe, None, 3, 30, {}, {}, None, evaluate=stand_in_evaluate,
-                                             congestion=lambda *args: 0)
-    assert results and rejected > 0
-    assert results[0]["width"] == min(r["width"] for r in results)
+def test_best_routable_order_is_chosen():
+    print("checking that orders that don't route are rejected in rank and the next one is taken")
+    recipe = StandIn(lambda order: order["lower"] == "A" and order["halves"]["A"][0][0] != "a1")
+    chosen, first, rejected = run(recipe, 3, 60, routes=60)
+    assert recipe.routable(chosen["order"])
+    assert first["attempt"] == 0
+    print(f"chosen {placer.describe(chosen)} after {rejected} rejected")
+
+
+def test_crowded_order_ranks_behind():
+    print("checking that an order over the crowding limit loses to a wider one within it, both orders")
+    narrow = {"width": 15840, "weighted": 50.0, "crowd": placer.CROWD + 1}
+    wide = {"width": 16320, "weighted": 10.0, "crowd": placer.CROWD}
+    assert placer.better(wide, narrow) and not placer.better(narrow, wide)
 
 
 def test_empty_search_fails():
-    print("checking that a search with no routable order fails")
+    print("checking that a search with no routable order among the routed ones fails")
     recipe = StandIn(lambda order: False)
     with pytest.raises(PlacerError, match="no routable order"):
-        placer.search(recipe, None, 1, 10, {}, {}, None, evaluate=stand_in_evaluate, congestion=lambda *args: 0)
+        run(recipe, 1, 10, routes=3)
 
 
-# Listed miss: no routable order yet, so there is no committed order to compare.
+# Listed miss: the maze router has routed no order yet either, so there is no
+# committed order to compare.
 @pytest.mark.xfail(reason="no routable column order yet; cells/dnu_dlhq_1.order missing", strict=False)
 def test_committed_order_is_a_fresh_search(root):
     print("checking that cells/dnu_dlhq_1.order equals a fresh make place search")
@@ -155,18 +173,18 @@ def test_committed_order_is_a_fresh_search(root):
     path = f"{root}/cells/dnu_dlhq_1.order"
     with open(path) as handle:
         head = handle.readline()
-    match = re.search(r"--seed (\d+) --tries (\d+)", head)
+    match = re.search(r"--seed (\d+) --tries (\d+) --routes (\d+)", head)
     assert head.startswith("# generated by python -m dnu.layout.placer") and match
-    seed, tries = int(match.group(1)), int(match.group(2))
+    seed, tries, routes = (int(group) for group in match.groups())
     recipe = load_recipe(f"{root}/cells/dnu_dlhq_1.py")
     weights = read_weights(f"{root}/{MARGIN}", BINDING_PAIRS)
     cwd = os.getcwd()
     os.chdir(root)
     try:
-        results, _, _ = placer.search(recipe, Rules(), seed, tries, weights, STORED_ONE,
-                                      f"cells/{recipe.NAME}.spice")
+        chosen, _, _ = placer.search(recipe, Rules(), seed, tries, weights, STORED_ONE,
+                                     f"cells/{recipe.NAME}.spice", routes=routes)
     finally:
         os.chdir(cwd)
-    assert results[0]["order"] == recipe.read_order(path)
-    print(f"fresh search: {placer.describe(results[0])}")
-    assert math.isfinite(results[0]["weighted"])
+    assert chosen["order"] == recipe.read_order(path)
+    print(f"fresh search: {placer.describe(chosen)}")
+    assert math.isfinite(chosen["weighted"])

@@ -16,8 +16,12 @@ from .rules import Rules
 MARGIN_FILE = "doc/margin_pairs.csv"
 CAP_FC = 200.0
 
-# trunks over one stub column that the tracks take with room to spare
-CROWD = 5
+# orders that go to the router, best first
+ROUTES = 8
+
+# nets over one stub column that the six Metal2 tracks of a row and its
+# Metal1 channel take, by the routing runs on the default order
+CROWD = 6
 MIRROR = {"N1": "N2", "N2": "N1", "N3": "N5", "N5": "N3", "N4": "N6", "N6": "N4",
           "N7": "nq", "nq": "N7", "N8": "N9", "N9": "N8"}
 
@@ -128,8 +132,14 @@ def score(rows, weights, stored):
     return weighted, distances
 
 
+def standing(result):
+    return (max(0, result.get("crowd", 0) - CROWD), result["width"], -result["weighted"])
+
+
 def better(first, second):
-    """True where result first beats second: less width, then more weighted spacing."""
+    """True where result first beats second: crowding within CROWD, less width, then more weighted spacing."""
+    if standing(first)[0] != standing(second)[0]:
+        return standing(first)[0] < standing(second)[0]
     if first["width"] != second["width"]:
         return first["width"] < second["width"]
     return first["weighted"] > second["weighted"]
@@ -163,89 +173,91 @@ def moved(recipe, order, random_source):
     return order
 
 
-def congestion(recipe, rules, order, schematic):
-    """Trunks past CROWD summed over the stub columns of each row, the most
-    trunks over one column, a twentieth of the trunk length in um and twelve
-    for each crossing net that doesn't line up, for an order that can't be
-    routed."""
-    from .devices import Schematic
-    from .frame import Canvas
-    cells = Schematic(schematic)
-    rows, lined = recipe.place_rows(rules, order, cells)
-    total = 0
-    crossing = None
+def crowding(rows):
+    """Most nets whose stub columns span one stub column, over both rows."""
+    most = 0
     for row in rows:
-        row.canvas = Canvas(rules, recipe.NAME, 480 * (row.activ_right // 480 + 4))
-        row.draw()
         nets = {}
         for terminal in row.terminals:
             nets.setdefault(terminal.net, set()).add(terminal.x)
-        crossing = set(nets) if crossing is None else crossing & set(nets)
-        spans = {net: (min(xs), max(xs)) for net, xs in nets.items() if len(xs) > 1}
-        points = sorted({x for xs in nets.values() for x in xs})
-        crowd = [sum(1 for low, high in spans.values() if low <= x <= high) for x in points]
-        total += sum(max(0, count - CROWD) for count in crowd) + max(crowd)
-        total += sum(high - low for low, high in spans.values()) / 20000
-    return total + 12 * len(crossing - lined)
+        spans = [(min(xs), max(xs)) for xs in nets.values() if len(xs) > 1]
+        for x in sorted({terminal.x for terminal in row.terminals}):
+            most = max(most, sum(1 for low, high in spans if low <= x <= high))
+    return most
 
 
-def evaluate(recipe, rules, order, weights, stored, schematic):
-    canvas, rows, route = recipe.layout(rules, order, schematic)
+def measure(recipe, rules, order, weights, stored, schematic):
+    """Width, weighted spacing and crowding of an order, from its placed rows, without routing."""
+    from .devices import Schematic
+    from .frame import Canvas
+    rows = recipe.place_rows(rules, order, Schematic(schematic))
+    width = recipe.cell_width(rows[0].geometry, rows)
+    canvas = Canvas(rules, recipe.NAME, width)
+    for row in rows:
+        row.canvas = canvas
+        row.draw()
     weighted, distances = score(rows, weights, stored)
-    return {"order": order, "width": canvas.width, "weighted": weighted, "distances": distances,
-            "least": min(distances.values()), "crossings": route.crossings()}
+    return {"order": order, "width": width, "weighted": weighted, "distances": distances,
+            "least": min(distances.values()), "crowd": crowding(rows)}
 
 
-def search(recipe, rules, seed, tries, weights, stored, schematic, keep=5, log=print,
-           evaluate=evaluate, congestion=congestion):
-    """Local search from the recipe's default order, one move a try.
+def route(recipe, rules, order, schematic):
+    _, _, found = recipe.layout(rules, order, schematic)
+    return {"crossings": found.crossings, "metal2_pieces": found.metal2_pieces, "iterations": found.iterations}
 
-    An unroutable order is rejected and counted; while no routable order is
-    known, a move that doesn't raise the congestion is kept.
+
+def search(recipe, rules, seed, tries, weights, stored, schematic, routes=ROUTES, log=print,
+           measure=measure, route=route):
+    """Local search from the recipe's default order, one move a try, then routing of the best orders.
+
+    Each try is measured on its placed rows only.  The best orders by width,
+    then weighted spacing, are routed in rank until one routes, at most routes
+    of them; an order that doesn't route is rejected and counted.
     """
     random_source = random.Random(seed)
-    results = []
-    rejected = 0
+    ranked = []
+    unplaced = 0
     first = None
     current = recipe.default_order()
     current_result = None
-    current_congestion = None
     for attempt in range(tries):
         if attempt and attempt % 250 == 0:
-            best = f", best {describe(results[0])}" if results else ""
-            log(f"placer: {attempt} of {tries} tries, {rejected} rejected{best}")
+            best = f", best {describe(ranked[0])}" if ranked else ""
+            log(f"placer: {attempt} of {tries} tries, {unplaced} not placed{best}")
         order = current if attempt == 0 else moved(recipe, current, random_source)
         try:
-            result = evaluate(recipe, rules, order, weights, stored, schematic)
+            result = measure(recipe, rules, order, weights, stored, schematic)
         except LayoutError:
-            rejected += 1
-            # Until an order routes, a move that raises the congestion is
-            # still taken now and then, less often as the count runs out, to
-            # leave a local least.
-            if current_result is None:
-                level = congestion(recipe, rules, order, schematic)
-                allowance = 3.0 * (1 - attempt / tries)
-                if current_congestion is None or level <= current_congestion or \
-                        random_source.random() < math.exp(-(level - current_congestion) / max(allowance, 1e-9)):
-                    current, current_congestion = order, level
+            unplaced += 1
             continue
         result["attempt"] = attempt
         if first is None:
             first = result
         if current_result is None or not better(current_result, result):
             current, current_result = order, result
-        if all(r["order"] != order for r in results):
-            results.append(result)
-        results.sort(key=lambda r: (r["width"], -r["weighted"], r["attempt"]))
-        del results[keep:]
-    log(f"placer: {tries} orders tried with seed {seed}, {rejected} rejected as unroutable")
-    if not results:
-        raise PlacerError(f"no routable order among {tries} tries with seed {seed}")
-    return results, first, rejected
+        if all(r["order"] != order for r in ranked):
+            ranked.append(result)
+        ranked.sort(key=lambda r: standing(r) + (r["attempt"],))
+        del ranked[routes:]
+    log(f"placer: {tries} orders tried with seed {seed}, {unplaced} not placed, the best {len(ranked)} go to routing")
+
+    # route the best orders in rank
+    rejected = 0
+    for rank, result in enumerate(ranked, start=1):
+        try:
+            result.update(route(recipe, rules, result["order"], schematic))
+        except LayoutError as error:
+            rejected += 1
+            log(f"placer: order {rank} ({describe(result)}) rejected: {error}")
+            continue
+        log(f"placer: order {rank} routed, {rejected} rejected before it")
+        return result, first, rejected
+    raise PlacerError(f"no routable order among the best {len(ranked)} of {tries} tries with seed {seed}")
 
 
 def describe(result):
-    return (f"width {result['width'] / 1000:.2f} um, weighted spacing {result['weighted']:.1f}, "
+    return (f"width {result['width'] / 1000:.2f} um, crowding {result.get('crowd', 0)}, "
+            f"weighted spacing {result['weighted']:.1f}, "
             f"least pair distance {result['least'] / 1000:.2f} um (try {result['attempt']})")
 
 
@@ -262,6 +274,7 @@ def main(argv):
     parser.add_argument("recipe")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--tries", type=int, default=300)
+    parser.add_argument("--routes", type=int, default=ROUTES)
     parser.add_argument("--margin", default=MARGIN_FILE)
     parser.add_argument("--out")
     args = parser.parse_args(argv[1:])
@@ -272,18 +285,20 @@ def main(argv):
     recipe = load_recipe(args.recipe)
     schematic = f"cells/{recipe.NAME}.spice"
     weights = read_weights(args.margin, BINDING_PAIRS)
-    results, first, _ = search(recipe, Rules(), args.seed, args.tries, weights, STORED_ONE, schematic)
+    best, first, rejected = search(recipe, Rules(), args.seed, args.tries, weights, STORED_ONE, schematic,
+                                   routes=args.routes)
 
-    # best few and the first routable order
-    for rank, result in enumerate(results, start=1):
-        print(f"best {rank}: {describe(result)}")
+    # chosen and first order
+    print(f"chosen: {describe(best)}")
     print(f"first: {describe(first)}")
-    best = results[0]
+    print(f"orders routed: {rejected + 1}, rejected: {rejected}")
     for pair in (("N1", "nq"), ("N2", "N7")):
         print(f"pair {pair[0]} {pair[1]}: {best['distances'][pair] / 1000:.2f} um, weight {weights[pair]:.2f}")
-    print(f"rows crossed by {', '.join(best['crossings'])}")
+    print(f"middle rail crossed by {', '.join(best['crossings'])}; {best['metal2_pieces']} Metal2 pieces, "
+          f"{best['iterations']} router iterations")
     if args.out:
-        command = f"python -m dnu.layout.placer {args.recipe} --seed {args.seed} --tries {args.tries} --out {args.out}"
+        command = (f"python -m dnu.layout.placer {args.recipe} --seed {args.seed} --tries {args.tries} "
+                   f"--routes {args.routes} --out {args.out}")
         write_order(args.out, best, command)
         print(f"wrote {args.out}")
     return 0
