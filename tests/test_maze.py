@@ -5,7 +5,7 @@ import pytest
 from dnu.layout import Canvas, LayoutError
 from dnu.layout import maze
 from dnu.layout.devices import Terminal
-from dnu.layout.maze import MazeRouter, clash
+from dnu.layout.maze import MazeRoute, MazeRouter, clash
 
 
 def head(net, x):
@@ -80,10 +80,12 @@ def test_single_terminal_fails(rules):
 
 
 # spacing by geometry
-@pytest.mark.parametrize("layer,rule", [("Metal1", "M1_b"), ("Metal2", "Mn_b"), ("Via1", "V1_b")])
+@pytest.mark.parametrize("layer,rule", [("Metal1", "M1_b"), ("Metal2", "Mn_b"), ("Via1", "V1_b"),
+                                        ("Metal3", "Mn_b"), ("Via2", "Vn_b")])
 def test_spacing_just_past_and_under_the_rule(rules, layer, rule):
     space = rules.nm(rule)
-    spacing = {"Metal1": rules.nm("M1_b"), "Metal2": rules.nm("Mn_b"), "Via1": rules.nm("V1_b")}
+    spacing = {"Metal1": rules.nm("M1_b"), "Metal2": rules.nm("Mn_b"), "Via1": rules.nm("V1_b"),
+               "Metal3": rules.nm("Mn_b"), "Via2": rules.nm("Vn_b")}
     first = [(layer, (0, 0, 200, 1000))]
     for gap, expected in ((space + 5, False), (space - 5, True)):
         second = [(layer, (200 + gap, 0, 400 + gap, 1000))]
@@ -108,9 +110,96 @@ def test_router_conflict_table_uses_the_rule(rules):
     assert pairs > 0
 
 
-# Listed miss: the latch's default order ends its 40 iterations with about a
-# hundred conflicts, and the orders the placer ranks best with more.
-@pytest.mark.xfail(raises=LayoutError, strict=True, reason="latch default order doesn't route on two layers")
+# Metal3
+# A wall of another net on Metal1 and Metal2 stands between the two stubs,
+# from one rail to the other, so that only Metal3 passes over it.
+METAL1_WALL = ("wall", "Metal1", (2400, 300, 2560, 3480))
+METAL2_WALL = ("wall", "Metal2", (2400, 300, 2600, 3480))
+METAL3_WALL = ("wall", "Metal3", (2400, 300, 2600, 3480))
+
+
+def test_metal3_passes_a_metal2_wall(rules):
+    print("routing net a from x = 1.0 to 4.0 um past a Metal1 and Metal2 wall at x = 2.4 um")
+    found = router(rules, [diff("a", 1000), diff("a", 4000)], [METAL1_WALL, METAL2_WALL])
+    route = found.route()
+    used = {r.kind for r in kinds(route, "a", found)}
+    print(f"used {sorted(used)}, {route.metal2_pieces} Metal2 and {route.metal3_pieces} Metal3 pieces")
+    assert {"via2", "m3h"} <= used
+    assert route.metal3_pieces == 1
+    metal3 = [box for layer, box in route.shapes["a"] if layer == "Metal3"]
+    assert min(box[0] for box in metal3) < 2400 and max(box[2] for box in metal3) > 2600
+
+
+def test_metal3_wall_fails(rules):
+    print("checking that a wall on Metal3 too leaves net a unreachable")
+    with pytest.raises(LayoutError, match="can't be reached"):
+        router(rules, [diff("a", 1000), diff("a", 4000)], [METAL1_WALL, METAL2_WALL, METAL3_WALL]).route()
+
+
+def test_metal3_avoided_where_metal2_will_do(rules):
+    print("routing the same net past a Metal1 wall only, which Metal2 passes")
+    found = router(rules, [diff("a", 1000), diff("a", 4000)], [METAL1_WALL])
+    route = found.route()
+    used = {r.kind for r in kinds(route, "a", found)}
+    print(f"used {sorted(used)}")
+    assert "m3h" not in used and "via2" not in used and route.metal3_pieces == 0
+
+
+def test_metal3_tracks_clear_the_rail_landings(rules):
+    print("checking that Metal3 takes the tracks at 0.84 to 2.94 um, clear of a Via2 landing on each rail")
+    found = router(rules, [diff("a", 1000), diff("a", 2000)])
+    landing = rules.nm("Vn_a") // 2 + rules.nm("Mn_c1")
+    side = max(rules.nm("Vn_a") // 2 + rules.nm("Mn_c"), rules.nm("Mn_a") // 2)
+    space = rules.nm("Mn_b")
+    print(f"tracks {[y / 1000 for y in found.metal3_tracks]} um, landing {landing} nm from each rail line")
+    assert found.metal3_tracks == [840, 1260, 1680, 2100, 2520, 2940]
+    assert 420 - side - space < landing <= 840 - side - space
+    assert 3360 + side + space > maze.ROW_HEIGHT - landing
+
+
+@pytest.mark.parametrize("shift,fails", [(-5, True), (5, False)])
+def test_metal3_near_a_rail_landing_fails(rules, shift, fails):
+    landing = rules.nm("Vn_a") // 2 + rules.nm("Mn_c1")
+    bottom = landing + rules.nm("Mn_b") + shift
+    print(f"checking Metal3 at {bottom} nm above the VSS rail line, {shift:+d} nm off Mn.b from its landing")
+    found = router(rules, [diff("a", 1000), diff("a", 2000)])
+    route = MazeRoute()
+    route.shapes["a"] = [("Metal3", (1000, bottom, 2000, bottom + 200))]
+    if fails:
+        with pytest.raises(LayoutError, match="Metal3 closer than"):
+            found._verify(route)
+    else:
+        found._verify(route)
+
+
+@pytest.mark.parametrize("layer,rule", [("Via2", "Vn.b"), ("Via1", "V1.b")])
+@pytest.mark.parametrize("shift,fails", [(-5, True), (5, False)])
+def test_cut_spacing_in_the_final_check(rules, layer, rule, shift, fails):
+    space = rules.nm("Vn_b" if layer == "Via2" else "V1_b")
+    print(f"checking two {layer} cuts of two nets {space + shift} nm apart against {rule}")
+    found = router(rules, [diff("a", 1000), diff("a", 2000)])
+    route = MazeRoute()
+    route.shapes = {"a": [(layer, (1000, 1000, 1190, 1190))],
+                    "b": [(layer, (1190 + space + shift, 1000, 1380 + space + shift, 1190))]}
+    for order in (("a", "b"), ("b", "a")):
+        route.shapes = {net: route.shapes[net] for net in order}
+        if fails:
+            with pytest.raises(LayoutError, match=f"{layer} closer than"):
+                found._verify(route)
+        else:
+            found._verify(route)
+
+
+def test_metal3_pin_column_kept_free(rules):
+    print("checking that a pin's column holds no other net's Metal3 over the pin's length")
+    found = router(rules, [diff("a", 1000), diff("a", 2000)])
+    found.reserved = [("a", (1000 - 310, 500, 1000 + 310, 1500))]
+    route = MazeRoute()
+    route.shapes = {"a": [], "b": [("Metal3", (600, 840 - 100, 2000, 840 + 100))]}
+    with pytest.raises(LayoutError, match="Metal3 of b in its column"):
+        found._verify(route)
+
+
 def test_latch_default_order_routes(rules, root):
     from dnu.layout.build import load_recipe
     recipe = load_recipe(f"{root}/cells/dnu_dlhq_1.py")

@@ -82,7 +82,8 @@ def read_abstract(gds, rules):
             raise LefError(f"{gds}: pin shape at {polygon.bbox()} carries labels {sorted(names)}")
         pins.setdefault(names.pop(), db.Region()).insert(polygon)
 
-    obstruction = {"Metal1": region("Metal1") - region("Metal1.pin"), "Metal2": region("Metal2")}
+    obstruction = {"Metal1": region("Metal1") - region("Metal1.pin"), "Metal2": region("Metal2"),
+                   "Metal3": region("Metal3")}
 
     # source and drain diffusion that each pin contacts directly
     diffusion = (region("Activ") - region("GatPoly")).merged()
@@ -149,7 +150,7 @@ def write_lef(gds, spice, output, rules=None):
             lines.append("    END")
         lines.append(f"  END {port}")
     blocked = []
-    for layer in ("Metal1", "Metal2"):
+    for layer in ("Metal1", "Metal2", "Metal3"):
         boxes = _boxes(obstruction[layer])
         if boxes:
             blocked.append(f"    LAYER {layer} ;")

@@ -13,7 +13,9 @@ TRACK_PITCH = 420
 
 ITERATIONS = 40
 METAL2_FACTOR = 2.0
+METAL3_FACTOR = 3.0
 VIA_COST = 1200.0
+VIA2_COST = 2400.0
 # Congestion is priced per resource, not per nm, because a grid segment
 # may be a few nm long where two columns nearly meet.
 PENALTY = 1000.0
@@ -21,7 +23,17 @@ PRESENT_START = 0.5
 PRESENT_GROWTH = 1.4
 HISTORY_STEP = 0.5
 
-LAYERS = ("Metal1", "Via1", "Metal2")
+LAYERS = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
+METALS = ("Metal1", "Metal2", "Metal3")
+CUTS = {"via": "Via1", "via2": "Via2"}
+
+
+class MendError(LayoutError):
+    """A piece of a finished route that the finishing steps can't bring to the least area."""
+
+    def __init__(self, net, layer, box):
+        super().__init__(f"net {net}: a {layer} piece at {box} is under the least area and can't grow")
+        self.net, self.layer, self.box = net, layer, box
 
 
 def gap2(first, second):
@@ -57,13 +69,14 @@ class MazeRoute:
         self.iterations = 0
         self.crossings = []
         self.metal2_pieces = 0
+        self.metal3_pieces = 0
 
     def nets(self):
         return sorted(self.shapes)
 
 
 class MazeRouter:
-    """Routes every net of the stubbed rows on a Metal1, Via1 and Metal2 grid.
+    """Routes every net of the stubbed rows on a Metal1, Metal2 and Metal3 grid.
 
     Resources are the segments and vias of the grid, each with its drawn
     footprint.  Two resources whose footprints break a spacing rule conflict,
@@ -81,7 +94,8 @@ class MazeRouter:
         self.iterations = iterations
         self.rows = rows
         self.pins = dict(pins or {})
-        self.spacing = {"Metal1": rules.nm("M1_b"), "Via1": rules.nm("V1_b"), "Metal2": rules.nm("Mn_b")}
+        self.spacing = {"Metal1": rules.nm("M1_b"), "Via1": rules.nm("V1_b"), "Metal2": rules.nm("Mn_b"),
+                        "Via2": rules.nm("Vn_b"), "Metal3": rules.nm("Mn_b")}
         self.rail_spacing = rules.nm("M1_e")
         self.m1_half = g.metal1_width // 2
         self.m2_half = g.metal2_width // 2
@@ -90,7 +104,14 @@ class MazeRouter:
         self.m1_cap = self.via_half + g.metal1_over_via1
         self.m2_side = max(self.via_half + g.metal2_beside_via1, self.m2_half)
         self.m2_cap = self.via_half + g.metal2_over_via1
-        self.least_area = {"Metal1": int(round(rules.um("M1_d") * 1e6)), "Metal2": int(round(rules.um("Mn_d") * 1e6))}
+        self.via2_half = rules.nm("Vn_a") // 2
+        self.m2_side2 = max(self.via2_half + rules.nm("Vn_c"), self.m2_half)
+        self.m2_cap2 = self.via2_half + rules.nm("Vn_c1")
+        self.m3_half = rules.nm("Mn_a") // 2
+        self.m3_side = max(self.via2_half + rules.nm("Mn_c"), self.m3_half)
+        self.m3_cap = self.via2_half + rules.nm("Mn_c1")
+        self.least_area = {"Metal1": int(round(rules.um("M1_d") * 1e6)), "Metal2": int(round(rules.um("Mn_d") * 1e6)),
+                           "Metal3": int(round(rules.um("Mn_d") * 1e6))}
 
         # terminals and fixed metal in cell coordinates
         self.terminals = []
@@ -114,6 +135,13 @@ class MazeRouter:
                 if row:
                     y0, y1 = CELL_HEIGHT - y1, CELL_HEIGHT - y0
                 self.fixed.append((net, "Metal1", (x - self.m1_half, y0, x + self.m1_half, y1)))
+        # The block's power grid stacks vias on the rails, and their Metal3
+        # landing may take the line-end enclosure either way, so every rail
+        # line holds a Metal3 band that no net may come near.
+        landing = self.via2_half + rules.nm("Mn_c1")
+        self.rails += [(net, "Metal3", (0, y - landing, width, y + landing))
+                       for net, y in (("VSS", 0), ("VDD", ROW_HEIGHT), ("VSS", CELL_HEIGHT))]
+        self.rail_landing = landing
         self.fixed += list(obstacles or [])
         self.known_metal1 = _region(box for _, layer, box in self.fixed + self.rails if layer == "Metal1")
         self._grid()
@@ -133,6 +161,11 @@ class MazeRouter:
         self.tracks = [k * TRACK_PITCH for k in range(1, ROW_HEIGHT // TRACK_PITCH + 1)
                        if k * TRACK_PITCH - self.m2_cap >= half + space2
                        and k * TRACK_PITCH + self.m2_cap <= ROW_HEIGHT - half - space2]
+        space3 = self.spacing["Metal3"]
+        reach3 = max(self.m3_side, self.m3_half)
+        self.metal3_tracks = [y for y in self.tracks
+                              if y - reach3 - space3 >= self.rail_landing
+                              and y + reach3 + space3 <= ROW_HEIGHT - self.rail_landing]
         head_top = g.n_pad_top + g.metal1_endcap
         head_bottom = g.p_pad_bottom - g.metal1_endcap
         self.levels = [head_top + self.spacing["Metal1"] + self.m1_half,
@@ -212,6 +245,19 @@ class MazeRouter:
                     self._add("m2v", self._node(2, x, y0), self._node(2, x, y1),
                               [("Metal2", (x - h2, y0 - h2, x + h2, y1 + h2))], METAL2_FACTOR * (y1 - y0))
 
+            # Via2 and Metal3 along the Metal3 tracks
+            for y in sorted(self.flip(y, row) for y in self.metal3_tracks):
+                for x in self.all_xs:
+                    cut = (x - self.via2_half, y - self.via2_half, x + self.via2_half, y + self.via2_half)
+                    below = (x - self.m2_cap2, y - self.m2_side2, x + self.m2_cap2, y + self.m2_side2)
+                    above = (x - self.m3_cap, y - self.m3_side, x + self.m3_cap, y + self.m3_side)
+                    self._add("via2", self._node(2, x, y), self._node(3, x, y),
+                              [("Metal2", below), ("Via2", cut), ("Metal3", above)], VIA2_COST)
+                for x0, x1 in zip(self.all_xs, self.all_xs[1:]):
+                    h3 = self.m3_half
+                    self._add("m3h", self._node(3, x0, y), self._node(3, x1, y),
+                              [("Metal3", (x0 - h3, y - h3, x1 + h3, y + h3))], METAL3_FACTOR * (x1 - x0))
+
         # Metal2 across the middle rail, between the rows' nearest tracks
         if len(self.rows) == 2:
             y0, y1 = max(track_ys[self.rows[0]]), min(track_ys[self.rows[1]])
@@ -261,7 +307,7 @@ class MazeRouter:
                 if box[0] < margin or box[2] > self.width - margin:
                     resource.allowed = frozenset()
 
-        # a pin's column keeps other nets' Metal2 away over the pin's length
+        # a pin's column keeps other nets' Metal2 and Metal3 away over the pin's length
         self.reserved = []
         column = self.m2_half + self.spacing["Metal2"]
         for net, (row, x) in sorted(self.pins.items()):
@@ -270,11 +316,11 @@ class MazeRouter:
                 raise LayoutError(f"pin {net} has no terminal at x = {x} nm in row {row}")
             box = (x - column, min(s[0] for s in spans), x + column, max(s[1] for s in spans))
             self.reserved.append((net, box))
-            for resource in self._near("Metal2", box, 0):
-                if any(layer == "Metal2" and gap2(own, box) == 0 and _overlaps(own, box)
-                       for layer, own in resource.shapes):
-                    admitted = frozenset([net])
-                    resource.allowed = admitted if resource.allowed is None else resource.allowed & admitted
+            for layer in ("Metal2", "Metal3"):
+                for resource in self._near(layer, box, 0):
+                    if any(own_layer == layer and _overlaps(own, box) for own_layer, own in resource.shapes):
+                        admitted = frozenset([net])
+                        resource.allowed = admitted if resource.allowed is None else resource.allowed & admitted
 
         # nodes each terminal touches
         self.terminal_nodes = []
@@ -312,10 +358,19 @@ class MazeRouter:
             conflicts = self._find_conflicts(used, pressure)
             if self.log:
                 self.log(f"maze: iteration {iteration + 1}, {len(conflicts)} conflicts")
+
+            # A piece boxed in under the least area counts as a conflict of
+            # the resources that drew it, so that the net moves off them.
             if not conflicts:
-                route = self._finish(used)
-                route.iterations = iteration + 1
-                return route
+                try:
+                    route = self._finish(used)
+                except MendError as error:
+                    conflicts = self._blame(used, error)
+                    if self.log:
+                        self.log(f"maze: {error}, {len(conflicts)} resources priced up")
+                else:
+                    route.iterations = iteration + 1
+                    return route
             for index in {index for _, index in conflicts}:
                 history[index] += HISTORY_STEP * PENALTY
             pending = list(names)
@@ -323,6 +378,14 @@ class MazeRouter:
         shown = ", ".join(sorted({net for net, _ in conflicts}))
         raise LayoutError(f"maze router: {len(conflicts)} conflicts left after {self.iterations} iterations, "
                           f"nets {shown}")
+
+    def _blame(self, used, error):
+        box = (error.box.left, error.box.bottom, error.box.right, error.box.top)
+        found = [(error.net, index) for index in used[error.net]
+                 if any(layer == error.layer and gap2(own, box) == 0 for layer, own in self.resources[index].shapes)]
+        if not found:
+            raise error
+        return found
 
     def _occupy(self, pressure, net, indices, step):
         for index in indices:
@@ -336,11 +399,11 @@ class MazeRouter:
     def _find_conflicts(self, used, pressure):
         found = []
         for net, indices in used.items():
-            vias = [index for index in indices if self.resources[index].kind == "via"]
+            vias = [index for index in indices if self.resources[index].kind in CUTS]
             for index in indices:
                 if any(other != net for other in pressure[index]):
                     found.append((net, index))
-            # a net's own vias closer than V1.b can't be merged
+            # a net's own vias closer than V1.b (or Vn.b) can't be merged
             close = set(vias)
             for index in vias:
                 if any(other in close and other != index and self._vias_close(index, other)
@@ -349,9 +412,13 @@ class MazeRouter:
         return found
 
     def _vias_close(self, first, second):
-        a = dict(self.resources[first].shapes)["Via1"]
-        b = dict(self.resources[second].shapes)["Via1"]
-        return gap2(a, b) < self.spacing["Via1"] ** 2
+        kind = self.resources[first].kind
+        if kind not in CUTS or self.resources[second].kind != kind:
+            return False
+        layer = CUTS[kind]
+        a = dict(self.resources[first].shapes)[layer]
+        b = dict(self.resources[second].shapes)[layer]
+        return gap2(a, b) < self.spacing[layer] ** 2
 
     def _route_net(self, net, indices, history, pressure, present):
         """A tree from the net's first terminal to each other one, nearest first."""
@@ -371,7 +438,7 @@ class MazeRouter:
                 tree.add(node)
                 if resource_index not in chosen:
                     chosen.append(resource_index)
-                    if self.resources[resource_index].kind == "via":
+                    if self.resources[resource_index].kind in CUTS:
                         vias.add(resource_index)
             joined = targets[reached]
             tree |= set(self.terminal_nodes[joined])
@@ -406,7 +473,7 @@ class MazeRouter:
                 resource = self.resources[resource_index]
                 if resource.allowed is not None and net not in resource.allowed:
                     continue
-                if resource.kind == "via" and resource_index not in vias and \
+                if resource.kind in CUTS and resource_index not in vias and \
                         any(n in vias and self._vias_close(resource_index, n) for n in resource.neighbours):
                     continue
                 crowd = sum(1 for holder in pressure[resource_index] if holder != net)
@@ -428,12 +495,10 @@ class MazeRouter:
             route.crossings += [net for index in indices if self.resources[index].kind == "cross"]
         self._mend(route)
         self._verify(route)
-        metal2 = db.Region()
-        for shapes in route.shapes.values():
-            for layer, box in shapes:
-                if layer == "Metal2":
-                    metal2.insert(db.Box(*box))
-        route.metal2_pieces = metal2.merged().count()
+        for layer in ("Metal2", "Metal3"):
+            pieces = sum(_region(box for own, box in shapes if own == layer).merged().count()
+                         for shapes in route.shapes.values())
+            setattr(route, f"{layer.lower()}_pieces", pieces)
         return route
 
     def _fixed_region(self, net, layer):
@@ -446,14 +511,14 @@ class MazeRouter:
     def _mend(self, route):
         """Fill gaps between a net's own shapes and lengthen pieces under the least area."""
         for net in route.nets():
-            for layer in ("Metal1", "Metal2"):
+            for layer in METALS:
                 fixed = self._fixed_region(net, layer)
                 for _ in range(4):
                     added = self._fill(route, net, layer, fixed)
                     drawn = _region(box for own, box in route.shapes[net] if own == layer)
                     for polygon in (drawn + fixed).merged().each():
                         if polygon.area() < self.least_area[layer] and drawn.interacting(db.Region(polygon)).count():
-                            route.shapes[net].append((layer, self._lengthen(route, net, layer, polygon)))
+                            route.shapes[net] += [(layer, box) for box in self._lengthen(route, net, layer, polygon)]
                             added = True
                     if not added:
                         break
@@ -473,7 +538,7 @@ class MazeRouter:
         return bool(fills)
 
     def _lengthen(self, route, net, layer, polygon):
-        """A box that brings a piece to the least area, along its longer side, where other nets allow."""
+        """Boxes that bring a piece to the least area, along its longer side where other nets allow."""
         box = polygon.bbox()
         missing = self.least_area[layer] - polygon.area()
         others = db.Region()
@@ -486,26 +551,41 @@ class MazeRouter:
             if owner != net and own_layer == layer:
                 others.insert(db.Box(*b))
         grid = self.geometry.grid
-        if box.height() >= box.width():
-            extra = -(-missing // box.width())
-            extra = -(-extra // grid) * grid
-            options = [(box.left, box.top, box.right, box.top + extra),
-                       (box.left, box.bottom - extra, box.right, box.bottom)]
-        else:
-            extra = -(-missing // box.height())
-            extra = -(-extra // grid) * grid
-            options = [(box.right, box.bottom, box.right + extra, box.top),
-                       (box.left - extra, box.bottom, box.left, box.top)]
+        shape = db.Region(polygon)
+
+        # grow one end, the other, or both, from the end's own edge, along the longer side first
+        def up(value):
+            return -(-value // grid) * grid
+
+        def edge(left, bottom, right, top):
+            return (shape & db.Region(db.Box(left, bottom, right, top))).bbox()
+
+        top, bottom = edge(box.left, box.top - 1, box.right, box.top), edge(box.left, box.bottom, box.right, box.bottom + 1)
+        right, left = edge(box.right - 1, box.bottom, box.right, box.top), edge(box.left, box.bottom, box.left + 1, box.top)
+        tall = [up(-(-missing // side.width())) for side in (top, bottom)]
+        wide = [up(-(-missing // side.height())) for side in (right, left)]
+        half_tall = up(-(-missing // (top.width() + bottom.width())))
+        half_wide = up(-(-missing // (right.height() + left.height())))
+        vertical = [[(top.left, box.top, top.right, box.top + tall[0])],
+                    [(bottom.left, box.bottom - tall[1], bottom.right, box.bottom)],
+                    [(top.left, box.top, top.right, box.top + half_tall),
+                     (bottom.left, box.bottom - half_tall, bottom.right, box.bottom)]]
+        horizontal = [[(box.right, right.bottom, box.right + wide[0], right.top)],
+                      [(box.left - wide[1], left.bottom, box.left, left.top)],
+                      [(box.right, right.bottom, box.right + half_wide, right.top),
+                       (box.left - half_wide, left.bottom, box.left, left.top)]]
+        options = vertical + horizontal if box.height() >= box.width() else horizontal + vertical
         space = self.spacing[layer]
         for option in options:
-            grown = db.Region(db.Box(*option))
-            if grown.sized(space - 1).interacting(others).is_empty():
+            grown = _region(option)
+            if grown.sized(space - 1).interacting(others).is_empty() and \
+                    all(0 <= b[0] and b[2] <= self.width for b in option):
                 return option
-        raise LayoutError(f"net {net}: a {layer} piece at {box} is under the least area and can't grow")
+        raise MendError(net, layer, box)
 
     def _verify(self, route):
-        """Spacing between nets, spacing within a net, Via1 spacing, areas and pin columns, by geometry."""
-        for layer in ("Metal1", "Metal2"):
+        """Spacing between nets, spacing within a net, via spacing, areas and pin columns, by geometry."""
+        for layer in METALS:
             space = self.spacing[layer]
             everything = {}
             for net in set(route.nets()) | {owner for owner, _, _ in self.fixed + self.rails}:
@@ -534,13 +614,15 @@ class MazeRouter:
                 for polygon in everything[net].each():
                     if polygon.area() < self.least_area[layer] and drawn.interacting(db.Region(polygon)).count():
                         raise LayoutError(f"net {net}: {layer} piece at {polygon.bbox()} under the least area")
-        vias = _region(box for shapes in route.shapes.values() for layer, box in shapes if layer == "Via1")
-        if not vias.space_check(self.spacing["Via1"]).is_empty():
-            raise LayoutError("Via1 closer than V1.b")
+        for cut, rule in (("Via1", "V1.b"), ("Via2", "Vn.b")):
+            vias = _region(box for shapes in route.shapes.values() for layer, box in shapes if layer == cut)
+            if not vias.space_check(self.spacing[cut]).is_empty():
+                raise LayoutError(f"{cut} closer than {rule}")
         for net, box in self.reserved:
             for other in route.nets():
-                if other != net and any(layer == "Metal2" and _overlaps(b, box) for layer, b in route.shapes[other]):
-                    raise LayoutError(f"pin {net}: Metal2 of {other} in its column")
+                for layer in ("Metal2", "Metal3"):
+                    if other != net and any(own == layer and _overlaps(b, box) for own, b in route.shapes[other]):
+                        raise LayoutError(f"pin {net}: {layer} of {other} in its column")
 
 
 def _region(boxes):
