@@ -359,6 +359,17 @@ class Row:
             x0 = left.x - (0 if self._has(index - 2, kind) else edge)
             x1 = right.x + (0 if self._has(index + 2, kind) else edge)
             y0, y1 = self._span(kind, gate.devices[kind])
+
+            # A finger wider than its neighbour across a shared column
+            # leaves a step in the Activ there, which must keep Act.c from
+            # its own gate, so that finger's Activ runs on past the column.
+            half_length = self.schematic.device(gate.devices[kind]).length // 2
+            for side, step in ((-2, -1), (2, 1)):
+                if self._has(index + side, kind):
+                    other = self._span(kind, self.items[index + side].devices[kind])
+                    if other[0] > y0 or other[1] < y1:
+                        reach = gate.x + step * (half_length + g.activ_extension)
+                        x0, x1 = (min(x0, reach), x1) if step < 0 else (x0, max(x1, reach))
             canvas.box("Activ", x0, y0, x1, y1, row)
 
         # gate lines up to the head row

@@ -48,6 +48,7 @@ class Geometry:
         self.endcap = n("Gat_c")
         self.poly_to_activ = n("Gat_d")
         self.activ_min = n("Act_a")
+        self.activ_extension = n("Act_c")
         self.activ_space = n("Act_b")
         self.psd_width = n("pSD_a")
         self.psd_space = n("pSD_b")
