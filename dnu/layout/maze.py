@@ -533,7 +533,10 @@ class MazeRouter:
             box = pair.bbox()
             if box.width() == 0 or box.height() == 0 or drawn.interacting(db.Region(box.enlarged(1, 1))).is_empty():
                 continue
-            fills.append((layer, (box.left, box.bottom, box.right, box.top)))
+            # Euclidean pairs end where a corner's circle meets an edge, off the grid.
+            grid = self.geometry.grid
+            fills.append((layer, (box.left // grid * grid, box.bottom // grid * grid,
+                                  -(-box.right // grid) * grid, -(-box.top // grid) * grid)))
         route.shapes[net] += fills
         return bool(fills)
 
