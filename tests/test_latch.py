@@ -2,15 +2,11 @@
 
 import time
 
-import pytest
-
 from dnu.layout import Schematic
 from dnu.layout.build import load_recipe
+from dnu.layout.frame import CELL_HEIGHT, ROW_HEIGHT
 
 
-# Listed miss: neither router has routed a column order yet, so
-# cells/dnu_dlhq_1.order is not written and the recipe can't be built.
-@pytest.mark.xfail(reason="no routable column order yet; cells/dnu_dlhq_1.order missing", strict=False)
 def test_latch_builds_every_device_once(rules, root):
     print("building dnu_dlhq_1 from cells/dnu_dlhq_1.order")
     recipe = load_recipe(f"{root}/cells/dnu_dlhq_1.py")
@@ -32,3 +28,14 @@ def test_latch_builds_every_device_once(rules, root):
     # gates drawn in the layout
     gates = (canvas.region("GatPoly") & canvas.region("Activ")).merged()
     assert gates.count() == sum(device.fingers for device in cells.devices.values())
+
+    # Metal3 on the block's tracks, clear of the rail landings
+    landing = rules.nm("Vn_a") // 2 + rules.nm("Mn_c1")
+    wires = [box for net in route.nets() for layer, box in route.shapes[net] if layer == "Metal3"]
+    print(f"{route.metal3_pieces} Metal3 pieces, {route.metal2_pieces} Metal2 pieces, "
+          f"{len(route.crossings)} crossings of the middle rail")
+    for box in wires:
+        for rail in (0, ROW_HEIGHT, CELL_HEIGHT):
+            assert max(box[1] - rail, rail - box[3]) >= landing + rules.nm("Mn_b")
+    centres = {(box[1] + box[3]) // 2 for box in wires if box[3] - box[1] == rules.nm("Mn_a")}
+    assert centres and all(y % 420 == 0 for y in centres)

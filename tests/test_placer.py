@@ -161,9 +161,6 @@ def test_empty_search_fails():
         run(recipe, 1, 10, routes=3)
 
 
-# Listed miss: the maze router has routed no order yet either, so there is no
-# committed order to compare.
-@pytest.mark.xfail(reason="no routable column order yet; cells/dnu_dlhq_1.order missing", strict=False)
 def test_committed_order_is_a_fresh_search(root):
     print("checking that cells/dnu_dlhq_1.order equals a fresh make place search")
     import os

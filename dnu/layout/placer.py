@@ -203,7 +203,8 @@ def measure(recipe, rules, order, weights, stored, schematic):
 
 def route(recipe, rules, order, schematic):
     _, _, found = recipe.layout(rules, order, schematic)
-    return {"crossings": found.crossings, "metal2_pieces": found.metal2_pieces, "iterations": found.iterations}
+    return {"crossings": found.crossings, "metal2_pieces": found.metal2_pieces, "metal3_pieces": found.metal3_pieces,
+            "iterations": found.iterations}
 
 
 def search(recipe, rules, seed, tries, weights, stored, schematic, routes=ROUTES, log=print,
@@ -294,7 +295,9 @@ def main(argv):
     print(f"orders routed: {rejected + 1}, rejected: {rejected}")
     for pair in (("N1", "nq"), ("N2", "N7")):
         print(f"pair {pair[0]} {pair[1]}: {best['distances'][pair] / 1000:.2f} um, weight {weights[pair]:.2f}")
-    print(f"middle rail crossed by {', '.join(best['crossings'])}; {best['metal2_pieces']} Metal2 pieces, "
+    nets = sorted(set(best["crossings"]))
+    print(f"middle rail crossed {len(best['crossings'])} times by {', '.join(nets)}")
+    print(f"{best['metal2_pieces']} Metal2 pieces, {best['metal3_pieces']} Metal3 pieces, "
           f"{best['iterations']} router iterations")
     if args.out:
         command = (f"python -m dnu.layout.placer {args.recipe} --seed {args.seed} --tries {args.tries} "
