@@ -124,3 +124,30 @@ def test_head_ends(rules, root, ends, expected):
     else:
         assert n_top == g.n_pad_top + g.metal1_endcap
         assert p_bottom == g.p_pad_bottom - g.metal1_endcap
+
+
+@pytest.mark.parametrize("order", [("MNW", "MNN"), ("MNN", "MNW")])
+def test_wider_finger_keeps_activ_extension_at_a_step(rules, case, order):
+    print(f"checking that the wider of fingers {order} in a stubbed row keeps Act.c past its gate at the step")
+    schematic = Schematic(case("unequal_neighbours.spice"))
+    pmos = {"MNW": "MPW", "MNN": "MPN"}
+    canvas = Canvas(rules, "pair", 4800)
+    items = [Diff("VSS", "VDD"), Gate(order[0], pmos[order[0]]), Diff("Y", "Y"),
+             Gate(order[1], pmos[order[1]]), Diff("VSS", "VDD")]
+    row = Row(canvas, schematic, items, stubs=True)
+    row.draw()
+    extension = rules.nm("Act_c")
+    wide = items[1] if order[0] == "MNW" else items[3]
+    step = 1 if wide is items[1] else -1
+    inner = wide.x + step * schematic.device("MNW").length // 2
+    for kind, name in (("nmos", "MNW"), ("pmos", "MPW")):
+        narrow = row._span(kind, "MNN" if kind == "nmos" else "MPN")
+        y0, y1 = row._span(kind, name)
+        band = (y0, narrow[0]) if narrow[0] > y0 else (narrow[1], y1)
+        only = canvas.region("Activ") & db.Region(db.Box(0, band[0], 4800, band[1]))
+        box = only.merged().bbox()
+        reach = box.right - inner if step > 0 else inner - box.left
+        print(f"{kind}: Activ of the wider finger runs {reach} nm past its gate at the step, Act.c {extension} nm")
+        assert reach >= extension
+        # the step sits in the shared column or just past it, never short of Act.c
+        assert reach == max(extension, abs(items[2].x - inner))

@@ -200,6 +200,49 @@ def test_metal3_pin_column_kept_free(rules):
         found._verify(route)
 
 
+# finishing
+# A head stub walled in on Metal1, reached by a via only.  With the wall
+# above 0.18 um (M1.b) past the lengthened piece, the piece grows up to
+# the least area (M1.d), and with the wall 5 nm lower it can't grow.
+def boxed_head(rules, wall_bottom, log):
+    x = 1000
+    walls = [("wall", "Metal1", box) for box in [(x - 485, 600, x - 285, 1800), (x + 285, 600, x + 485, 1800),
+                                                  (x - 285, wall_bottom, x + 285, 1800),
+                                                  (x - 285, 600, x + 285, 830)]]
+    terminals = [head("a", x), diff("a", 3000)]
+    canvas = Canvas(rules, "maze_case", 4800)
+    return MazeRouter(canvas.geometry, terminals, 4800, obstacles=walls, iterations=3, rows=(0,), log=log)
+
+
+def test_boxed_piece_grows_to_the_least_area(rules):
+    print("routing a head stub walled in 0.18 um above its lengthened piece")
+    found = boxed_head(rules, 1645, print)
+    route = found.route()
+    grown = [box for layer, box in route.shapes["a"] if layer == "Metal1" and box[1] == 1405]
+    print(f"lengthened by {grown}")
+    assert grown == [(895, 1405, 1105, 1465)]
+
+
+def test_boxed_piece_under_the_least_area_fails(rules):
+    print("checking that the same stub with the wall 5 nm lower ends with a conflict, never a partial net")
+    lines = []
+    with pytest.raises(LayoutError, match="1 conflicts left after 3 iterations, nets a"):
+        boxed_head(rules, 1640, lines.append).route()
+    print("\n".join(lines))
+    assert sum("under the least area" in line for line in lines) == 3
+
+
+def test_gap_fill_on_the_grid(rules):
+    print("checking that a fill between a net's own pieces 0.10 um apart, corner to corner, lies on the 5 nm grid")
+    found = router(rules, [diff("a", 1000), diff("a", 2000)])
+    route = MazeRoute()
+    route.shapes["a"] = [("Metal2", (1000, 1000, 1500, 1200)), ("Metal2", (1560, 1280, 2060, 1480))]
+    assert found._fill(route, "a", "Metal2", maze._region([]))
+    fills = route.shapes["a"][2:]
+    print(f"fills {fills}")
+    assert fills and all(value % rules.grid == 0 for _, box in fills for value in box)
+
+
 def test_latch_default_order_routes(rules, root):
     from dnu.layout.build import load_recipe
     recipe = load_recipe(f"{root}/cells/dnu_dlhq_1.py")
