@@ -161,11 +161,13 @@ class MazeRouter:
         self.tracks = [k * TRACK_PITCH for k in range(1, ROW_HEIGHT // TRACK_PITCH + 1)
                        if k * TRACK_PITCH - self.m2_cap >= half + space2
                        and k * TRACK_PITCH + self.m2_cap <= ROW_HEIGHT - half - space2]
+
+        # Metal3 tracks clear of the rail landings
         space3 = self.spacing["Metal3"]
-        reach3 = max(self.m3_side, self.m3_half)
         self.metal3_tracks = [y for y in self.tracks
-                              if y - reach3 - space3 >= self.rail_landing
-                              and y + reach3 + space3 <= ROW_HEIGHT - self.rail_landing]
+                              if y - self.m3_side - space3 >= self.rail_landing
+                              and y + self.m3_side + space3 <= ROW_HEIGHT - self.rail_landing]
+
         head_top = g.n_pad_top + g.metal1_endcap
         head_bottom = g.p_pad_bottom - g.metal1_endcap
         self.levels = [head_top + self.spacing["Metal1"] + self.m1_half,
@@ -246,6 +248,8 @@ class MazeRouter:
                               [("Metal2", (x - h2, y0 - h2, x + h2, y1 + h2))], METAL2_FACTOR * (y1 - y0))
 
             # Via2 and Metal3 along the Metal3 tracks
+            # The kit's deck has no rule between Via1 and Via2 cuts, so a Via2
+            # may stand on a Via1 and the two keep apart only from their own kind.
             for y in sorted(self.flip(y, row) for y in self.metal3_tracks):
                 for x in self.all_xs:
                     cut = (x - self.via2_half, y - self.via2_half, x + self.via2_half, y + self.via2_half)
@@ -582,7 +586,7 @@ class MazeRouter:
         for option in options:
             grown = _region(option)
             if grown.sized(space - 1).interacting(others).is_empty() and \
-                    all(0 <= b[0] and b[2] <= self.width for b in option):
+                    all(space // 2 <= b[0] and b[2] <= self.width - space // 2 for b in option):
                 return option
         raise MendError(net, layer, box)
 
