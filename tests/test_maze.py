@@ -172,6 +172,21 @@ def test_metal3_near_a_rail_landing_fails(rules, shift, fails):
         found._verify(route)
 
 
+@pytest.mark.parametrize("layer,rule", [("Metal1", "M1_a"), ("Metal2", "Mn_a"), ("Metal3", "Mn_a")])
+@pytest.mark.parametrize("shift,fails", [(-5, True), (0, False)])
+def test_width_in_the_final_check(rules, layer, rule, shift, fails):
+    width = rules.nm(rule) + shift
+    print(f"checking a {layer} piece {width} nm wide against {rule} = {rules.nm(rule)} nm")
+    found = router(rules, [diff("a", 1000), diff("a", 2000)])
+    route = MazeRoute()
+    route.shapes["a"] = [(layer, (1000, 1600, 2000, 1600 + width))]
+    if fails:
+        with pytest.raises(LayoutError, match=f"{layer} narrower than"):
+            found._verify(route)
+    else:
+        found._verify(route)
+
+
 @pytest.mark.parametrize("layer,rule", [("Via2", "Vn.b"), ("Via1", "V1.b")])
 @pytest.mark.parametrize("shift,fails", [(-5, True), (5, False)])
 def test_cut_spacing_in_the_final_check(rules, layer, rule, shift, fails):

@@ -110,6 +110,7 @@ class MazeRouter:
         self.m3_half = rules.nm("Mn_a") // 2
         self.m3_side = max(self.via2_half + rules.nm("Mn_c"), self.m3_half)
         self.m3_cap = self.via2_half + rules.nm("Mn_c1")
+        self.least_width = {"Metal1": rules.nm("M1_a"), "Metal2": rules.nm("Mn_a"), "Metal3": rules.nm("Mn_a")}
         self.least_area = {"Metal1": int(round(rules.um("M1_d") * 1e6)), "Metal2": int(round(rules.um("Mn_d") * 1e6)),
                            "Metal3": int(round(rules.um("Mn_d") * 1e6))}
 
@@ -591,7 +592,7 @@ class MazeRouter:
         raise MendError(net, layer, box)
 
     def _verify(self, route):
-        """Spacing between nets, spacing within a net, via spacing, areas and pin columns, by geometry."""
+        """Spacing between nets, spacing within a net, widths, via spacing, areas and pin columns, by geometry."""
         for layer in METALS:
             space = self.spacing[layer]
             everything = {}
@@ -618,6 +619,11 @@ class MazeRouter:
                            if not drawn.interacting(db.Region(pair.bbox().enlarged(1, 1))).is_empty()]
                 if notches:
                     raise LayoutError(f"net {net}: {layer} gap of its own at {notches[0].bbox()}")
+                narrow = [pair for pair in everything[net].width_check(self.least_width[layer]).each()
+                          if not drawn.interacting(db.Region(pair.bbox().enlarged(1, 1))).is_empty()]
+                if narrow:
+                    raise LayoutError(f"net {net}: {layer} narrower than {self.least_width[layer]} nm at "
+                                      f"{narrow[0].bbox()}")
                 for polygon in everything[net].each():
                     if polygon.area() < self.least_area[layer] and drawn.interacting(db.Region(polygon)).count():
                         raise LayoutError(f"net {net}: {layer} piece at {polygon.bbox()} under the least area")
