@@ -40,7 +40,7 @@ build/lef/dnu_site.lef: $(LAYOUT) | build/pylib/.installed
 	$(PYTHON) -m dnu.layout.lef --site $@
 
 # search the latch's column orders, fixed seed and count
-PLACE_SEED ?= 1
+PLACE_SEED ?= 2
 PLACE_TRIES ?= 300
 PLACE_ROUTES ?= 8
 

@@ -62,10 +62,9 @@ HALVES = {
     },
 }
 
-# The gate into N7 (and into nq) stands in two columns, its NMOS (CLK) before
-# its PMOS (clkb_7).  In one column the CLK stub would have to end below the
-# clkb_7 stub, while CE3's clock column needs the opposite, and the router
-# can't give either net two heights.
+# The gate into N7 (and into nq) stands in two one-kind columns, its NMOS
+# (CLK) before its PMOS (clkb_7), so that no column holds a CLK stub under a
+# clkb_7 stub while CE3's clock column holds them the other way round.
 
 # Inverter regions, each in a ring of its own: the input inverter beside half
 # A, with a column that has the sixth NMOS finger only, and the output

@@ -208,11 +208,32 @@ def test_cut_spacing_in_the_final_check(rules, layer, rule, shift, fails):
 def test_metal3_pin_column_kept_free(rules):
     print("checking that a pin's column holds no other net's Metal3 over the pin's length")
     found = router(rules, [diff("a", 1000), diff("a", 2000)])
-    found.reserved = [("a", (1000 - 310, 500, 1000 + 310, 1500))]
+    found.reserved = [("a", "Metal3", (1000 - 840, 500, 1000 + 840, 1500))]
     route = MazeRoute()
     route.shapes = {"a": [], "b": [("Metal3", (600, 840 - 100, 2000, 840 + 100))]}
     with pytest.raises(LayoutError, match="Metal3 of b in its column"):
         found._verify(route)
+
+
+# Other nets' Metal3 keeps 0.84 um either side of a pin's column, where a
+# routing probe of the block's detailed router found room for its Via2.
+@pytest.mark.parametrize("shift,fails", [(-5, True), (5, False)])
+def test_metal3_window_over_a_pin(rules, shift, fails):
+    edge = 1000 + maze.PIN_METAL3_WINDOW + shift
+    print(f"checking another net's Metal3 starting {edge - 1000} nm from pin a's column")
+    canvas = Canvas(rules, "maze_case", 4800)
+    found = MazeRouter(canvas.geometry, [diff("a", 1000), diff("a", 2000)], 4800, pins={"a": (0, 1000)},
+                       rows=(0,))
+    print(f"reserved {found.reserved}")
+    route = MazeRoute()
+    for order in (("a", "b"), ("b", "a")):
+        shapes = {"a": [], "b": [("Metal3", (edge, 600, edge + 1000, 800))]}
+        route.shapes = {net: shapes[net] for net in order}
+        if fails:
+            with pytest.raises(LayoutError, match="Metal3 of b in its column"):
+                found._verify(route)
+        else:
+            found._verify(route)
 
 
 # finishing

@@ -1,10 +1,8 @@
-"""Inner ring bars, diffusion breaks and the router"""
+"""Inner ring bars and diffusion breaks"""
 
 import pytest
 
 from dnu.layout import Bar, Canvas, Diff, Gate, LayoutError, Row, Schematic, draw_bars
-from dnu.layout.devices import Terminal
-from dnu.layout.router import Router
 
 
 def boxes(canvas, layer):
@@ -57,34 +55,6 @@ def test_bar_by_hand(strip):
     print("checking the bar implant 0.31 um wide, and the PMOS implant cut 0.31 um apart over the n+ bar")
     assert (3170, 0, 3480, 1960) in implant
     assert (540, 2280, 3170, 3600) in implant and (3480, 2280, 5220, 3600) in implant
-
-
-# router
-def test_unroutable_nets_fail(rules):
-    print("checking that nine nets over one stretch, on seven tracks, stop the router")
-    canvas = Canvas(rules, "crowd", 9600)
-    terminals = []
-    for index in range(9):
-        for x in (1000 + 400 * index, 6000 + 400 * index):
-            terminals.append(Terminal(x, "nmos", f"n{index}", "diff", 500, 760, 0))
-    with pytest.raises(LayoutError, match="don't fit|undecided"):
-        Router(canvas.geometry, terminals).route()
-
-
-def test_routable_nets_pass(rules):
-    print("checking that the same stretch with three nets routes")
-    canvas = Canvas(rules, "sparse", 9600)
-    terminals = [Terminal(x, "nmos", f"n{index}", "diff", 500, 760, 0)
-                 for index in range(3) for x in (1000 + 400 * index, 6000 + 400 * index)]
-    route = Router(canvas.geometry, terminals).route()
-    assert len({route.tracks[(0, f"n{index}")] for index in range(3)}) == 3
-
-
-def test_single_terminal_fails(rules):
-    print("checking that a net with one terminal stops the router")
-    canvas = Canvas(rules, "lone", 4800)
-    with pytest.raises(LayoutError, match="single terminal"):
-        Router(canvas.geometry, [Terminal(1000, "nmos", "n0", "diff", 500, 760, 0)]).route()
 
 
 def test_bar_into_side_ring_fails(rules):

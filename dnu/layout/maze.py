@@ -12,6 +12,9 @@ from .frame import CELL_HEIGHT, RAIL_WIDTH, ROW_HEIGHT, LayoutError
 TRACK_PITCH = 420
 
 ITERATIONS = 40
+
+# half width of the Metal3 window over a pin, kept free of other nets
+PIN_METAL3_WINDOW = 840
 METAL2_FACTOR = 2.0
 METAL3_FACTOR = 3.0
 VIA_COST = 1200.0
@@ -313,15 +316,17 @@ class MazeRouter:
                     resource.allowed = frozenset()
 
         # a pin's column keeps other nets' Metal2 and Metal3 away over the pin's length
+        # The Metal3 window is wider, because the block's detailed router needs room
+        # there for its Via2 landing and a Metal3 track in either row parity.
         self.reserved = []
-        column = self.m2_half + self.spacing["Metal2"]
+        windows = {"Metal2": self.m2_half + self.spacing["Metal2"], "Metal3": PIN_METAL3_WINDOW}
         for net, (row, x) in sorted(self.pins.items()):
             spans = [(b, top) for t, b, top in self.nets.get(net, []) if t.row == row and t.x == x]
             if not spans:
                 raise LayoutError(f"pin {net} has no terminal at x = {x} nm in row {row}")
-            box = (x - column, min(s[0] for s in spans), x + column, max(s[1] for s in spans))
-            self.reserved.append((net, box))
-            for layer in ("Metal2", "Metal3"):
+            for layer, reach in windows.items():
+                box = (x - reach, min(s[0] for s in spans), x + reach, max(s[1] for s in spans))
+                self.reserved.append((net, layer, box))
                 for resource in self._near(layer, box, 0):
                     if any(own_layer == layer and _overlaps(own, box) for own_layer, own in resource.shapes):
                         admitted = frozenset([net])
@@ -631,11 +636,10 @@ class MazeRouter:
             vias = _region(box for shapes in route.shapes.values() for layer, box in shapes if layer == cut)
             if not vias.space_check(self.spacing[cut]).is_empty():
                 raise LayoutError(f"{cut} closer than {rule}")
-        for net, box in self.reserved:
+        for net, layer, box in self.reserved:
             for other in route.nets():
-                for layer in ("Metal2", "Metal3"):
-                    if other != net and any(own == layer and _overlaps(b, box) for own, b in route.shapes[other]):
-                        raise LayoutError(f"pin {net}: {layer} of {other} in its column")
+                if other != net and any(own == layer and _overlaps(b, box) for own, b in route.shapes[other]):
+                    raise LayoutError(f"pin {net}: {layer} of {other} in its column")
 
 
 def _region(boxes):

@@ -38,22 +38,6 @@ def via1(canvas, x, y, row=0):
     canvas.box("Metal2", x - side2, y - cap2, x + side2, y + cap2, row)
 
 
-def via1_across(canvas, x, y, row=0):
-    """Via1 from a vertical Metal1 stub to a horizontal Metal2 wire.
-
-    The Metal2 endcap (Mn.c1) lies along x and the Metal1 endcap along y.
-    """
-    g = canvas.geometry
-    half = g.via1 // 2
-    canvas.box("Via1", x - half, y - half, x + half, y + half, row)
-    side = half + g.metal1_beside_via1
-    cap = half + g.metal1_over_via1
-    canvas.box("Metal1", x - side, y - cap, x + side, y + cap, row)
-    cap2 = half + g.metal2_over_via1
-    side2 = max(half + g.metal2_beside_via1, g.metal2_width // 2)
-    canvas.box("Metal2", x - cap2, y - side2, x + cap2, y + side2, row)
-
-
 def pin(canvas, net, x, y, row=0):
     """Label a net and mark as pin the whole Metal1 shape under the label."""
     y = canvas.flip(y, row)
