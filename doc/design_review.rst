@@ -555,7 +555,8 @@ by side.
      - blocks routing (cost)
      - None that aligns in every row, because 3.78 um is not a whole number of 0.48 um tracks. The
        router prices Metal3 above Metal2 so that it is used only where needed, and the README tells
-       you how many Metal3 pieces the latch has and that a block routes over it on Metal4 and Metal5
+       you how many Metal3 pieces the latch has (15 on the chosen order) and that a block routes over
+       it on Metal4 and Metal5
      - The routed block's DRC and LVS (``dnu:routed``, pending)
    * - 40
      - A pin column free of Metal2 and Metal3 only over the pin's width leaves the pin unreachable
@@ -567,7 +568,9 @@ by side.
      - blocks routing
      - Other nets' Metal3 keeps 0.84 um either side of a pin's column over the pin's length, so that
        a block Metal3 track and a Via2 landing fit above the pin in either row parity
-     - The latch router's pin reservation; the routed block (pending)
+     - ``PIN_METAL3_WINDOW`` in ``dnu/layout/maze.py`` and ``tests/test_maze.py`` (another net's
+       Metal3 5 nm inside and outside the window); the routed block (pending
+       ``plan:block:latch_pin_access``)
    * - 41
      - A Via2 landing next to a rail would come too close to the power grid's via stack
      - Arithmetic from the tech LEF: the stack's Metal3 landing is 1.93 by 0.20 um on the rail. A
@@ -577,4 +580,5 @@ by side.
      - blocks sign-off (if it occurs)
      - Metal3 and Via2 sit only on the tracks from 0.84 to 2.94 um above a VSS rail (mirrored in the
        upper row), at least 0.84 um from every rail, and the router lengthens short Metal3 to Mn.d
-     - The latch router's track list and area step; the kit's DRC on the latch (``signoff`` drc)
+     - ``tests/test_maze.py`` (the Metal3 tracks, Metal3 5 nm either side of the rail landing band,
+       least areas); the kit's DRC on the latch (``signoff`` drc, passes)

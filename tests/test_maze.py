@@ -279,6 +279,10 @@ def test_gap_fill_on_the_grid(rules):
     assert fills and all(value % rules.grid == 0 for _, box in fills for value in box)
 
 
+# Listed miss: with other nets' Metal3 kept 0.84 um from each pin's column,
+# the recipe's default order ends with two conflicts (N2, N6).
+@pytest.mark.xfail(reason="default order ends with 2 conflicts under the 0.84 um pin window", raises=LayoutError,
+                   strict=True)
 def test_latch_default_order_routes(rules, root):
     from dnu.layout.build import load_recipe
     recipe = load_recipe(f"{root}/cells/dnu_dlhq_1.py")

@@ -167,6 +167,36 @@ def test_celem_across_rows_by_hand(celem):
     assert abs(p_p - by_hand) < NM
 
 
+def test_latch_across_rows_by_hand(tmp_path, rules):
+    print("checking N1 N2 p+ to p+ of the built latch against the recipe's rows")
+    recipe = load_recipe(f"{ROOT}/cells/dnu_dlhq_1.py")
+    from dnu.layout import Diff, Schematic
+    rows = recipe.place_rows(rules, recipe.read_order(), Schematic(f"{ROOT}/cells/dnu_dlhq_1.spice"))
+    geometry = rows[0].geometry
+
+    # contacted p+ columns of each net, as x spans of their contacts' Activ
+    reach = rules.nm("Cnt_a") // 2 + rules.nm("Cnt_c")
+    spans = {}
+    for row in rows:
+        for item in row.items:
+            if isinstance(item, Diff) and item.contact and item.nets["pmos"] in ("N1", "N2"):
+                spans.setdefault(item.nets["pmos"], []).append((row.row, item.x - reach, item.x + reach))
+    print(f"p+ columns: {spans}")
+    assert {row for row, _, _ in spans["N1"]} != {row for row, _, _ in spans["N2"]}
+    overlap = any(a_row != b_row and a_low < b_high and b_low < a_high
+                  for a_row, a_low, a_high in spans["N1"] for b_row, b_low, b_high in spans["N2"])
+    assert overlap, "an N1 and an N2 p+ column must overlap in x for a vertical distance"
+
+    # both rows hang their PMOS from the ceiling next to the middle rail
+    by_hand = 2 * (CELL_HEIGHT // 2 - geometry.p_activ_ceiling) / 1000
+    database = spacing.run_deck(f"{ROOT}/build/gds/dnu_dlhq_1.gds", f"{ROOT}/cells/dnu_dlhq_1.spice",
+                                "dnu_dlhq_1", str(tmp_path / "run"))
+    diffusions, dbu = spacing.diffusions(database, "dnu_dlhq_1", ["N1", "N2"])
+    _, p_p, _ = spacing.distances(diffusions, "N1", "N2", dbu)
+    print(f"N1 N2 p+ to p+ {p_p:.4f} um, by hand {by_hand:.4f} um")
+    assert abs(p_p - by_hand) < NM
+
+
 # failures
 def test_mismatch_fails(tmp_path_factory, root):
     database = deck_run(tmp_path_factory, root, "above", "spacing_pair_mismatch.spice")

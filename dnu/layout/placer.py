@@ -211,9 +211,9 @@ def search(recipe, rules, seed, tries, weights, stored, schematic, routes=ROUTES
            measure=measure, route=route):
     """Local search from the recipe's default order, one move a try, then routing of the best orders.
 
-    Each try is measured on its placed rows only.  The best orders by width,
-    then weighted spacing, are routed in rank until one routes, at most routes
-    of them; an order that doesn't route is rejected and counted.
+    Each try is measured on its placed rows only.  The best orders by crowding
+    past CROWD, width and weighted spacing are routed in rank until one routes,
+    at most routes of them; an order that doesn't route is rejected and counted.
     """
     random_source = random.Random(seed)
     ranked = []

@@ -8,7 +8,7 @@ left out. The cells are meant to be placed by OpenROAD beside the kit's own cell
 blocks.
 
 Every cell is double height (7.56 um, two of the kit's 3.78 um rows), and every transistor sits inside
-a guard ring, so the cells are larger than the kit's. The latch and the flip-flop are not drawn yet;
+a guard ring, so the cells are larger than the kit's. The flip-flop is not drawn yet, and
 `signoff/pending` lists every cell, figure and check that is still open.
 
 ## Set-up
@@ -48,10 +48,14 @@ Only a run of `signoff run signoff/dnu.toml` whose last line reads `SIGNOFF PASS
 | `dnu_inv_1` | `Y = !A`, each transistor inside its own guard ring | 2 (2 fingers each) | 2.88 | 21.77 | `sg13g2_inv_1`, 5.44 |
 | `dnu_celem2_1` | C-element: `Y` follows `A` while `A = B`, else holds | 10 | 4.80 | 36.29 | none |
 | `dnu_cgcelem2_1` | clock-gated C-element: `Y = !A` while `A = B` and `CLK = 0`, holds dynamically while `A != B`, high impedance while `CLK = 1` | 8 | 4.32 | 32.66 | none |
+| `dnu_dlhq_1` | DNU-recoverable latch, transparent while `CLK = 1`, `Q = D` | 60 | 21.12 | 159.67 | `sg13g2_dlhq_1`, 30.84 |
 
 Widths and areas are the figures `dnu_*.area_um2` of `make test` (`signoff run signoff/dnu.toml`,
 signoff 1.6c, `build/signoff/dnu/report.json`) on the commits that drew `dnu_cgcelem2_1` and gave
-`dnu_celem2_1` its own keeper inverter. The kit's areas are its LEF sizes. Timing and power figures
+`dnu_celem2_1` its own keeper inverter. The latch's figure comes from `signoff run signoff/dnu.toml
+--only drc,lvs,pex,lef,abutment,original` on the commit that placed it on seed 2: it is 5.2 times the
+kit latch, because each half sits in its own guard rings and every transistor has its own head and
+stub. The kit's areas are its LEF sizes. Timing and power figures
 follow with the Liberty files.
 
 `dnu_inv_1` has the kit inverter's device sizes (NMOS 0.74/0.13 um, PMOS 1.12/0.13 um), each folded
@@ -104,7 +108,7 @@ transistors hold a charge, and a net that must keep its value longer than the ho
 ## The latch
 
 `dnu_dlhq_1` is the CMOS part of the paper's latch, transparent while `CLK = 1`, with `Q = D`. It is
-sized on its schematic (`cells/dnu_dlhq_1.spice`) and not drawn yet. The paper's four gates, two
+sized on its schematic (`cells/dnu_dlhq_1.spice`) and drawn by `cells/dnu_dlhq_1.py`. The paper's four gates, two
 inverters and eight C-elements hold the nodes N1 to N9 and Q (the net `nq`). Six inverters are
 added around them:
 
@@ -120,7 +124,45 @@ all 200 strikes on the inverted clocks, and all 60 strikes on `dn` (the input in
 with D equal to the stored value (`make sizing`, `make clock-strikes`). The pair N1 Q has the
 least margin. A 1 ns clock pulse writes at both corners, also with the writer at 0.8 of its width
 (`make write`). The report "Hardening of the latch" in `doc/` gives the sizes, every run and its
-figures, and the items still open. The same runs on the extracted latch follow once it is drawn.
+figures, and the items still open. The same runs on the extracted latch are not made yet.
+
+### Layout
+
+Half A (N1, N3, N4, N7, N8 with INV1, CE1, CE3, CE5, CE7, their clock inverters and the gates into
+N1 and N7) fills one 3.78 um row and half B the other, each inside its own guard rings. The input
+inverter stands beside half A and the output inverter beside half B, each in a ring of its own, and
+neighbouring rings share a bar of Activ between them. Every gate head and every contacted
+diffusion column has a Metal1 stub of its own, and the NMOS fingers sit on the floor of the row and
+the PMOS fingers hang from its ceiling.
+
+The column order of each row is chosen by a search, `make place` (`dnu/layout/placer.py`). It moves,
+swaps and flips the units of each half (a C-element, an inverter, the two gates, the two clock
+inverters) from a fixed seed for a fixed number of tries, ranks the placed orders by how far the
+most nets over one stub column exceed six, then by width, then by the weighted sum of the drain spacing of the 27
+binding pairs, and routes the best orders in rank until one routes. A pair's weight is 200 fC over
+its least failing charge on the schematic (`doc/margin_pairs.csv`), at least its mirror pair's, so
+N1 Q and N2 N7 weigh 2.53, N2 N6 and N1 N4 1.11, and every other pair 1.0. The order is committed in
+`cells/dnu_dlhq_1.order`, and a test repeats the search and compares.
+
+| `make place`, seed 2, 300 tries | Width (um) | Weighted spacing | N1 Q (um) | N2 N7 (um) | Least binding pair (um) |
+|---|---|---|---|---|---|
+| first order tried (the recipe's default) | 22.56 | 87.6 | | | 0.86 |
+| chosen order (try 274, the sixth routed) | 21.12 | 176.8 | 6.26 | 1.63 | 0.86 |
+
+The router (`dnu/layout/maze.py`) joins the stubs with negotiated congestion on a grid of Metal1,
+Metal2 and Metal3. Each resource carries its drawn shape, two nets may not use resources closer than
+the kit's spacing rules, and a route that ends with a conflict stops the build. The chosen order has
+49 Metal2 and 15 Metal3 pieces, and six nets (CLK, N4, N6, N7, `dn`, `nq`) cross the middle rail on
+Metal2, nine times in all. On Metal1 and Metal2 alone no order routed (design review 39 to 41 give
+the reasons and the rules that Metal3 keeps).
+
+`make spacing` runs the kit's KLayout LVS deck on the latch against its schematic, takes each
+node's source and drain diffusions from the LVS database and writes the spacing of the 45 node pairs
+and of `dn` with N4 and N6 to `doc/spacing.csv` and to the report "Hardening of the latch". The
+deck's exit code does not say whether the netlists match, so the tool reads the match from the
+database, and it stops on a net that the comparer could only pair by a guess. Plain Metal1 labels
+on N1 to N9, `nq` and `dn` name those nets for the deck. On the chosen order, the least binding pair
+is N1 N7 at 0.860 um, N1 Q is 6.264 um apart and N2 N7 1.628 um.
 
 ## Cell format
 
@@ -130,7 +172,8 @@ figures, and the items still open. The same runs on the extracted latch follow o
 | rails | Metal1, 0.44 um wide: VSS on y = 0 and y = 7.56 um, VDD on y = 3.78 um |
 | NWell | one band from y = 1.75 to 5.81 um |
 | pins | Metal1, pin shapes on 8/2 with labels on 8/25; inputs and outputs on the 0.48 um grid |
-| Metal2 | only where Metal1 can't reach, an obstruction in the LEF, on the kit's 0.48 um Metal2 pitch: two wires in `dnu_celem2_1` (`X` up to the inverters, `XB` down to the keeper) and one in `dnu_cgcelem2_1` |
+| Metal2 | only where Metal1 can't reach, an obstruction in the LEF: two wires in `dnu_celem2_1` (`X` up to the inverters, `XB` down to the keeper), one in `dnu_cgcelem2_1`, and the vertical runs and rail crossings of `dnu_dlhq_1` |
+| Metal3 | `dnu_dlhq_1` only, horizontal, an obstruction in the LEF, at least 0.84 um from every rail and at least 0.84 um from a pin's column over the pin's length |
 
 In OpenROAD, build rows of both sites with
 
@@ -147,6 +190,10 @@ that crosses a cell's middle rail (`dnu_celem2_1` has two such wires, `dnu_cgcel
 remedy is not built yet (`plan:block:strap_taps` in `signoff/pending`); the one the library's block
 will try is a column of `dnu_tap` under every strap on the double-height rows, placed before
 `pdngen` runs.
+
+The latch blocks Metal2 and Metal3 over most of its area, so a block routes over it on Metal4 and
+Metal5. Its Metal3 can't follow the block's 0.48 um Metal3 tracks, because 3.78 um is not a whole
+number of them, so every Metal3 wire of the latch costs one or two block tracks over its length.
 
 All devices of `dnu_cgcelem2_1` sit in the lower row, and the upper row carries only its PMOS
 implant band, so that no wire crosses the middle rail. In the lower row's Metal1 channel between the
@@ -176,6 +223,8 @@ PCell:
 | `devices` | NMOS and PMOS strips with shared source and drain, straight gates and contacted heads |
 | `rings` | guard rings |
 | `wiring` | Metal1 and Metal2 wires, vias, pins and labels |
+| `placer` | the latch's column order, chosen by a seeded search |
+| `maze` | the latch's wiring on Metal1, Metal2 and Metal3 |
 | `lef` | the LEF abstract, read back from the GDS |
 
 The devices and their nets come from the schematic, never from the layout. A recipe stops with a
