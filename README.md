@@ -138,16 +138,16 @@ the PMOS fingers hang from its ceiling.
 The column order of each row is chosen by a search, `make place` (`dnu/layout/placer.py`). It moves,
 swaps and flips the units of each half (a C-element, an inverter, the two gates, the two clock
 inverters) from a fixed seed for a fixed number of tries, ranks the placed orders by how far the
-most nets over one stub column exceed six, then by width, then by the weighted sum of the drain spacing of the 27
-binding pairs, and routes the best orders in rank until one routes. A pair's weight is 200 fC over
+most nets over one stub column exceed six, then by width, then by the weighted sum of the drain
+spacing of the 27 binding pairs, and routes the best eight in rank until one routes. A pair's weight is 200 fC over
 its least failing charge on the schematic (`doc/margin_pairs.csv`), at least its mirror pair's, so
 N1 Q and N2 N7 weigh 2.53, N2 N6 and N1 N4 1.11, and every other pair 1.0. The order is committed in
 `cells/dnu_dlhq_1.order`, and a test repeats the search and compares.
 
 | `make place`, seed 2, 300 tries | Width (um) | Weighted spacing | N1 Q (um) | N2 N7 (um) | Least binding pair (um) |
 |---|---|---|---|---|---|
-| first order tried (the recipe's default) | 22.56 | 87.6 | | | 0.86 |
-| chosen order (try 274, the sixth routed) | 21.12 | 176.8 | 6.26 | 1.63 | 0.86 |
+| first order tried (the recipe's default, which does not route) | 22.56 | 87.6 | 0.96 | 0.96 | 0.86 |
+| chosen order (try 274, sixth in rank and the first that routed) | 21.12 | 176.8 | 6.26 | 1.63 | 0.86 |
 
 The router (`dnu/layout/maze.py`) joins the stubs with negotiated congestion on a grid of Metal1,
 Metal2 and Metal3. Each resource carries its drawn shape, two nets may not use resources closer than
