@@ -1,10 +1,11 @@
 """One inverter a latch node, in a line, for the spacing command's test"""
 
+import os
 import sys
 
-import klayout.db as db
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from dnu.layout.rules import Rules
+from sketch import Sketch  # noqa: E402
 
 CELL = "spacing_nodes"
 
@@ -13,7 +14,6 @@ SOURCE = 300
 GATE = 130
 DRAIN = 400
 LENGTH = SOURCE + GATE + DRAIN
-CONTACT = 160
 NMOS = (0, 500)
 PMOS = (2000, 2600)
 NWELL = (1700, 3000)
@@ -26,22 +26,8 @@ GAPS = (600, 650, 700, 750, 800, 850, 900, 950, 1000, 1050)
 
 
 def draw(path):
-    rules = Rules()
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(CELL)
-
-    def box(name, x0, y0, x1, y1):
-        cell.shapes(layout.layer(*rules.layer(name))).insert(db.Box(x0, y0, x1, y1))
-
-    def label(net, x0, y0, x1, y1):
-        box("Metal1", x0, y0, x1, y1)
-        box("Metal1.pin", x0, y0, x1, y1)
-        cell.shapes(layout.layer(*rules.layer("Metal1.text"))).insert(
-            db.Text(net, db.Trans((x0 + x1) // 2, (y0 + y1) // 2)))
-
-    def contact(x, y):
-        box("Cont", x - CONTACT // 2, y - CONTACT // 2, x + CONTACT // 2, y + CONTACT // 2)
+    sketch = Sketch(CELL)
+    box, label, contact = sketch.box, sketch.label, sketch.contact
 
     lefts = [0]
     for gap in GAPS:
@@ -49,10 +35,7 @@ def draw(path):
     right = lefts[-1] + LENGTH
 
     # rails with their ties
-    box("Activ", -1500, -1000, -1200, -700)
-    box("pSD", -1530, -1030, -1170, -670)
-    contact(-1350, -850)
-    label("VSS", -1500, -1000, right, -700)
+    sketch.substrate_tie(right)
     box("NWell", -1800, NWELL[0], right + 300, NWELL[1] + 900)
     box("Activ", -1500, 3300, -1200, 3600)
     contact(-1350, 3450)
@@ -77,7 +60,7 @@ def draw(path):
             box("Metal1", source_x - 100, rail[0], source_x + 100, rail[1])
             contact(drain_x, middle)
         label(node, drain_x - 100, (NMOS[0] + NMOS[1]) // 2 - 100, drain_x + 100, (PMOS[0] + PMOS[1]) // 2 + 100)
-    layout.write(path)
+    sketch.write(path)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,11 @@
 """NMOS pairs at set drain spacings for the spacing tests"""
 
+import os
 import sys
 
-import klayout.db as db
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from dnu.layout.rules import Rules
+from sketch import Sketch  # noqa: E402
 
 CELL = "spacing_pair"
 
@@ -14,7 +15,6 @@ GATE = 130
 DRAIN = 300
 LENGTH = SOURCE + GATE + DRAIN
 WIDTH = 500
-CONTACT = 160
 
 # devices as (name, drain net, gate net, left edge of Activ in nm, drain side)
 # In "above" P comes 0.800 um (first drawn) and 1.300 um from Q, and R
@@ -39,31 +39,14 @@ VARIANTS = {
 
 
 def draw(variant, path):
-    rules = Rules()
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(CELL)
-
-    def box(name, x0, y0, x1, y1):
-        cell.shapes(layout.layer(*rules.layer(name))).insert(db.Box(x0, y0, x1, y1))
-
-    def label(net, x0, y0, x1, y1):
-        box("Metal1", x0, y0, x1, y1)
-        box("Metal1.pin", x0, y0, x1, y1)
-        cell.shapes(layout.layer(*rules.layer("Metal1.text"))).insert(
-            db.Text(net, db.Trans((x0 + x1) // 2, (y0 + y1) // 2)))
-
-    def contact(x, y):
-        box("Cont", x - CONTACT // 2, y - CONTACT // 2, x + CONTACT // 2, y + CONTACT // 2)
+    sketch = Sketch(CELL)
+    box, label, contact = sketch.box, sketch.label, sketch.contact
 
     devices = VARIANTS[variant]
     right = max(left + LENGTH for _, _, _, left, _ in devices)
 
     # substrate tie and VSS bus below the devices
-    box("Activ", -1500, -1000, -1200, -700)
-    box("pSD", -1530, -1030, -1170, -670)
-    contact(-1350, -850)
-    label("VSS", -1500, -1000, right, -700)
+    sketch.substrate_tie(right)
 
     # one NMOS a device, drain to the named side
     middle = WIDTH // 2
@@ -92,7 +75,7 @@ def draw(variant, path):
         for x in xs:
             box("Via1", x - 95, middle - 95, x + 95, middle + 95)
         box("Metal2", min(xs) - 120, middle - 120, max(xs) + 120, middle + 120)
-    layout.write(path)
+    sketch.write(path)
 
 
 if __name__ == "__main__":
