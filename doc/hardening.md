@@ -509,15 +509,15 @@ The table below was written by `python -m dnu.seu.spacing` from the kit's LVS of
 | dn | N6 | opposite | no | 1.880 | 0.960 | 2.879 | 2.879 |
 <!-- end of spacing table -->
 
-The layout is the one `make place` chose (seed 2, 300 tries, the best 8 orders routed in rank, the
-sixth routed), and `make spacing` measured it. The least measure among the 27 binding pairs is
-0.860 um (N1 N7, n+ to n+). N1 Q, the pair with the least
-margin on the schematic, is 6.264 um apart and its mirror N2 N7 is 1.628 um apart. Half A and half
-B stand in different rows, and the PMOS of both rows hang from the ceiling next to the middle rail,
-so a pair of equal value whose p+ columns overlap in x is only 0.960 um apart across the VDD rail
-(N1 N2 and N7 Q). Spreading a pair along the row lengthens the interlocked wires, and the placer
-weighs both only through its width-first ranking and the weighted sum of the 27 distances, so the
-mirror pairs are not held equal (pending `plan:seu:mirror_spacing`).
+The layout is the one `make place` chose (seed 2, 300 tries, the best eight orders routed in rank,
+the sixth the first that routed), and `make spacing` measured it. The least measure among the 27
+binding pairs is 0.860 um (N1 N7, n+ to n+). N1 Q, the pair with the least margin on the schematic,
+is 6.264 um apart, and its mirror N2 N7 is 1.628 um apart. Half A and half B stand in different
+rows, and the PMOS of both rows hang from the ceiling next to the middle rail, so a pair of equal
+value whose p+ columns overlap in x is only 0.960 um apart across the VDD rail (N1 N2 and N7 Q).
+Spreading a pair along the row lengthens the interlocked wires. The placer weighs both only through
+its width-first ranking and the weighted sum of the 27 distances, so the mirror pairs are not held
+equal (pending `plan:seu:mirror_spacing`).
 
 ## Open items
 
