@@ -54,7 +54,7 @@ def test_equal_values_take_one_type():
     shapes = {("N3", "n"): [(0, 0, 100, 100)], ("N4", "p"): [(150, 0, 250, 100)],
               ("N4", "n"): [(1000, 0, 1100, 100)], ("N3", "p"): [(0, 5000, 100, 5100)]}
     assert STORED_ONE["N3"] == STORED_ONE["N4"]
-    assert pair_distance("N3", "N4", shapes, STORED_ONE) == 900
+    assert pair_distance("N3", "N4", shapes) == 900
 
 
 def test_opposite_values_take_n_to_p():
@@ -62,9 +62,9 @@ def test_opposite_values_take_n_to_p():
     shapes = {("N1", "n"): [(0, 0, 100, 100)], ("N4", "n"): [(150, 0, 250, 100)],
               ("N4", "p"): [(400, 0, 500, 100)], ("N1", "p"): [(0, 3000, 100, 3100)]}
     assert STORED_ONE["N1"] != STORED_ONE["N4"]
-    assert pair_distance("N1", "N4", shapes, STORED_ONE) == 300
+    assert pair_distance("N1", "N4", shapes) == 300
     print("checking the same pair given in the other order")
-    assert pair_distance("N4", "N1", shapes, STORED_ONE) == 300
+    assert pair_distance("N4", "N1", shapes) == 300
 
 
 def test_corner_gap_is_euclidean():

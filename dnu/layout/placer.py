@@ -12,6 +12,7 @@ from .build import load_recipe
 from .devices import Diff
 from .frame import CELL_HEIGHT, LayoutError
 from .rules import Rules
+from dnu.seu import spacing
 
 MARGIN_FILE = "doc/margin_pairs.csv"
 CAP_FC = 200.0
@@ -77,20 +78,19 @@ def read_weights(path, pairs):
     return weights
 
 
-# distance rule of design review finding 27
-def pair_distance(a, b, diffusions, stored):
-    """Least edge-to-edge distance in nm that one particle needs to upset both nodes.
-
-    Nodes that hold equal values are upset through diffusions of one type, and
-    nodes of opposite value through the n+ of one and the p+ of the other.
-    """
+# distance rule of design review finding 27, as the spacing tool applies it
+def pair_distance(a, b, diffusions):
+    """Least edge-to-edge distance in nm that one particle needs to upset both nodes."""
     def least(first, second):
         found = [gap(p, q) for p in diffusions.get(first, []) for q in diffusions.get(second, [])]
-        return min(found) if found else math.inf
+        return min(found) if found else None
 
-    if stored[a] == stored[b]:
-        return min(least((a, "n"), (b, "n")), least((a, "p"), (b, "p")))
-    return min(least((a, "n"), (b, "p")), least((a, "p"), (b, "n")))
+    across = [found for found in (least((a, "n"), (b, "p")), least((a, "p"), (b, "n"))) if found is not None]
+    try:
+        return spacing.measure(a, b, least((a, "n"), (b, "n")), least((a, "p"), (b, "p")),
+                               min(across) if across else None)
+    except spacing.SpacingError as error:
+        raise LayoutError(str(error))
 
 
 def gap(p, q):
@@ -127,7 +127,7 @@ def diffusions(rows, nodes):
 
 def score(rows, weights, stored):
     shapes = diffusions(rows, set(stored))
-    distances = {pair: pair_distance(*pair, shapes, stored) for pair in weights}
+    distances = {pair: pair_distance(*pair, shapes) for pair in weights}
     weighted = sum(weights[pair] * distances[pair] / 1000 for pair in weights)
     return weighted, distances
 
