@@ -151,8 +151,8 @@ N1 Q and N2 N7 weigh 2.53, N2 N6 and N1 N4 1.11, and every other pair 1.0. The o
 
 The router (`dnu/layout/maze.py`) joins the stubs with negotiated congestion on a grid of Metal1,
 Metal2 and Metal3. Each resource carries its drawn shape, two nets may not use resources closer than
-the kit's spacing rules, and a route that ends with a conflict stops the build. The chosen order has
-49 Metal2 and 15 Metal3 pieces, and six nets (CLK, N4, N6, N7, `dn`, `nq`) cross the middle rail on
+the kit's spacing rules, and a route that ends with a conflict stops the build. `make place` printed that
+the chosen order has 49 Metal2 and 15 Metal3 pieces, and six nets (CLK, N4, N6, N7, `dn`, `nq`) cross the middle rail on
 Metal2, nine times in all. On Metal1 and Metal2 alone no order routed (design review 39 to 41 give
 the reasons and the rules that Metal3 keeps).
 
