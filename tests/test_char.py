@@ -84,77 +84,150 @@ def test_garbled_netlist_fails(tmp_path):
 
 # searches
 
-def fake_judge(margin_of, delay=0.2):
-    """A cell whose margin at each offset is given by a function, with one reference delay."""
+def emulated(threshold):
+    """A bisection of a cell that works from the threshold on, judged as the ngspice loop judges it."""
     calls = []
 
-    def judge(points, offsets, name, limits):
-        calls.append(name)
-        margins = [margin_of(point.key, offset) for point, offset in zip(points, offsets)]
-        return margins, [delay if limits is None else None for _ in points]
-    judge.calls = calls
-    return judge
+    def loop(point, low, high, known, attempt):
+        calls.append((low, high, known))
+        steps = search.count(low, high)
+        lo, hi, works, fails = low, high, 0, 0
+        for _ in range(steps):
+            middle = (lo + hi) / 2
+            if middle >= threshold:
+                hi, works = middle, works + 1
+            else:
+                lo, fails = middle, fails + 1
+        figures = {"lo": lo, "hi": hi, "works": works, "fails": fails, "low_margin": -1, "high_margin": 1}
+        if fails == 0 and not known[0]:
+            figures["low_margin"] = 1 if low >= threshold else -1
+        if works == 0 and not known[1]:
+            figures["high_margin"] = 1 if high >= threshold else -1
+        return search.verdict(CELL, point, low, high, steps, figures)
+    loop.calls = calls
+    return loop
 
 
-def linear(limits):
-    return lambda key, offset: offset - limits[key]
-
-
-def points(*keys):
-    return [search.Point(key=key, edges=None, start={}, output="Q", want=1, pushout=True,
-                         edge_at=None, check_from=None, stop=None) for key in keys]
+def placed(low, high):
+    return search.Point(key="a", edges=None, start={}, output="Q", want=1, pushout=True)
 
 
 CELL = cells.CELLS["dnu_dlhq_1"]
 
 
 def test_search_returns_the_working_end_within_resolution():
-    print("false position finds two limits within the resolution, on the working side")
-    limits = {"a": 0.1234, "b": -0.0567}
-    found = search.bisect(CELL, TYPICAL, None, None, points("a", "b"), [-2.0, -2.0], [2.0, 2.0], "",
-                          judge=fake_judge(linear(limits)))
-    for key, value in zip(("a", "b"), found):
-        assert limits[key] <= value <= limits[key] + search.RESOLUTION_NS
+    print("a limit inside the range comes back on its working side, within the resolution")
+    for limit in (0.1234, -0.0567):
+        found = search.widen(CELL, "a", placed, -2.0, 2.0, emulated(limit))
+        assert limit <= found <= limit + search.RESOLUTION_NS
 
 
-def test_search_that_hits_its_count_unconverged_fails():
-    print("a bracket still wider than the resolution after the count fails")
+def test_search_widens_to_a_limit_just_outside_its_bracket():
+    print("a limit 1 ps above and 1 ps below a neighbour's bracket is found after one widening")
+    low, high = search.bracket([0.5, 0.6])
+    for limit in (high + 0.001, low - 0.001):
+        loop = emulated(limit)
+        found = search.widen(CELL, "a", placed, low, high, loop)
+        assert limit <= found <= limit + search.RESOLUTION_NS
+        assert len(loop.calls) == 2
+        print(f"  limit {limit:.4f} ns: ranges {[(round(a, 4), round(b, 4)) for a, b, _ in loop.calls]}")
+
+
+def test_search_whose_widening_runs_out_of_its_count_fails():
+    print("a limit past the last widening fails, one just inside it is found")
+    low, high = 0.0, 0.1
+    reach = high
+    width = high - low
+    for _ in range(search.WIDENINGS):
+        width *= search.WIDEN_FACTOR
+        reach += width
+    found = search.widen(CELL, "a", placed, low, high, emulated(reach - 0.002))
+    assert reach - 0.002 <= found <= reach
+    with pytest.raises(search.SearchError, match="after 3 widenings"):
+        search.widen(CELL, "a", placed, low, high, emulated(reach + 0.002))
+
+
+def test_search_just_within_and_past_its_resolution():
+    print("a bracket left 4 ps wide passes, 4.1 ps fails")
+    figures = {"lo": 0.1, "hi": 0.1 + search.RESOLUTION_NS, "works": 3, "fails": 3, "low_margin": -1,
+               "high_margin": 1}
+    assert search.verdict(CELL, placed(0, 1), 0.0, 1.0, 6, figures) == ("found", 0.1 + search.RESOLUTION_NS)
+    figures["hi"] = 0.1 + 0.0041
     with pytest.raises(search.SearchError, match="wider than"):
-        search.bisect(CELL, TYPICAL, None, None, points("a"), [-2.0], [2.0], "", steps=5,
-                      judge=fake_judge(linear({"a": 0.1})))
+        search.verdict(CELL, placed(0, 1), 0.0, 1.0, 6, figures)
 
 
-def test_search_just_within_and_past_its_count():
-    print("4 ns range: 10 bisections leave 3.9 ps and pass, 9 leave 7.8 ps and fail")
-    search.bisect(CELL, TYPICAL, None, None, points("a"), [-2.0], [2.0], "", steps=10,
-                  judge=fake_judge(linear({"a": 0.1})))
-    with pytest.raises(search.SearchError):
-        search.bisect(CELL, TYPICAL, None, None, points("a"), [-2.0], [2.0], "", steps=9,
-                      judge=fake_judge(linear({"a": 0.1})))
+def test_search_ends_that_disagree_fail():
+    print("a range that works at its low end and fails at its high end fails")
+    figures = {"lo": 0.0, "hi": 0.004, "works": 0, "fails": 0, "low_margin": 0.1, "high_margin": -0.1}
+    with pytest.raises(search.SearchError, match="works at"):
+        search.verdict(CELL, placed(0, 1), 0.0, 0.004, 0, figures)
 
 
 def test_search_count_follows_the_range():
-    print("a 4 ns range takes 10 bisections to reach 4 ps")
-    assert search.count([-2.0, 0.0], [2.0, 1.0]) == 10
+    print("a 4 ns range takes 10 bisections to reach 4 ps, 4.1 ns takes 11")
+    assert search.count(-2.0, 2.0) == 10
+    assert search.count(-2.0, 2.1) == 11
     with pytest.raises(search.SearchError, match="empty"):
-        search.count([1.0], [1.0])
+        search.count(1.0, 1.0)
 
 
-def test_search_needs_a_reference_delay():
-    print("a pushout point whose reference delay is not positive fails")
-    with pytest.raises(search.SearchError, match="reference delay"):
-        search.bisect(CELL, TYPICAL, None, None, points("a"), [-2.0], [2.0], "",
-                      judge=fake_judge(linear({"a": 0.1}), delay=0.0))
+def test_bracket_is_the_same_for_neighbours_in_either_order():
+    print("unequal neighbours, left and above swapped, give one bracket")
+    first = {(0, 1): 0.47, (1, 0): 0.66, (0, 0): 0.40}
+    second = {(0, 1): 0.66, (1, 0): 0.47, (0, 0): 0.40}
+    one = search.bracket(search.table_neighbours(first, 1, 1))
+    other = search.bracket(search.table_neighbours(second, 1, 1))
+    assert one == other == (0.47 - search.PAD_NS, 0.66 + search.PAD_NS)
+    assert search.bracket([0.9, 0.3]) == search.bracket([0.3, 0.9])
 
 
-def test_search_range_that_misses_the_limit_fails():
-    print("a limit outside the range fails at either end")
-    with pytest.raises(search.SearchError, match="works already"):
-        search.bisect(CELL, TYPICAL, None, None, points("a"), [-2.0], [2.0], "",
-                      judge=fake_judge(linear({"a": -3.0})))
-    with pytest.raises(search.SearchError, match="fails still"):
-        search.bisect(CELL, TYPICAL, None, None, points("a"), [-2.0], [2.0], "",
-                      judge=fake_judge(linear({"a": 3.0})))
+def test_bracket_takes_the_straight_continuation():
+    print("two results along a row carry on to the third slew")
+    slews = (0.0, 1.0, 2.0, 3.0)
+    done = {(0, 0): 0.5, (0, 1): 0.7}
+    assert search.table_neighbours(done, 0, 2, slews) == pytest.approx([0.7, 0.9])
+    assert search.bracket(search.table_neighbours(done, 0, 2, slews)) == pytest.approx((0.7 - search.PAD_NS,
+                                                                                        0.9 + search.PAD_NS))
+
+
+def test_bracket_without_neighbours_or_with_garbage_fails():
+    print("no neighbour, or one that is not a number, fails")
+    with pytest.raises(search.SearchError):
+        search.bracket([])
+    with pytest.raises(search.SearchError):
+        search.bracket([0.5, float("nan")])
+    with pytest.raises(KeyError):
+        search.table_neighbours({(0, 0): 0.5}, 1, 1)
+
+
+def test_hold_edges_bend_at_their_kink_only():
+    print("a hold point is straight on each side of its kink; without the kink the range fails")
+    place, low, high = search.hold_point("D", "CLK", "Q", True, 1.0, 0.0186, 2.5074)
+    point = place(low, high)
+    assert len(search.pieces(point, None, low, high)) == 2
+    point.kinks = []
+    with pytest.raises(search.SearchError, match="in step"):
+        search.pieces(point, None, low, high)
+
+
+def test_pulse_edges_bend_where_the_pulse_turns_into_a_triangle():
+    print("a pulse range across its ramp splits in two stretches")
+    place, low, high = search.pulse_point("D", "CLK", "Q", 2.0, 0.51636, 1, {})
+    assert len(search.pieces(place(low, high), 0.3, low, high)) == 2
+    assert len(search.pieces(place(low, high), 0.3, 1.0, high)) == 1
+
+
+def test_schedule_runs_jobs_after_what_they_need():
+    print("a job sees the results it needs; a missing or circular need fails")
+    from dnu.char.run import schedule
+    jobs = {"a": ([], lambda done: 1), "b": (["a"], lambda done: done["a"] + 1),
+            "c": (["a", "b"], lambda done: done["a"] + done["b"])}
+    assert schedule(jobs, 2) == {"a": 1, "b": 2, "c": 3}
+    with pytest.raises(MeasureError, match="no job gives"):
+        schedule({"b": (["a"], lambda done: 0)}, 2)
+    with pytest.raises(MeasureError, match="wait on each other"):
+        schedule({"a": (["b"], lambda done: 0), "b": (["a"], lambda done: 0)}, 2)
 
 
 def test_pulse_width_is_the_wider_of_the_two_values_in_either_order():
@@ -309,22 +382,40 @@ def sample_hold():
     return cell, path, ports
 
 
+def sample_hold_setup(tmp_path, low=None, high=None):
+    cell, path, ports = sample_hold()
+    place, full_low, full_high = search.setup_point("D", "CLK", "Q", True, 2.0, 0.0186, 0.0186)
+    delay = search.reference(cell, TYPICAL, path, ports, place(full_high, full_high), full_high,
+                             str(tmp_path / "reference"))
+    low = full_low if low is None else low
+    high = full_high if high is None else high
+    return search.search_point(cell, TYPICAL, path, ports, place, low, high, search.limit_of(delay),
+                               str(tmp_path / "search"))
+
+
 def test_setup_inside_one_run_on_a_sample_and_hold(tmp_path):
     print("setup of a 10 kOhm, 21 fF sample and hold: Q must reach half its swing before CLK closes")
-    cell, path, ports = sample_hold()
-    points, low, high = search.setup_points("D", "CLK", "Q", True, 2.0, search.CONSTRAINT_SLEWS_NS[0])
-    found = search.search_point(cell, TYPICAL, path, ports, points[0], low[0], high[0], str(tmp_path))
+    found = sample_hold_setup(tmp_path)
     tau = 1e4 * 21e-15 * 1e9
     print(f"  setup {found * 1e3:.1f} ps, tau ln 2 = {tau * math.log(2) * 1e3:.1f} ps")
     assert tau * math.log(2) * 0.8 <= found <= tau * math.log(2) * 1.6
 
 
+def test_setup_from_a_bracket_that_misses_widens_in_ngspice(tmp_path):
+    print("the same setup from brackets just below and just above it is found again")
+    found = sample_hold_setup(tmp_path / "full")
+    for low, high in ((found - 0.1, found - 0.01), (found + 0.01, found + 0.1)):
+        again = sample_hold_setup(tmp_path / f"{low:.3f}", low, high)
+        print(f"  range {low * 1e3:.1f} to {high * 1e3:.1f} ps: {again * 1e3:.1f} ps")
+        assert abs(again - found) <= search.RESOLUTION_NS
+
+
 def test_setup_inside_one_run_that_hits_its_count_fails(tmp_path):
     print("the same search with 2 bisections leaves its bracket open, which fails")
     cell, path, ports = sample_hold()
-    points, low, high = search.setup_points("D", "CLK", "Q", True, 2.0, search.CONSTRAINT_SLEWS_NS[0])
+    place, low, high = search.setup_point("D", "CLK", "Q", True, 2.0, 0.0186, 0.0186)
     with pytest.raises(search.SearchError, match="wider than"):
-        search.in_loop(cell, TYPICAL, path, ports, points[0], low[0], high[0], 0.5, str(tmp_path), steps=2)
+        search.in_loop(cell, TYPICAL, path, ports, place(low, high), low, high, 0.5, str(tmp_path), steps=2)
 
 
 def celem_result():

@@ -13,6 +13,7 @@ CASES = os.path.join(os.path.dirname(__file__), "cases", "review")
 FORGETFUL = os.path.join(CASES, "forgetful_latch.spice")
 
 STORE = search.STORE_NS["tt"]
+FASTEST = search.CONSTRAINT_SLEWS_NS[0]
 
 
 def forgetful():
@@ -23,22 +24,38 @@ def forgetful():
 
 # searches on a latch that stores nothing
 
+def searched(cell, netlist, ports, place, low, high, folder):
+    """A reference edge at the range's high end, then the search."""
+    limit = search.limit_of(search.reference(cell, TYPICAL, netlist, ports, place(high, high), high,
+                                             os.path.join(folder, "reference")))
+    return search.search_point(cell, TYPICAL, netlist, ports, place, low, high, limit, os.path.join(folder, "search"))
+
+
 def test_setup_of_a_latch_that_stores_nothing_fails(tmp_path):
     print("setup_rising search on a latch that forgets a 1 once CLK falls")
     cell, ports = forgetful()
-    points, low, high = search.setup_points("D", "CLK", "Q", True, STORE, search.CONSTRAINT_SLEWS_NS[0])
-    with pytest.raises(search.SearchError):
-        found = search.search_point(cell, TYPICAL, FORGETFUL, ports, points[0], low[0], high[0], str(tmp_path))
+    place, low, high = search.setup_point("D", "CLK", "Q", True, STORE, FASTEST, FASTEST)
+    with pytest.raises(search.SearchError, match="does not hold"):
+        found = searched(cell, FORGETFUL, ports, place, low, high, str(tmp_path))
+        print(f"  setup found: {found * 1e3:.1f} ps")
+
+
+def test_setup_search_whose_written_value_does_not_hold_fails(tmp_path):
+    print("the forgetful latch searched from a bracket, with a deadline taken from a latch that holds")
+    cell, ports = forgetful()
+    place, low, high = search.setup_point("D", "CLK", "Q", True, STORE, FASTEST, FASTEST)
+    with pytest.raises(search.SearchError, match="after 3 widenings"):
+        found = search.search_point(cell, TYPICAL, FORGETFUL, ports, place, 0.2, 0.4, 0.1, str(tmp_path))
         print(f"  setup found: {found * 1e3:.1f} ps")
 
 
 def test_pulse_width_of_a_latch_that_stores_nothing_fails(tmp_path):
     print("min_pulse_width search on a latch that forgets a 1 once CLK falls")
     cell, ports = forgetful()
-    points, low, high = search.pulse_points("D", "CLK", "Q", STORE, search.CONSTRAINT_SLEWS_NS[0], 1)
+    place, low, high = search.pulse_point("D", "CLK", "Q", STORE, FASTEST, 1, {})
     with pytest.raises(search.SearchError):
-        found = search.bisect(cell, TYPICAL, FORGETFUL, ports, points, low, high, str(tmp_path))
-        print(f"  pulse width found: {found[0] * 1e3:.1f} ps")
+        found = searched(cell, FORGETFUL, ports, place, low, high, str(tmp_path))
+        print(f"  pulse width found: {found * 1e3:.1f} ps")
 
 
 # the library's latch at the setup that the search finds
@@ -54,7 +71,7 @@ def stored_level(cell, ports, point, offset, folder, after_ns=4.0):
     end = max(begin + ramp for pin_edges in edges.values() for begin, ramp, _ in pin_edges) + after_ns
     lines = [f"* latch state after a setup of {offset * 1e3:.1f} ps", header(TYPICAL),
              f'.include "{LATCH_NETLIST}"']
-    lines += search.pwl_lines("k0", ports, cell.name, point.start, edges, TYPICAL.vdd)
+    lines += search.pwl_lines("k0", ports, cell.name, point.start, edges, TYPICAL.vdd, point.held)
     lines += ["c_k0 q_k0 0 1e-15", transient(end, 0.031), ".control", "run",
               f"meas tran q_end find v(q_k0) at={end * 1e-9:.6e}", ".endc", ".end"]
     return spice.run("\n".join(lines) + "\n", folder, ["q_end"])["q_end"]
@@ -64,10 +81,9 @@ def test_latch_stores_at_the_setup_found(tmp_path):
     print("setup_rising of dnu_dlhq_1 at D and CLK slews of 18.6 ps, then Q 4 ns after CLK falls")
     cell = cells.CELLS["dnu_dlhq_1"]
     _, ports = read_netlist(LATCH_NETLIST, cell.name)
-    points, low, high = search.setup_points("D", "CLK", "Q", True, STORE, search.CONSTRAINT_SLEWS_NS[0])
-    found = search.search_point(cell, TYPICAL, LATCH_NETLIST, ports, points[0], low[0], high[0],
-                                str(tmp_path / "search"))
-    level = stored_level(cell, ports, points[0], found, str(tmp_path / "stored"))
+    place, low, high = search.setup_point("D", "CLK", "Q", True, STORE, FASTEST, FASTEST)
+    found = searched(cell, LATCH_NETLIST, ports, place, low, high, str(tmp_path / "search"))
+    level = stored_level(cell, ports, place(low, high), found, str(tmp_path / "stored"))
     print(f"  setup found: {found * 1e3:.1f} ps, Q 4 ns after CLK falls: {level:.3f} V")
     assert level > 0.9 * TYPICAL.vdd
 
@@ -76,9 +92,9 @@ def test_latch_stores_at_the_pulse_width_found(tmp_path):
     print("min_pulse_width of dnu_dlhq_1 at a CLK slew of 18.6 ps, then Q 4 ns after CLK falls")
     cell = cells.CELLS["dnu_dlhq_1"]
     _, ports = read_netlist(LATCH_NETLIST, cell.name)
-    points, low, high = search.pulse_points("D", "CLK", "Q", STORE, search.CONSTRAINT_SLEWS_NS[0], 1)
-    found = search.bisect(cell, TYPICAL, LATCH_NETLIST, ports, points, low, high, str(tmp_path / "search"))[0]
-    level = stored_level(cell, ports, points[0], found, str(tmp_path / "stored"))
+    place, low, high = search.pulse_point("D", "CLK", "Q", STORE, FASTEST, 1, cell.held[0])
+    found = searched(cell, LATCH_NETLIST, ports, place, low, high, str(tmp_path / "search"))
+    level = stored_level(cell, ports, place(low, high), found, str(tmp_path / "stored"))
     print(f"  pulse width found: {found * 1e3:.1f} ps, Q 4 ns after CLK falls: {level:.3f} V")
     assert level > 0.9 * TYPICAL.vdd
 
@@ -88,6 +104,6 @@ def test_pulse_width_range_holds_the_limit(tmp_path, clock_slew):
     print(f"min_pulse_width search range of dnu_dlhq_1 at a CLK slew of {clock_slew * 1e3:.1f} ps")
     cell = cells.CELLS["dnu_dlhq_1"]
     _, ports = read_netlist(LATCH_NETLIST, cell.name)
-    points, low, high = search.pulse_points("D", "CLK", "Q", STORE, clock_slew, 1)
-    found = search.bisect(cell, TYPICAL, LATCH_NETLIST, ports, points, low, high, str(tmp_path))[0]
+    place, low, high = search.pulse_point("D", "CLK", "Q", STORE, clock_slew, 1, cell.held[0])
+    found = searched(cell, LATCH_NETLIST, ports, place, low, high, str(tmp_path))
     print(f"  pulse width found: {found * 1e3:.1f} ps")

@@ -58,6 +58,8 @@ class Cell:
     three_state: Dict[str, str] = field(default_factory=dict)
     statetable: Optional[Tuple[str, str, List[str]]] = None
     latch: Optional[Dict[str, str]] = None
+    # inner node levels of a latch holding 0 and 1, as a start for the DC solution
+    held: Dict[int, Dict[str, int]] = field(default_factory=dict)
     timed: bool = True
     # outputs that drive through long stacks need longer to settle
     settle_scale: float = 1.0
@@ -210,6 +212,7 @@ LATCH = Cell(
     footprint="dnu_dlhq",
     functions={"Q": "IQ"},
     latch={"enable": "CLK", "data_in": "D"},
+    held={0: stored(0), 1: stored(1)},
     arcs=[
         Arc("D", "Q", "combinational", "positive_unate",
             rise=[levels(D=0, CLK=1), levels(D=1, CLK=1)],
@@ -266,6 +269,7 @@ def renamed(cell, name, pins, footprint):
                       rise=story(arc.rise), fall=story(arc.fall)) for arc in cell.arcs],
         # the leakage states start from the original's inner nodes, which another netlist lacks
         leaks=[],
+        held={},
         capacitances=[replace(item, pin=pin(item.pin), story=story(item.story)) for item in cell.capacitances],
         passives=[replace(item, pin=pin(item.pin), when=condition(item.when), story=story(item.story))
                   for item in cell.passives],

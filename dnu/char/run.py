@@ -7,7 +7,7 @@ import re
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 
 from dnu.char import liberty, measure, search
 from dnu.char.cells import CELLS
@@ -46,40 +46,79 @@ def arc_result(cell, arc, rows):
     return item
 
 
-def constraint_jobs(cell, corner, netlist, ports, folder):
-    """The latch's searches, one for each table point.
+def held(cell, value):
+    """Inner nodes of a latch that holds a value."""
+    if value not in cell.held:
+        raise measure.MeasureError(f"{cell.name} names no inner nodes that hold {value}")
+    return cell.held[value]
 
-    A point gets decks of its own: copies at other offsets and slews would
-    make every copy take the time steps of all their edges, which cost two
-    and a half times as much per copy in a probe.
+
+def constraint_jobs(cell, corner, netlist, ports, folder):
+    """The latch's searches as jobs, each with the jobs whose results it needs.
+
+    A setup table shares one reference edge for each data slew, because the
+    data edge ends before the enable starts to fall at every clock slew. A
+    point takes its range from the points next to it in its table, so each
+    table is searched from its fastest corner outwards. A point gets decks of
+    its own: copies at other offsets and slews would make every copy take
+    the time steps of all their edges, which cost two and a half times as
+    much per copy in a probe.
     """
     glitch = search.GLITCH_NS[corner.process]
     store = search.STORE_NS[corner.process]
     data, enable = cell.latch["data_in"], cell.latch["enable"]
     output = cell.outputs[0]
+    slews = CONSTRAINT_SLEWS_NS
     jobs = {}
 
-    def job(point, low, high, name):
-        return lambda: search.search_point(cell, corner, netlist, ports, point, low, high,
-                                           os.path.join(folder, name))
+    def reference_job(place, high, name):
+        return lambda done: search.limit_of(search.reference(cell, corner, netlist, ports, place(high, high), high,
+                                                             os.path.join(folder, name)))
 
-    def pulse_job(point, low, high, name):
-        return lambda: search.bisect(cell, corner, netlist, ports, [point], [low], [high],
-                                     os.path.join(folder, name))[0]
+    def point_job(table, row, column, place, full, limit_key, name):
+        def job(done):
+            results = {key[1:]: value for key, value in done.items() if key[0] == table}
+            if (row, column) == (0, 0):
+                low, high = full
+            else:
+                low, high = search.bracket(search.table_neighbours(results, row, column, slews))
+            limit = done[limit_key] if limit_key else None
+            return search.search_point(cell, corner, netlist, ports, place, low, high, limit,
+                                       os.path.join(folder, name))
+        return job
 
-    for column, clock_slew in enumerate(CONSTRAINT_SLEWS_NS):
-        for kind in ("setup", "hold"):
-            for rising in (True, False):
-                if kind == "setup":
-                    points, low, high = search.setup_points(data, enable, output, rising, store, clock_slew)
-                else:
-                    points, low, high = search.hold_points(data, enable, output, rising, glitch, clock_slew)
-                name = f"{kind}_{'rise' if rising else 'fall'}"
-                for row in range(len(points)):
-                    jobs[(name, row, column)] = job(points[row], low[row], high[row], f"{name}_{row}_{column}")
-        for value in (0, 1):
-            points, low, high = search.pulse_points(data, enable, output, store, clock_slew, value)
-            jobs[("pulse", value, column)] = pulse_job(points[0], low[0], high[0], f"pulse{value}_{column}")
+    def needs(table, row, column):
+        near = [(table, row - step, column) for step in (1, 2) if row - step >= 0]
+        return near + [(table, row, column - step) for step in (1, 2) if column - step >= 0]
+
+    # setup and hold tables, the data slew down and the clock slew across
+    for rising in (True, False):
+        edge = "rise" if rising else "fall"
+        setup, hold = f"setup_{edge}", f"hold_{edge}"
+        for row, data_slew in enumerate(slews):
+            place, low, high = search.setup_point(data, enable, output, rising, store, data_slew, slews[0])
+            jobs[("reference", setup, row)] = ([], reference_job(place, high, f"{setup}_reference_{row}"))
+            for column, clock_slew in enumerate(slews):
+                place, low, high = search.setup_point(data, enable, output, rising, store, data_slew, clock_slew)
+                jobs[(setup, row, column)] = (
+                    needs(setup, row, column) + [("reference", setup, row)],
+                    point_job(setup, row, column, place, (low, high), ("reference", setup, row),
+                              f"{setup}_{row}_{column}"))
+                place, low, high = search.hold_point(data, enable, output, rising, glitch, data_slew, clock_slew)
+                jobs[(hold, row, column)] = (
+                    needs(hold, row, column),
+                    point_job(hold, row, column, place, (low, high), None, f"{hold}_{row}_{column}"))
+
+    # least pulse for each written value, along the clock slews
+    for value in (0, 1):
+        table = f"pulse{value}"
+        for column, clock_slew in enumerate(slews):
+            place, low, high = search.pulse_point(data, enable, output, store, clock_slew, value,
+                                                  held(cell, 1 - value))
+            jobs[("reference", table, column)] = ([], reference_job(place, high, f"{table}_reference_{column}"))
+            jobs[(table, 0, column)] = (
+                needs(table, 0, column) + [("reference", table, column)],
+                point_job(table, 0, column, place, (low, high), ("reference", table, column), f"{table}_{column}"))
     return jobs
 
 
@@ -88,11 +127,46 @@ def constraint_tables(done):
     size = len(CONSTRAINT_SLEWS_NS)
     tables = {}
     for name in ("setup_rise", "setup_fall", "hold_rise", "hold_fall"):
-        tables[name] = [[done[("constraint", (name, row, column))] for column in range(size)]
-                        for row in range(size)]
-    tables["pulse"] = search.widest([done[("constraint", ("pulse", 0, column))] for column in range(size)],
-                                    [done[("constraint", ("pulse", 1, column))] for column in range(size)])
+        tables[name] = [[done[(name, row, column)] for column in range(size)] for row in range(size)]
+    tables["pulse"] = search.widest([done[("pulse0", 0, column)] for column in range(size)],
+                                    [done[("pulse1", 0, column)] for column in range(size)])
     return tables
+
+
+def schedule(jobs, workers):
+    """Results of every job, each started once the jobs it needs are done.
+
+    jobs maps a key to (keys needed, function of the results so far). At most
+    workers jobs run at once, and a free worker takes the first ready job in
+    the order given, so that long chains go first.
+    """
+    missing = {need for needs, _ in jobs.values() for need in needs if need not in jobs}
+    if missing:
+        raise measure.MeasureError(f"jobs need results that no job gives: {sorted(missing, key=str)}")
+    done, waiting = {}, dict(jobs)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        running = {}
+        while waiting or running:
+            ready = [key for key, (needs, _) in waiting.items() if all(need in done for need in needs)]
+            for key in ready[:workers - len(running)]:
+                running[pool.submit(waiting.pop(key)[1], dict(done))] = key
+            if not running:
+                raise measure.MeasureError(f"jobs wait on each other: {sorted(waiting, key=str)}")
+            finished, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in finished:
+                key = running.pop(future)
+                done[key] = future.result()
+    return done
+
+
+def fixed(function, *args):
+    """A job that needs no other job's result."""
+    return lambda done: function(*args)
+
+
+def unpacked(job):
+    """A constraint job that reads the results under their own keys."""
+    return lambda done: job({key[1:]: value for key, value in done.items() if key[0] == "constraint"})
 
 
 def characterise(cell, corner, netlist, lef, folder, workers):
@@ -108,23 +182,21 @@ def characterise(cell, corner, netlist, lef, folder, workers):
     # the searches first, since each is a chain of runs
     jobs = {}
     if cell.latch:
-        for name, job in constraint_jobs(cell, corner, netlist, ports, folder).items():
-            jobs[("constraint", name)] = (job,)
+        for key, job in constraint_jobs(cell, corner, netlist, ports, folder).items():
+            jobs[("constraint", *key)] = ([("constraint", *need) for need in job[0]], unpacked(job[1]))
     for number, arc in enumerate(cell.arcs):
         for slew in SLEWS_NS:
-            jobs[("arc", number, slew)] = (measure.arc_tables, cell, arc, corner, netlist, ports, slew,
-                                           os.path.join(folder, f"arc{number}_{slew}"))
-    jobs[("capacitance",)] = (measure.capacitance_run, cell, corner, netlist, ports,
-                              os.path.join(folder, "capacitance"))
+            jobs[("arc", number, slew)] = ([], fixed(measure.arc_tables, cell, arc, corner, netlist, ports, slew,
+                                                     os.path.join(folder, f"arc{number}_{slew}")))
+    jobs[("capacitance",)] = ([], fixed(measure.capacitance_run, cell, corner, netlist, ports,
+                                        os.path.join(folder, "capacitance")))
     if cell.passives:
         for slew in SLEWS_NS:
-            jobs[("passive", slew)] = (measure.passive_run, cell, corner, netlist, ports, slew,
-                                       os.path.join(folder, f"passive_{slew}"))
-    jobs[("leakage",)] = (measure.leakage_run, cell, corner, netlist, ports, os.path.join(folder, "leakage"))
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {key: pool.submit(job[0], *job[1:]) for key, job in jobs.items()}
-        done = {key: future.result() for key, future in futures.items()}
+            jobs[("passive", slew)] = ([], fixed(measure.passive_run, cell, corner, netlist, ports, slew,
+                                                 os.path.join(folder, f"passive_{slew}")))
+    jobs[("leakage",)] = ([], fixed(measure.leakage_run, cell, corner, netlist, ports,
+                                    os.path.join(folder, "leakage")))
+    done = schedule(jobs, workers)
 
     result["arcs"] = []
     for number, arc in enumerate(cell.arcs):
@@ -140,7 +212,7 @@ def characterise(cell, corner, netlist, lef, folder, workers):
     result["leakage"] = done[("leakage",)]
     if cell.latch:
         data, enable = cell.latch["data_in"], cell.latch["enable"]
-        tables = constraint_tables(done)
+        tables = constraint_tables({key[1:]: value for key, value in done.items() if key[0] == "constraint"})
         result["constraints"] = [
             {"pin": data, "related": enable, "kind": "setup_falling",
              "rise": tables["setup_rise"], "fall": tables["setup_fall"]},
