@@ -113,12 +113,13 @@ def placed(low, high):
 
 
 CELL = cells.CELLS["dnu_dlhq_1"]
+WHOLE = (-10.0, 10.0)
 
 
 def test_search_returns_the_working_end_within_resolution():
     print("a limit inside the range comes back on its working side, within the resolution")
     for limit in (0.1234, -0.0567):
-        found = search.widen(CELL, "a", placed, -2.0, 2.0, emulated(limit))
+        found = search.widen(CELL, "a", placed, -2.0, 2.0, emulated(limit), WHOLE)
         assert limit <= found <= limit + search.RESOLUTION_NS
 
 
@@ -127,7 +128,7 @@ def test_search_widens_to_a_limit_just_outside_its_bracket():
     low, high = search.bracket([0.5, 0.6])
     for limit in (high + 0.001, low - 0.001):
         loop = emulated(limit)
-        found = search.widen(CELL, "a", placed, low, high, loop)
+        found = search.widen(CELL, "a", placed, low, high, loop, WHOLE)
         assert limit <= found <= limit + search.RESOLUTION_NS
         assert len(loop.calls) == 2
         print(f"  limit {limit:.4f} ns: ranges {[(round(a, 4), round(b, 4)) for a, b, _ in loop.calls]}")
@@ -141,10 +142,22 @@ def test_search_whose_widening_runs_out_of_its_count_fails():
     for _ in range(search.WIDENINGS):
         width *= search.WIDEN_FACTOR
         reach += width
-    found = search.widen(CELL, "a", placed, low, high, emulated(reach - 0.002))
+    found = search.widen(CELL, "a", placed, low, high, emulated(reach - 0.002), (-100.0, 100.0))
     assert reach - 0.002 <= found <= reach
     with pytest.raises(search.SearchError, match="after 3 widenings"):
-        search.widen(CELL, "a", placed, low, high, emulated(reach + 0.002))
+        search.widen(CELL, "a", placed, low, high, emulated(reach + 0.002), (-100.0, 100.0))
+
+
+def test_search_widens_no_further_than_its_whole_range():
+    print("a widening stops at the whole range, whose ends must fail and work")
+    loop = emulated(-0.7)
+    found = search.widen(CELL, "a", placed, 0.4, 0.6, loop, (-1.0, 2.0))
+    assert -0.7 <= found <= -0.7 + search.RESOLUTION_NS
+    assert min(low for low, _, _ in loop.calls) == -1.0
+    with pytest.raises(search.SearchError, match="low end of its whole range"):
+        search.widen(CELL, "a", placed, 0.4, 0.6, emulated(-1.5), (-1.0, 2.0))
+    with pytest.raises(search.SearchError, match="high end of its whole range"):
+        search.widen(CELL, "a", placed, 0.4, 0.6, emulated(2.5), (-1.0, 2.0))
 
 
 def test_search_just_within_and_past_its_resolution():
@@ -390,7 +403,7 @@ def sample_hold_setup(tmp_path, low=None, high=None):
     low = full_low if low is None else low
     high = full_high if high is None else high
     return search.search_point(cell, TYPICAL, path, ports, place, low, high, search.limit_of(delay),
-                               str(tmp_path / "search"))
+                               str(tmp_path / "search"), (full_low, full_high))
 
 
 def test_setup_inside_one_run_on_a_sample_and_hold(tmp_path):
@@ -404,10 +417,23 @@ def test_setup_inside_one_run_on_a_sample_and_hold(tmp_path):
 def test_setup_from_a_bracket_that_misses_widens_in_ngspice(tmp_path):
     print("the same setup from brackets just below and just above it is found again")
     found = sample_hold_setup(tmp_path / "full")
-    for low, high in ((found - 0.1, found - 0.01), (found + 0.01, found + 0.1)):
+    for low, high in ((found - 0.1, found - 0.01), (found + 0.01, found + 0.1), (1.0, 1.2)):
         again = sample_hold_setup(tmp_path / f"{low:.3f}", low, high)
         print(f"  range {low * 1e3:.1f} to {high * 1e3:.1f} ps: {again * 1e3:.1f} ps")
         assert abs(again - found) <= search.RESOLUTION_NS
+
+
+def test_reference_with_a_time_point_on_the_crossing_holds(tmp_path):
+    print("an output that sits at half the swing at its crossing instant, then at VDD, holds")
+    import os
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "corner_crossing.spice")
+    _, ports = read_netlist(path, "corner_crossing")
+    cell = cells.Cell(name="corner_crossing", inputs=["D", "CLK"], outputs=["Q"], footprint="none")
+    place, low, high = search.setup_point("D", "CLK", "Q", True, 2.0, 0.0186, 0.0186)
+    point = place(high, high)
+    delay = search.reference(cell, TYPICAL, path, ports, point, high, str(tmp_path))
+    print(f"  delay {delay * 1e3:.1f} ps after the data edge at {point.edge_at(high):.3f} ns")
+    assert delay == pytest.approx(0.65 - point.edge_at(high), abs=1e-4)
 
 
 def test_setup_inside_one_run_that_hits_its_count_fails(tmp_path):

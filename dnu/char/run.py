@@ -82,9 +82,10 @@ def constraint_jobs(cell, corner, netlist, ports, folder):
                 low, high = full
             else:
                 low, high = search.bracket(search.table_neighbours(results, row, column, slews))
+                low, high = max(low, full[0]), min(high, full[1])
             limit = done[limit_key] if limit_key else None
             return search.search_point(cell, corner, netlist, ports, place, low, high, limit,
-                                       os.path.join(folder, name))
+                                       os.path.join(folder, name), full)
         return job
 
     def needs(table, row, column):

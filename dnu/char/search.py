@@ -95,7 +95,7 @@ def reference(cell, corner, netlist, ports, point, offset, folder):
     """Delay of a pushout point's output edge at an ample offset (ns); the written value must hold.
 
     The output must pass half the swing after the input edge and stay past
-    it until the store time.
+    it from the deadline that the delay gives until the store time.
     """
     half = 0.5 * corner.vdd
     rail = point.want * corner.vdd
@@ -112,14 +112,16 @@ def reference(cell, corner, netlist, ports, point, offset, folder):
     lines.append(f"c_k0 {point.output.lower()}_k0 0 1e-15")
     lines += [transient(end, fastest), ".control", "run",
               f"meas tran t_k0 when {node}={half:g} {sense}=1 td={begin * 1e-9:.6e}",
-              f"meas tran g_k0 {extreme} {node} from=$&t_k0 to={end * 1e-9:.6e}",
+              f"let deadline = t_k0 + {PUSHOUT_SHARE:g} * (t_k0 - {begin * 1e-9:.6e})",
+              f"meas tran g_k0 {extreme} {node} from=$&deadline to={end * 1e-9:.6e}",
+              f"meas tran s_k0 find {node} at={end * 1e-9:.6e}",
               ".endc", ".end"]
-    figures = run_deck("\n".join(lines) + "\n", folder, ["t_k0", "g_k0"])
+    figures = run_deck("\n".join(lines) + "\n", folder, ["t_k0", "g_k0", "s_k0"])
 
     delay = figures["t_k0"] * 1e9 - begin
     if not delay > 0:
         raise SearchError(f"{cell.name} {point.key}: reference delay {delay!r} ns")
-    if abs(figures["g_k0"] - rail) >= half:
+    if max(abs(figures["g_k0"] - rail), abs(figures["s_k0"] - rail)) >= half:
         raise SearchError(f"{cell.name} {point.key}: the value written at {offset:.4g} ns does not hold, "
                           f"so the search range does not hold the limit")
     return delay
@@ -240,10 +242,15 @@ def in_loop(cell, corner, netlist, ports, point, low, high, limit, folder, known
                 block.append("end")
         block += ["let tstop = tend + 2e-11",
                   f"tran {largest * 1e-9:.4e} $&tstop 0 {largest * 1e-9:.4e}",
-                  f"meas tran g {extreme} {node} from=$&tfrom to=$&tend",
-                  f"let margin = {band:g} - abs(g - {rail:g})",
+                  f"meas tran e {extreme} {node} from=$&tfrom to=$&tend",
+                  f"meas tran f find {node} at=$&tfrom",
+                  f"meas tran g find {node} at=$&tend",
+                  f"let margin = {band:g} - max(max(abs(e - {rail:g}), abs(f - {rail:g})), abs(g - {rail:g}))",
                   "destroy all"]
         return block
+
+    # The extreme over the window leaves out the values at its ends, which
+    # fall between time points, so they are judged on their own.
 
     # vectors made before the first transient live on after each destroy
     lines.append(".control")
@@ -287,12 +294,15 @@ def verdict(cell, point, low, high, steps, figures):
     return "found", found_high
 
 
-def widen(cell, key, place, low, high, loop):
+def widen(cell, key, place, low, high, loop, whole):
     """The limit between low and high, the range widened away from a side it misses, a counted number of times.
 
     place(low, high) gives the point with its edges set for a range, and
-    loop(point, low, high, known, attempt) bisects it.
+    loop(point, low, high, known, attempt) bisects it. A widened range stays
+    inside whole, the point's full range, whose ends fail and work for
+    certain.
     """
+    least, most = whole
     known = (False, False)
     for attempt in range(WIDENINGS + 1):
         side, value = loop(place(low, high), low, high, known, attempt)
@@ -300,19 +310,23 @@ def widen(cell, key, place, low, high, loop):
             return value
         width = (high - low) * WIDEN_FACTOR
         if side == "below":
-            low, high, known = low - width, low, (False, True)
+            if low <= least:
+                raise SearchError(f"{cell.name} {key}: works already at {low:.4g} ns, the low end of its whole range")
+            low, high, known = max(least, low - width), low, (False, True)
         else:
-            low, high, known = high, high + width, (True, False)
+            if high >= most:
+                raise SearchError(f"{cell.name} {key}: fails still at {high:.4g} ns, the high end of its whole range")
+            low, high, known = high, min(most, high + width), (True, False)
     raise SearchError(f"{cell.name} {key}: the limit still lies outside the range after {WIDENINGS} widenings")
 
 
-def search_point(cell, corner, netlist, ports, place, low, high, limit, folder):
-    """One table point, bisected inside one ngspice run for each range tried."""
+def search_point(cell, corner, netlist, ports, place, low, high, limit, folder, whole=None):
+    """One table point, bisected inside one ngspice run for each range tried, inside its whole range."""
     def loop(point, lo, hi, known, attempt):
         return in_loop(cell, corner, netlist, ports, point, lo, hi, limit,
                        os.path.join(folder, f"range{attempt}"), known)
     key = place(low, high).key
-    return widen(cell, key, place, low, high, loop)
+    return widen(cell, key, place, low, high, loop, whole or (low, high))
 
 
 def bracket(neighbours, pad=PAD_NS):
@@ -404,7 +418,7 @@ def pulse_point(data, enable, output, store, clock_slew, value, held):
         return Point(
             key=("pulse", value, clock_slew), edges=edges, start={data: value, enable: 0}, output=output,
             want=value, pushout=True, edge_at=lambda width: base + rc / 2,
-            store_at=lambda width: base + max(width, rc) + rc + store, kinks=[rc], held=dict(held))
+            store_at=lambda width: base + width + rc + store, kinks=[rc], held=dict(held))
 
     return place, 0.0, rc + PULSE_REACH_NS
 

@@ -311,7 +311,7 @@ error set the time step, with the fastest measured ramp as the largest step.
 | input energy | each input's rise and fall at each of the seven slews, in the states where the output stays put (the Liberty's `when`); an edge that switches the output is counted in the output's energy alone |
 | pin capacitance | charge that the pin's source gives over one rise and one fall at 96.6 ps, with the other inputs holding the output still (`Y` of `dnu_cgcelem2_1` with the driver off) |
 | leakage | power of every source at the DC solution of each state, with the stored nodes set to the state; `cell_leakage_power` is the mean of the states |
-| setup, pulse width | the least offset at which `Q` passes half the swing no more than 10% later than with ample time, and still holds the new value 2 ns (slow: 3 ns) after `CLK` has fallen |
+| setup, pulse width | the least offset at which `Q` passes half the swing no more than 10% later than with ample time, and stays past it until 2 ns (slow: 3 ns) after `CLK` has fallen |
 | hold | the least offset of `D` after `CLK` falls at which `Q` stays within 10% of VDD of its old value |
 
 The sign-off's arcs check simulates most of these figures again. It does not simulate the disabling
@@ -321,10 +321,23 @@ and the delay and transition are 322 and 4187 ps against 316 and 4159 ps from it
 enable energy of `A` at 1 fF is 3.24 fJ against 2.77 fJ for the capacitance of `Y` with the driver
 off times VDD squared.
 
-Setup and hold are bisected for each table point inside one ngspice run, which alters the sources
-between transients so that the models load once, and the pulse width by one run for each step. The
-count of bisections follows from the range, down to 4 ps, and a bracket still wider after the count,
-or a range whose low end works or whose high end fails, stops the characterisation.
+Every setup, hold and pulse-width point is bisected inside one ngspice run, which alters the sources
+between transients so that the models load once. The first point of a table (both slews 18.6 ps)
+is searched over its whole range. Every other point is searched between the least and the greatest
+of the results next to it in its table and their straight continuations, widened by 256 ps on each
+side, so each table is searched from its fastest corner outwards. A range whose low end works or
+whose high end fails is widened away from that side, to four times its width, at most three times,
+and the characterisation stops after that. An end of the range is run only if no bisection step has
+judged it, so every result is an offset at which a run worked, at most 4 ps from one at which a run
+failed.
+
+The reference edge of a setup point, which sets its deadline, is taken once for each data slew at
+the fastest clock slew, because the data edge ends 1 ns before `CLK` starts to fall. The pulse-width
+runs start at DC with the latch closed and holding the other value, its inner nodes set by
+`.nodeset`, so that no edge is spent on reaching that state. Between the offsets where an edge or a
+window changes its form (a pulse that turns into a triangle, a hold window that ends after the
+data edge instead of the clock edge), every time and level is checked to move in step with the
+offset, and a point that does not stops the characterisation.
 
 The characterisation takes the following CPU time of its ngspice runs, from `python -m dnu.char.run
 --corner CORNER --workers 3` with both corners at once on an 8-core machine that also ran a CI job.
