@@ -9,7 +9,7 @@ there is none) and the test or run that covers it. Where the covering part is no
 row names the part that will cover it, and the item stands on ``signoff/pending``.
 
 Severity is one of: *blocks sign-off* (a kit check or a specification row fails), *blocks routing*,
-*area*, or *cosmetic*.
+*area*, *budget* (CI's time on two cores), or *cosmetic*.
 
 Review of the plan
 ------------------
@@ -649,3 +649,97 @@ input steps. Its failing cases are the tests in ``tests/test_char_review.py``, w
      - The search runs for both values, and the table takes the wider pulse
      - ``tests/test_char.py`` (the wider of two widths, given in both orders); the sign-off's
        arcs check
+
+Cheaper searches of the latch
+-----------------------------
+
+The setup, hold and pulse-width searches were made cheaper: each point after the first of its
+table takes its range from its neighbours' results, a range that misses is widened a counted number
+of times inside the point's whole range, the setup's reference edge is shared by the clock slews of
+one data slew, and the pulse width starts from the held state at DC. While this was measured, 47
+and 48 were found in the method that was there before. The change then had a reading of the same
+kind, given the criteria of the Characterisation section, the budget and the change, which found
+49 to 51 with failing cases that were run; the fixes are in the same change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 16 24 8 24 25
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 47
+     - A setup judged at the store instant passes a latch whose output glitches
+     - ``dnu_dlhq_1``, typical corner, 18.6 ps slews, data 471.2 ps before ``CLK`` (the setup in
+       ``lib/`` before the change): ``Q`` falls to 0.16 V 1.25 ns after ``CLK`` falls and is back at
+       VDD by 1.75 ns, so the check 2 ns after ``CLK`` passed. At 468.9 ps ``Q`` stays at 0 for
+       3.5 ns and then returns, because N2 hangs at 0.6 V
+     - blocks sign-off
+     - ``Q`` must stay past half the swing from the push-out deadline until the store time, with
+       both ends of that window judged on their own (ngspice's extreme leaves them out). The
+       setup at those slews is now 473.4 ps
+     - ``tests/test_char_review.py`` (a latch whose ``Q`` dips for 0.7 ns after closing must fail)
+   * - 48
+     - The hold window was fitted as one straight line across its bend
+     - A hold window ends ``GLITCH_NS`` after the later of the clock edge and the data edge, which
+       bends where the two cross. The in-run bisection fitted it through offsets 0 and 1, so at
+       equal slews of 2.5 ns and a hold of -1093 ps the window ended 1.09 ns early. The hold
+       tables of the changed search differ from the ones before by no more than 3 ps
+     - cosmetic
+     - Every time and level is fitted on each stretch between declared bends and checked at the
+       stretch's ends and middle
+     - ``tests/test_char.py`` (a hold point without its bend fails)
+   * - 49
+     - A range widened below the setup's whole range stops the characterisation
+     - Sample and hold of ``tests/cases/sample_hold.spice``, setup 146.5 ps, searched from 1.0 to
+       1.2 ns: the second widening reached -2.2 ns, where the deadline falls after the store time,
+       and the search stopped with that message
+     - blocks sign-off
+     - A widened range stays inside the point's whole range, whose low end fails and high end
+       works for certain; a range that misses at an end of the whole range fails with that reason
+     - ``tests/test_char.py`` (the same search from 1.0 to 1.2 ns finds 146.5 ps again; a fake
+       limit past the whole range fails)
+   * - 50
+     - The reference edge failed a cell with a time point on its crossing
+     - A fixed ramp that passes half the swing exactly at a corner and then sits at VDD
+       (``tests/cases/corner_crossing.spice``): the lowest value from the crossing on was exactly
+       half the swing, which the check took as not holding
+     - cosmetic
+     - The reference is judged from its own deadline, 10% of the delay after the crossing, as the
+       search judges every other run
+     - ``tests/test_char.py``
+   * - 51
+     - A triangle pulse was judged later than 2 ns after ``CLK`` had fallen
+     - A pulse narrower than its ramp ends at the start plus the width plus one ramp, but the store
+       time was taken from the start plus two ramps, up to 4 ns late at the slowest clock slew
+     - cosmetic
+     - The store time follows the pulse's fall in both forms
+     - ``tests/test_char.py``
+
+The budget of the characterisation had no reading of its own; the measurement below stands in its
+place.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 16 24 8 24 25
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 52
+     - The characterisation's line of 1220 s of ngspice CPU can't be met by cheaper searches
+     - Runs of the latch alone with every ngspice run timed: outside its searches the latch takes
+       435 s a corner (delay tables 350 s, input energy 80 s), and the other four cells 180 s a
+       corner, 1225 s at both corners before any search runs. With the searches bracketed by their
+       neighbours the five cells take 2747 s
+     - budget
+     - None in this change. The tables keep the kit's templates and the sign-off's tolerances; the
+       latch's delay and energy decks spend about a third of their edges on reaching the state
+       before the measured edge, which a start from the stored state at DC would save
+     - ``signoff/pending`` (``plan:budget:characterisation``); the CPU times that ``.ci/run`` prints

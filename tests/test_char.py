@@ -231,6 +231,16 @@ def test_pulse_edges_bend_where_the_pulse_turns_into_a_triangle():
     assert len(search.pieces(place(low, high), 0.3, 1.0, high)) == 1
 
 
+def test_pulse_store_time_follows_the_fall_of_the_pulse():
+    print("2 ns after CLK has fallen, for a triangle and for a full pulse")
+    place, low, high = search.pulse_point("D", "CLK", "Q", 2.0, 1.263, 1, {})
+    point = place(low, high)
+    rc = 1.263 / search.SLEW_SHARE
+    for width in (0.5 * rc, 1.5 * rc):
+        fall_end = max(begin + ramp for begin, ramp, _ in point.edges(width)["CLK"])
+        assert point.store_at(width) == pytest.approx(fall_end + 2.0)
+
+
 def test_schedule_runs_jobs_after_what_they_need():
     print("a job sees the results it needs; a missing or circular need fails")
     from dnu.char.run import schedule

@@ -44,8 +44,19 @@ def test_setup_search_whose_written_value_does_not_hold_fails(tmp_path):
     print("the forgetful latch searched from a bracket, with a deadline taken from a latch that holds")
     cell, ports = forgetful()
     place, low, high = search.setup_point("D", "CLK", "Q", True, STORE, FASTEST, FASTEST)
-    with pytest.raises(search.SearchError, match="after 3 widenings"):
-        found = search.search_point(cell, TYPICAL, FORGETFUL, ports, place, 0.2, 0.4, 0.1, str(tmp_path))
+    with pytest.raises(search.SearchError, match="fails still at 1.031 ns, the high end of its whole range"):
+        found = search.search_point(cell, TYPICAL, FORGETFUL, ports, place, 0.2, 0.4, 0.1, str(tmp_path), (low, high))
+        print(f"  setup found: {found * 1e3:.1f} ps")
+
+
+def test_setup_of_a_latch_whose_output_dips_after_closing_fails(tmp_path):
+    print("setup_rising search on a latch whose Q drops to 0 for 0.7 ns once CLK falls, right again at the store time")
+    path = os.path.join(CASES, "dipping_latch.spice")
+    _, ports = read_netlist(path, "dipping_latch")
+    cell = cells.Cell(name="dipping_latch", inputs=["D", "CLK"], outputs=["Q"], footprint="none")
+    place, low, high = search.setup_point("D", "CLK", "Q", True, STORE, FASTEST, FASTEST)
+    with pytest.raises(search.SearchError, match="does not hold"):
+        found = searched(cell, path, ports, place, low, high, str(tmp_path))
         print(f"  setup found: {found * 1e3:.1f} ps")
 
 

@@ -39,7 +39,7 @@ module dnu_dlhq_1 (Q, D, CLK);
 	specify
 		(D => Q) = (0.300, 0.426);
 		(posedge CLK => (Q : D)) = (0.297, 0.441);
-		$setuphold(negedge CLK, posedge D, 0.472, -0.107);
+		$setuphold(negedge CLK, posedge D, 0.474, -0.107);
 		$setuphold(negedge CLK, negedge D, 0.520, -0.125);
 		$width(posedge CLK, 0.528);
 	endspecify

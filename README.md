@@ -172,7 +172,7 @@ write. At the kit's fastest slews (18.6 ps) on `D` and `CLK`, the Liberty files 
 
 | Figure | `typ_1p20V_25C` (ps) | `slow_1p08V_125C` (ps) | `sg13g2_dlhq_1`, typical (ps) |
 |---|---|---|---|
-| setup of `D` rising / falling before `CLK` falls | 471 / 520 | 785 / 852 | 103 / 46 |
+| setup of `D` rising / falling before `CLK` falls | 473 / 520 | 787 / 852 | 103 / 46 |
 | hold of `D` rising / falling after `CLK` falls | -107 / -125 | -177 / -211 | -95 / -37 |
 | least high pulse on `CLK` | 528 | 865 | 80 |
 
@@ -339,18 +339,28 @@ window changes its form (a pulse that turns into a triangle, a hold window that 
 data edge instead of the clock edge), every time and level is checked to move in step with the
 offset, and a point that does not stops the characterisation.
 
-The characterisation takes the following CPU time of its ngspice runs, from `python -m dnu.char.run
---corner CORNER --workers 3` with both corners at once on an 8-core machine that also ran a CI job.
-The latch's searches take most of it. Over two cores the whole takes about 31 minutes, and `.ci/run`
-prints the same figures for its own run.
+The characterisation takes the following CPU time of its ngspice runs, from `make lib verilog
+CHAR_WORKERS=8` on the commit that made the searches start from their neighbours, on an 8-core
+machine that also ran three other ngspice runs at a time. The figures before are from `.ci/run` on
+7b16cef. Over two cores the whole now takes about 23 minutes, and `.ci/run` prints the same
+figures for its own run.
 
-| Cell | `typ_1p20V_25C` (s) | `slow_1p08V_125C` (s) |
+| Cell | `typ_1p20V_25C` before / now (s) | `slow_1p08V_125C` before / now (s) |
 |---|---|---|
-| `dnu_tap` | 0 | 0 |
-| `dnu_inv_1` | 7 | 8 |
-| `dnu_celem2_1` | 48 | 50 |
-| `dnu_cgcelem2_1` | 117 | 140 |
-| `dnu_dlhq_1` | 1766 | 1599 |
+| `dnu_tap` | 0 / 0 | 0 / 0 |
+| `dnu_inv_1` | 7 / 8 | 7 / 7 |
+| `dnu_celem2_1` | 51 / 49 | 47 / 52 |
+| `dnu_cgcelem2_1` | 119 / 121 | 126 / 121 |
+| `dnu_dlhq_1` | 1687 / 1221 | 1861 / 1168 |
+
+Runs of the latch alone at each corner, with the CPU time of every ngspice run taken, show where it
+goes. Before the change the searches took 1290 s of 1725 s at the typical corner (setup 594 s, hold
+442 s, pulse width 253 s), and the delay tables, input energy, capacitance and leakage 435 s. On the
+first commit of the change the searches took 820 s of 1249 s. A search transient of the latch costs 1
+to 2.5 s whatever its window, because the time steps follow the switching, so the saving comes from
+running fewer transients: 8.75 for a table point, references included, instead of 12.3. The plan's
+line of 1220 s for all five cells at both corners can't be met this way, because the work outside
+the searches alone takes about 1225 s (`signoff/pending`, `plan:budget:characterisation`).
 
 Two characterisers are served as Python packages, CharLib and lctime. Their manuals and source were
 read, but neither was installed or run, and neither can describe these cells. The CharLib manual
