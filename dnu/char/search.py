@@ -3,10 +3,10 @@
 import math
 import os
 from dataclasses import dataclass, field
-from typing import Callable, Dict, List, Optional, Tuple
+from typing import Callable, Dict, List, Tuple
 
 from dnu.char.deck import SLEW_SHARE, largest_step, nodes, opening, transient
-from dnu.char.measure import CONSTRAINT_SLEWS_NS, MeasureError, run_deck
+from dnu.char.measure import CONSTRAINT_SLEWS_NS, run_deck
 
 # bracket that the bisections must leave; their count follows from the range
 RESOLUTION_NS = 0.004
@@ -240,6 +240,8 @@ def in_loop(cell, corner, netlist, ports, point, low, high, limit, folder, known
             block += stretch(fitted, window)
             if index:
                 block.append("end")
+        # ngspice's extreme over a window leaves out the values at its ends,
+        # which fall between time points, so they are judged on their own
         block += ["let tstop = tend + 2e-11",
                   f"tran {largest * 1e-9:.4e} $&tstop 0 {largest * 1e-9:.4e}",
                   f"meas tran e {extreme} {node} from=$&tfrom to=$&tend",
@@ -248,9 +250,6 @@ def in_loop(cell, corner, netlist, ports, point, low, high, limit, folder, known
                   f"let margin = {band:g} - max(max(abs(e - {rail:g}), abs(f - {rail:g})), abs(g - {rail:g}))",
                   "destroy all"]
         return block
-
-    # The extreme over the window leaves out the values at its ends, which
-    # fall between time points, so they are judged on their own.
 
     # vectors made before the first transient live on after each destroy
     lines.append(".control")
