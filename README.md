@@ -340,7 +340,7 @@ data edge instead of the clock edge), every time and level is checked to move in
 offset, and a point that does not stops the characterisation.
 
 The characterisation takes the following CPU time of its ngspice runs, from `make lib verilog
-CHAR_WORKERS=8` on the commit that made the searches start from their neighbours, on an 8-core
+CHAR_WORKERS=8` on d40c99f, whose searches start from their neighbours, on an 8-core
 machine that also ran three other ngspice runs at a time. The figures before are from `.ci/run` on
 7b16cef. Over two cores the whole now takes about 23 minutes, and `.ci/run` prints the same
 figures for its own run.
