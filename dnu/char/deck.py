@@ -2,7 +2,7 @@
 
 import os
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from typing import Dict, List
 
 MODELS = "/libs.tech/ngspice/models"
@@ -84,6 +84,31 @@ def read_netlist(path, cell):
     return text, ports
 
 
+# nodes an element line names, by its first letter; a call names all but its last word
+ELEMENT_NODES = {"x": None, "m": 4, "c": 2, "r": 2, "l": 2, "d": 2}
+
+
+def inner_nodes(text, cell):
+    """Lower-case names of the nets inside a subcircuit, its ports aside."""
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s+(.*?)$(.*?)^\.ends", text)
+    if not match:
+        raise DeckError(f"the netlist holds no subcircuit {cell} with an end")
+    ports = {port.lower() for port in match.group(1).split()}
+    body = re.sub(r"\n\+", " ", match.group(2))
+    found = set()
+    for line in body.splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if not words or words[0].startswith("*"):
+            continue
+        letter = words[0][0].lower()
+        if letter not in ELEMENT_NODES:
+            raise DeckError(f"subcircuit {cell} has a line that names no known element: {line.strip()}")
+        count = ELEMENT_NODES[letter]
+        named = words[1:-1] if count is None else words[1:1 + count]
+        found.update(word.lower() for word in named)
+    return found - ports
+
+
 @dataclass
 class Step:
     """Input levels that hold from a time on, reached by a ramp of its own length."""
@@ -94,9 +119,10 @@ class Step:
 
 @dataclass
 class Copy:
-    """One instance of the cell with its own inputs and supply."""
+    """One instance of the cell with its own inputs and supply, and the inner levels it starts from."""
     name: str
     steps: List[Step]
+    nodes: Dict[str, int] = field(default_factory=dict)
 
 
 def pwl(times_levels, vdd):
@@ -135,13 +161,30 @@ def nodes(ports, copy):
             for port in ports]
 
 
-def instance(cell, ports, copy, inputs, vdd):
-    """SPICE lines of one copy: the cell and its sources."""
+def nodesets(cell, copy, levels, known, vdd):
+    """Nodeset lines that start a copy's inner nodes at their levels in the DC solution.
+
+    ngspice passes over a nodeset on a node that does not exist, so every
+    node must be one of the known inner nodes.
+    """
+    lines = []
+    for node, level in levels.items():
+        if level not in (0, 1):
+            raise DeckError(f"copy {copy} sets inner node {node} of {cell} to {level!r}")
+        if node.lower() not in known:
+            raise DeckError(f"copy {copy} sets node {node}, which is no inner node of {cell}")
+        lines.append(f".nodeset v(x_{copy}.{node.lower()})={level * vdd:g}")
+    return lines
+
+
+def instance(cell, ports, copy, inputs, vdd, known=frozenset()):
+    """SPICE lines of one copy: the cell, its sources and the nodesets of its start."""
     lines = [f"x_{copy.name} {' '.join(nodes(ports, copy.name))} {cell}",
              f"v_vdd_{copy.name} vdd_{copy.name} 0 {vdd:g}"]
     corners, starts, stop = waves(copy, inputs)
     for pin in inputs:
         lines.append(f"v_{pin.lower()}_{copy.name} {pin.lower()}_{copy.name} 0 {pwl(corners[pin], vdd)}")
+    lines += nodesets(cell, copy.name, copy.nodes, known, vdd)
     return lines, starts, stop
 
 
@@ -167,9 +210,12 @@ def assemble(corner, netlist_path, cell, ports, copies, measures, fastest_ramp_n
     copies holds (copy, driven pins, own lines); the transient runs to the last copy's end.
     """
     lines = opening(f"* characterisation of {cell} at {corner.name}", corner, netlist_path)
+    known = frozenset()
+    if any(copy.nodes for copy, _, _ in copies):
+        known = inner_nodes(read_netlist(netlist_path, cell)[0], cell)
     stop = 0.0
     for copy, driven, own in copies:
-        body, _, end = instance(cell, ports, copy, driven, corner.vdd)
+        body, _, end = instance(cell, ports, copy, driven, corner.vdd, known)
         lines += body + list(own)
         stop = max(stop, end)
     lines += list(extra)

@@ -2,7 +2,8 @@
 
 from dataclasses import dataclass
 
-from dnu.char.deck import PREP_RAMP_NS, SLEW_SHARE, Copy, Step, assemble, nodes, opening, waves
+from dnu.char.deck import (PREP_RAMP_NS, SLEW_SHARE, Copy, Step, assemble, inner_nodes, nodes, nodesets, opening,
+                           read_netlist, waves)
 from dnu.seu import spice
 
 # the kit's index values
@@ -267,6 +268,9 @@ def leakage_run(cell, corner, netlist, ports, folder):
     would take microseconds to reach.
     """
     lines = opening(f"* leakage of {cell.name} at {corner.name}", corner, netlist)
+    known = frozenset()
+    if any(leak.nodes for leak in cell.leaks):
+        known = inner_nodes(read_netlist(netlist, cell.name)[0], cell.name)
     names = []
     for index, leak in enumerate(cell.leaks):
         copy = f"l{index}"
@@ -275,11 +279,9 @@ def leakage_run(cell, corner, netlist, ports, folder):
         lines.append(f"v_vdd_{copy} vdd_{copy} 0 {corner.vdd:g}")
         for pin in cell.inputs:
             lines.append(f"v_{pin.lower()}_{copy} {pin.lower()}_{copy} 0 {levels[pin] * corner.vdd:g}")
-        stored = dict(leak.nodes)
-        stored.update(state_outputs(cell, leak.when))
-        for node, value in stored.items():
-            name = f"{node.lower()}_{copy}" if node in cell.outputs else f"x_{copy}.{node.lower()}"
-            lines.append(f".nodeset v({name})={value * corner.vdd:g}")
+        lines += nodesets(cell.name, copy, leak.nodes, known, corner.vdd)
+        for pin, value in state_outputs(cell, leak.when).items():
+            lines.append(f".nodeset v({pin.lower()}_{copy})={value * corner.vdd:g}")
         names.append(copy)
     lines += [".control", "op"]
     for index, leak in enumerate(cell.leaks):
