@@ -1,11 +1,13 @@
 """Characterisation copies that start from a stored state"""
 
 import os
+from dataclasses import replace
 
 import pytest
 
-from dnu.char import cells
+from dnu.char import cells, measure
 from dnu.char.deck import Copy, DeckError, Step, assemble, inner_nodes, instance, nodesets, read_netlist
+from dnu.char.measure import MeasureError
 from dnu.seu import spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -89,3 +91,15 @@ def test_garbled_stored_level_fails():
     for level in (2, -1, 0.5, "1", None):
         with pytest.raises(DeckError, match="sets inner node hold"):
             nodesets("pair", "c0", {"hold": level}, {"hold"}, VDD)
+
+
+# the state a passive names
+
+def test_passive_whose_output_starts_off_its_state_fails(tmp_path):
+    print("dnu_celem2_1: A's energy named for Y = 1 on a story that holds Y = 0 fails the start check")
+    netlist = os.path.join(ROOT, "build", "extracted", "dnu_celem2_1.spice")
+    _, ports = read_netlist(netlist, "dnu_celem2_1")
+    item = next(entry for entry in cells.CELEM.passives if entry.when == "!B & !Y")
+    cell = replace(cells.CELEM, passives=[replace(item, when="!B & Y")])
+    with pytest.raises(MeasureError, match="Y is at .* V before the edge, not within 2% of 1.2 V"):
+        measure.passive_run(cell, TYPICAL, netlist, ports, 0.0186, str(tmp_path))

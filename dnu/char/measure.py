@@ -325,8 +325,9 @@ def state_outputs(cell, when):
 def passive_run(cell, corner, netlist, ports, slew_ns, folder):
     """Energy of each input's rise and fall while the output stays put, at one input slew.
 
-    Each item's story ends with the pin's rise and fall; the output must not
-    pass half the swing in either window.
+    Each item's story ends with the pin's rise and fall. An output that the
+    state names must start each window at its rail, and no output may pass
+    half the swing in either window.
     """
     ramp = slew_ns / SLEW_SHARE
     copies, measures, marks = [], [], []
@@ -358,6 +359,11 @@ def passive_run(cell, corner, netlist, ports, slew_ns, folder):
     result = {}
     for index, edge, label, window in marks:
         item = cell.passives[index]
+        for pin, level in state_outputs(cell, item.when).items():
+            start = figures[f"a_{label}_{pin.lower()}"]
+            if abs(start - level * corner.vdd) > RAIL_SHARE * corner.vdd:
+                raise MeasureError(f"{cell.name} pin {item.pin} {edge} ({item.when}): {pin} is at {start:.3f} V "
+                                   f"before the edge, not within {RAIL_SHARE:.0%} of {level * corner.vdd:g} V")
         for pin in cell.outputs:
             start = figures[f"a_{label}_{pin.lower()}"]
             swing = max(figures[f"h_{label}_{pin.lower()}"] - start, start - figures[f"l_{label}_{pin.lower()}"])
