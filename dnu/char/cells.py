@@ -19,6 +19,10 @@ class Arc:
     rise: Optional[Story]
     fall: Optional[Story]
     when: Optional[str] = None
+    # inner nodes that hold the state before each measured edge; a story with
+    # them starts at that state's DC solution, without its preparation edges
+    rise_nodes: Dict[str, int] = field(default_factory=dict)
+    fall_nodes: Dict[str, int] = field(default_factory=dict)
 
 
 @dataclass
@@ -42,6 +46,8 @@ class Passive:
     pin: str
     when: str
     story: Story
+    # inner nodes that hold the state before the pin's rise, as for an arc
+    nodes: Dict[str, int] = field(default_factory=dict)
 
 
 @dataclass
@@ -214,9 +220,13 @@ LATCH = Cell(
         Arc("D", "Q", "combinational", "positive_unate",
             rise=[levels(D=0, CLK=1), levels(D=1, CLK=1)],
             fall=[levels(D=1, CLK=1), levels(D=0, CLK=1)]),
+        # The fall follows the measured rise rather than a DC start of its own. The rise's write
+        # leaves floating stack nodes past the rails for microseconds, and a DC start, which
+        # settles them, times the fall up to 5 ps later at no saving of CPU.
         Arc("CLK", "Q", "rising_edge", "non_unate",
             rise=[levels(D=0, CLK=1), levels(D=0, CLK=0), levels(D=1, CLK=0), levels(D=1, CLK=1)],
-            fall=[levels(D=1, CLK=1), levels(D=1, CLK=0), levels(D=0, CLK=0), levels(D=0, CLK=1)]),
+            fall=[levels(D=1, CLK=1), levels(D=1, CLK=0), levels(D=0, CLK=0), levels(D=0, CLK=1)],
+            rise_nodes=stored(0)),
     ],
     leaks=[
         Leak("!D & !CLK & !Q", [levels(D=0, CLK=0)], nodes=stored(0)),
@@ -233,13 +243,13 @@ LATCH = Cell(
     # D moves while the latch is closed, and CLK while D equals Q
     passives=[
         Passive("D", "!CLK & !Q", [levels(D=0, CLK=1), levels(D=0, CLK=0), levels(D=1, CLK=0),
-                                   levels(D=0, CLK=0)]),
+                                   levels(D=0, CLK=0)], nodes=stored(0)),
         Passive("D", "!CLK & Q", [levels(D=1, CLK=1), levels(D=1, CLK=0), levels(D=0, CLK=0),
-                                  levels(D=1, CLK=0), levels(D=0, CLK=0)]),
+                                  levels(D=1, CLK=0), levels(D=0, CLK=0)], nodes=stored(1)),
         Passive("CLK", "!D & !Q", [levels(D=0, CLK=1), levels(D=0, CLK=0), levels(D=0, CLK=1),
-                                   levels(D=0, CLK=0)]),
+                                   levels(D=0, CLK=0)], nodes=stored(0)),
         Passive("CLK", "D & Q", [levels(D=1, CLK=1), levels(D=1, CLK=0), levels(D=1, CLK=1),
-                                 levels(D=1, CLK=0)]),
+                                 levels(D=1, CLK=0)], nodes=stored(1)),
     ],
 )
 
@@ -247,7 +257,7 @@ LATCH = Cell(
 def renamed(cell, name, pins, footprint):
     """A copy of a cell under another name, with its pins renamed in every story and condition.
 
-    The copy has no leakage states.
+    The copy has no leakage states, and it plays every story out from its first step.
     """
     def pin(old):
         return pins.get(old, old)
@@ -262,12 +272,14 @@ def renamed(cell, name, pins, footprint):
         cell, name=name, footprint=footprint,
         inputs=[pin(item) for item in cell.inputs],
         outputs=[pin(item) for item in cell.outputs],
+        # the leakage states and the stories' DC starts name the original's inner nodes, which
+        # another netlist lacks
         arcs=[replace(arc, related=pin(arc.related), output=pin(arc.output), when=condition(arc.when),
-                      rise=story(arc.rise), fall=story(arc.fall)) for arc in cell.arcs],
-        # the leakage states start from the original's inner nodes, which another netlist lacks
+                      rise=story(arc.rise), fall=story(arc.fall), rise_nodes={}, fall_nodes={})
+              for arc in cell.arcs],
         leaks=[],
         capacitances=[replace(item, pin=pin(item.pin), story=story(item.story)) for item in cell.capacitances],
-        passives=[replace(item, pin=pin(item.pin), when=condition(item.when), story=story(item.story))
+        passives=[replace(item, pin=pin(item.pin), when=condition(item.when), story=story(item.story), nodes={})
                   for item in cell.passives],
         functions={pin(key): condition(value) for key, value in cell.functions.items()},
         three_state={pin(key): condition(value) for key, value in cell.three_state.items()},

@@ -71,11 +71,16 @@ def story_steps(story, ramp_ns, settle_ns):
     return steps
 
 
-def arc_run(arc, slew_ns, settle_ns):
-    """Steps of a copy that times both edges of an arc, and the edges to measure."""
+def arc_runs(arc, slew_ns, settle_ns):
+    """Copies that time an arc's edges: the steps, the edges to measure and the inner levels of each.
+
+    A story with inner levels starts a copy of its own at the DC solution just
+    before its measured edge. A story without them follows the one before it
+    in the same copy, or starts one at its first step.
+    """
     ramp = slew_ns / SLEW_SHARE
-    steps, edges = [], []
-    for rising_out, story in ((True, arc.rise), (False, arc.fall)):
+    runs = []
+    for rising_out, story, stored in ((True, arc.rise, arc.rise_nodes), (False, arc.fall, arc.fall_nodes)):
         if story is None:
             continue
         if len(story) < 2:
@@ -83,6 +88,20 @@ def arc_run(arc, slew_ns, settle_ns):
         before, after = story[-2][arc.related], story[-1][arc.related]
         if before == after:
             raise MeasureError(f"the last step of arc {arc.related} to {arc.output} does not move {arc.related}")
+        edge = Edge("r" if rising_out else "f", arc.related, arc.output, after == 1, rising_out, 0.0, 0.0,
+                    disable=arc.kind == "three_state_disable")
+
+        # start a copy at the measured edge's state
+        if stored:
+            steps = story_steps(story[-2:], ramp, settle_ns)
+            steps[0].hold_ns = START_NS
+            runs.append((steps, [(1, edge)], dict(stored)))
+            continue
+
+        # play the story out after the one before
+        if not runs:
+            runs.append(([], [], {}))
+        steps, edges, _ = runs[-1]
         # a story that starts where the last one ended needs no time there
         story = list(story)
         if steps and story[0] == steps[-1].levels:
@@ -91,10 +110,8 @@ def arc_run(arc, slew_ns, settle_ns):
         if not steps and len(added) > 1:
             added[0].hold_ns = START_NS
         steps += added
-        edges.append((len(steps) - 1, Edge("r" if rising_out else "f", arc.related, arc.output,
-                                           after == 1, rising_out, 0.0, 0.0,
-                                           disable=arc.kind == "three_state_disable")))
-    return steps, edges
+        edges.append((len(steps) - 1, edge))
+    return runs
 
 
 def edge_measures(copy, edge, vdd):
@@ -132,20 +149,23 @@ def run_deck(deck, folder, expect):
 def arc_tables(cell, arc, corner, netlist, ports, slew_ns, folder):
     """One row of an arc's tables: every load at one input slew."""
     settle = SETTLE_NS[corner.process] * cell.settle_scale
-    copies, edges = [], {}
+    copies, edges, loads = [], {}, []
     for index, load in enumerate(LOADS_PF):
-        steps, marked = arc_run(arc, slew_ns, settle)
-        copy = Copy(f"c{index}", steps)
-        _, starts, _ = waves(copy, cell.inputs)
-        timed = []
-        for step_index, edge in marked:
-            step = steps[step_index]
-            edge.start = starts[step_index]
-            edge.stop = edge.start + step.ramp_ns + step.hold_ns
-            timed.append(edge)
-        node = f"{arc.output.lower()}_{copy.name}"
-        copies.append((copy, cell.inputs, [f"c_{node} {node} 0 {load * 1e-12:.6e}"]))
-        edges[copy.name] = timed
+        runs = arc_runs(arc, slew_ns, settle)
+        for steps, marked, stored in runs:
+            suffix = "" if len(runs) == 1 else "".join(edge.label for _, edge in marked)
+            copy = Copy(f"c{index}{suffix}", steps, stored)
+            _, starts, _ = waves(copy, cell.inputs)
+            timed = []
+            for step_index, edge in marked:
+                step = steps[step_index]
+                edge.start = starts[step_index]
+                edge.stop = edge.start + step.ramp_ns + step.hold_ns
+                timed.append(edge)
+            node = f"{arc.output.lower()}_{copy.name}"
+            copies.append((copy, cell.inputs, [f"c_{node} {node} 0 {load * 1e-12:.6e}"]))
+            edges[copy.name] = timed
+            loads.append(load)
     extra = []
     for copy, _, _ in copies:
         for number, edge in enumerate(edges[copy.name]):
@@ -160,10 +180,10 @@ def arc_tables(cell, arc, corner, netlist, ports, slew_ns, folder):
     figures = run_deck(deck, folder, expect)
 
     row = {}
-    for index, (copy, _, _) in enumerate(copies):
+    for (copy, _, _), load in zip(copies, loads):
         for edge in edges[copy.name]:
-            where = f"{cell.name} {arc.related} to {arc.output} at slew {slew_ns} ns, load {LOADS_PF[index]} pF"
-            point = edge_result(figures, f"{copy.name}_{edge.label}", edge, LOADS_PF[index], corner.vdd, where)
+            where = f"{cell.name} {arc.related} to {arc.output} at slew {slew_ns} ns, load {load} pF"
+            point = edge_result(figures, f"{copy.name}_{edge.label}", edge, load, corner.vdd, where)
             row.setdefault(edge.rising_out, []).append(point)
     return row
 
@@ -325,7 +345,8 @@ def state_outputs(cell, when):
 def passive_run(cell, corner, netlist, ports, slew_ns, folder):
     """Energy of each input's rise and fall while the output stays put, at one input slew.
 
-    Each item's story ends with the pin's rise and fall. An output that the
+    Each item's story ends with the pin's rise and fall; an item with inner
+    levels starts at the DC solution just before the rise. An output that the
     state names must start each window at its rail, and no output may pass
     half the swing in either window.
     """
@@ -335,11 +356,12 @@ def passive_run(cell, corner, netlist, ports, slew_ns, folder):
         if len(item.story) < 3 or item.story[-3][item.pin] != 0 or item.story[-2][item.pin] != 1 \
                 or item.story[-1][item.pin] != 0:
             raise MeasureError(f"{cell.name} pin {item.pin} ({item.when}): the story must end with its rise and fall")
-        steps = [Step(dict(levels), hold_ns=PREP_NS) for levels in item.story[:-2]]
+        played = item.story[-3:-2] if item.nodes else item.story[:-2]
+        steps = [Step(dict(levels), hold_ns=PREP_NS) for levels in played]
         steps[0].hold_ns = START_NS
         steps += [Step(dict(item.story[-2]), ramp_ns=ramp, hold_ns=PREP_NS),
                   Step(dict(item.story[-1]), ramp_ns=ramp, hold_ns=PREP_NS)]
-        copy = Copy(f"e{index}", steps)
+        copy = Copy(f"e{index}", steps, dict(item.nodes))
         _, starts, _ = waves(copy, cell.inputs)
         copies.append((copy, cell.inputs, []))
         for step_index, edge in ((len(steps) - 2, "rise"), (len(steps) - 1, "fall")):
