@@ -82,6 +82,27 @@ def test_garbled_netlist_fails(tmp_path):
         read_netlist(str(path), "dnu_inv_1")
 
 
+def test_netlist_of_core_transistors_loads_only_their_models(tmp_path):
+    print("a netlist of lv MOS calls and capacitors loads the lv MOS section alone; a resistor call loads all")
+    from dnu.char.deck import Copy, Step, assemble, core_only, header
+    text = ("* pair\n.subckt pair Y A VDD VSS\nX0 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u\n"
+            "X1 Y A VSS VSS sg13_lv_nmos w=1u\n+ l=0.13u\nCw0 Y VSS 1e-16\n.ends pair\n")
+    assert core_only(text, "pair")
+    assert not core_only(text.replace("Cw0 Y VSS 1e-16", "X2 Y VSS rsil w=1u l=1u"), "pair")
+    assert not core_only(text.replace("Cw0 Y VSS 1e-16", "D0 VSS Y dantenna"), "pair")
+    with pytest.raises(DeckError, match="without its model"):
+        core_only(text.replace("Cw0 Y VSS 1e-16", "D0 VSS Y"), "pair")
+    full, core = header(TYPICAL).splitlines(), header(TYPICAL, core=True).splitlines()
+    assert len([line for line in full if line.startswith((".lib", ".include"))]) == 7
+    assert core == [full[0]] + [line for line in full if not line.startswith((".lib", ".include"))]
+    path = tmp_path / "pair.spice"
+    for body, count in ((text, 1), (text.replace("Cw0 Y VSS 1e-16", "X2 Y VSS rsil w=1u l=1u"), 6)):
+        path.write_text(body)
+        deck = assemble(TYPICAL, str(path), "pair", ["Y", "A", "VDD", "VSS"],
+                        [(Copy("c0", [Step({"A": 0})]), ["A"], [])], [], 0.1)
+        assert len([line for line in deck.splitlines() if line.startswith(".lib")]) == count
+
+
 # searches
 
 def fake_judge(margin_of, delay=0.2):

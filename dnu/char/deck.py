@@ -13,6 +13,9 @@ HEADERS = {
     "ss": ("mos_ss", "res_wcs", "cap_wcs", "hbt_typ", "dio_ss"),
 }
 
+# calls of the kit's core transistors, which need no model section but the low-voltage MOS one
+CORE_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
+
 # share of the swing that a straight ramp covers between 20% and 80%
 SLEW_SHARE = 0.6
 
@@ -37,8 +40,13 @@ class DeckError(Exception):
     pass
 
 
-def header(corner):
-    """Model lines of a corner, as the sign-off's decks load them."""
+def header(corner, core=False):
+    """Model lines of a corner, as the sign-off's decks load them.
+
+    With core set the low-voltage MOS section stands alone. The other sections
+    took a seventh of the CPU of the gated C-element's decks, and leaving them
+    out changed no figure of a netlist of core transistors.
+    """
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise DeckError("PDK_ROOT is not set, so the kit's models can't be found")
@@ -50,14 +58,18 @@ def header(corner):
                  "cornerHBT.lib", "cornerDIO.lib"):
         if not os.path.isfile(f"{models}/{name}"):
             raise DeckError(f"the kit's model file {models}/{name} is missing")
+    sections = [f".lib {models}/cornerMOSlv.lib {mos}"]
+    if not core:
+        sections += [
+            f".lib {models}/cornerMOShv.lib {mos}",
+            f".lib {models}/cornerRES.lib {res}",
+            f".lib {models}/cornerCAP.lib {cap}",
+            f".lib {models}/cornerHBT.lib {hbt}",
+            f".lib {models}/cornerDIO.lib {dio}",
+            f".include {models}/sg13g2_bondpad.lib",
+        ]
     return "\n".join([
-        f".lib {models}/cornerMOSlv.lib {mos}",
-        f".lib {models}/cornerMOShv.lib {mos}",
-        f".lib {models}/cornerRES.lib {res}",
-        f".lib {models}/cornerCAP.lib {cap}",
-        f".lib {models}/cornerHBT.lib {hbt}",
-        f".lib {models}/cornerDIO.lib {dio}",
-        f".include {models}/sg13g2_bondpad.lib",
+        *sections,
         ".option seed=1",
         *([f".option {OPTIONS}"] if OPTIONS else []),
         f".temp {corner.temp:g}",
@@ -84,29 +96,47 @@ def read_netlist(path, cell):
     return text, ports
 
 
-# nodes an element line names, by its first letter; a call names all but its last word
-ELEMENT_NODES = {"x": None, "m": 4, "c": 2, "r": 2, "l": 2, "d": 2}
+# nodes of an element line by its first letter, and whether a model follows them; a
+# call names every word but its last as a node
+ELEMENTS = {"x": (None, True), "m": (4, True), "d": (2, True), "c": (2, False), "r": (2, False),
+            "l": (2, False)}
 
 
-def inner_nodes(text, cell):
-    """Lower-case names of the nets inside a subcircuit, its ports aside."""
+def elements(text, cell):
+    """The ports of a subcircuit, and the nodes and model of each element in it, None for a value."""
     match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s+(.*?)$(.*?)^\.ends", text)
     if not match:
         raise DeckError(f"the netlist holds no subcircuit {cell} with an end")
-    ports = {port.lower() for port in match.group(1).split()}
     body = re.sub(r"\n\+", " ", match.group(2))
-    found = set()
+    found = []
     for line in body.splitlines():
         words = [word for word in line.split() if "=" not in word]
         if not words or words[0].startswith("*"):
             continue
         letter = words[0][0].lower()
-        if letter not in ELEMENT_NODES:
+        if letter not in ELEMENTS:
             raise DeckError(f"subcircuit {cell} has a line that names no known element: {line.strip()}")
-        count = ELEMENT_NODES[letter]
+        count, modelled = ELEMENTS[letter]
         named = words[1:-1] if count is None else words[1:1 + count]
-        found.update(word.lower() for word in named)
-    return found - ports
+        model = None
+        if modelled:
+            if len(words) <= len(named) + 1:
+                raise DeckError(f"subcircuit {cell} has an element without its model: {line.strip()}")
+            model = words[len(named) + 1]
+        found.append((named, model))
+    return match.group(1).split(), found
+
+
+def inner_nodes(text, cell):
+    """Lower-case names of the nets inside a subcircuit, its ports aside."""
+    ports, found = elements(text, cell)
+    named = {node.lower() for nodes_of, _ in found for node in nodes_of}
+    return named - {port.lower() for port in ports}
+
+
+def core_only(text, cell):
+    """Whether a subcircuit calls no device but the kit's core transistors."""
+    return all(model is None or model.lower() in CORE_DEVICES for _, model in elements(text, cell)[1])
 
 
 @dataclass
@@ -199,9 +229,9 @@ def transient(stop_ns, fastest_ramp_ns):
     return f".tran {largest * 1e-9:.4e} {(stop_ns + TAIL_NS) * 1e-9:.6e} 0 {largest * 1e-9:.4e}"
 
 
-def opening(title, corner, netlist_path):
+def opening(title, corner, netlist_path, core=False):
     """A deck's title, the corner's models and the cell's netlist."""
-    return [title, header(corner), f'.include "{os.path.abspath(netlist_path)}"']
+    return [title, header(corner, core), f'.include "{os.path.abspath(netlist_path)}"']
 
 
 def assemble(corner, netlist_path, cell, ports, copies, measures, fastest_ramp_ns, extra=()):
@@ -209,10 +239,9 @@ def assemble(corner, netlist_path, cell, ports, copies, measures, fastest_ramp_n
 
     copies holds (copy, driven pins, own lines); the transient runs to the last copy's end.
     """
-    lines = opening(f"* characterisation of {cell} at {corner.name}", corner, netlist_path)
-    known = frozenset()
-    if any(copy.nodes for copy, _, _ in copies):
-        known = inner_nodes(read_netlist(netlist_path, cell)[0], cell)
+    text, _ = read_netlist(netlist_path, cell)
+    lines = opening(f"* characterisation of {cell} at {corner.name}", corner, netlist_path, core_only(text, cell))
+    known = inner_nodes(text, cell) if any(copy.nodes for copy, _, _ in copies) else frozenset()
     stop = 0.0
     for copy, driven, own in copies:
         body, _, end = instance(cell, ports, copy, driven, corner.vdd, known)

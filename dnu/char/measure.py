@@ -2,8 +2,8 @@
 
 from dataclasses import dataclass
 
-from dnu.char.deck import (PREP_RAMP_NS, SLEW_SHARE, Copy, Step, assemble, inner_nodes, nodes, nodesets, opening,
-                           read_netlist, waves)
+from dnu.char.deck import (PREP_RAMP_NS, SLEW_SHARE, Copy, Step, assemble, core_only, inner_nodes, nodes, nodesets,
+                           opening, read_netlist, waves)
 from dnu.seu import spice
 
 # the kit's index values
@@ -287,10 +287,9 @@ def leakage_run(cell, corner, netlist, ports, folder):
     it; floating stack nodes then sit where leakage balances, which a transient
     would take microseconds to reach.
     """
-    lines = opening(f"* leakage of {cell.name} at {corner.name}", corner, netlist)
-    known = frozenset()
-    if any(leak.nodes for leak in cell.leaks):
-        known = inner_nodes(read_netlist(netlist, cell.name)[0], cell.name)
+    text, _ = read_netlist(netlist, cell.name)
+    lines = opening(f"* leakage of {cell.name} at {corner.name}", corner, netlist, core_only(text, cell.name))
+    known = inner_nodes(text, cell.name) if any(leak.nodes for leak in cell.leaks) else frozenset()
     names = []
     for index, leak in enumerate(cell.leaks):
         copy = f"l{index}"
