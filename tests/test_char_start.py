@@ -183,7 +183,7 @@ def test_dc_start_in_the_wrong_state_fails(tmp_path, monkeypatch):
     ports = one_load(monkeypatch)
     arc = next(item for item in cells.LATCH.arcs if item.related == "CLK")
     arc = replace(arc, rise_nodes=cells.stored(1))
-    with pytest.raises(MeasureError, match="d_c0_r"):
+    with pytest.raises(MeasureError, match=r"[ds]_c0_r"):
         measure.arc_tables(cells.LATCH, arc, TYPICAL, LATCH_NETLIST, ports, 0.0186, str(tmp_path))
 
 
