@@ -301,14 +301,16 @@ Tables use the kit's index values, thresholds and templates: seven input slews f
 2.51 ns by seven loads from 1 fF to 300 fF for delay, transition and internal energy, and four
 slews by four for setup and hold. Inputs are straight ramps, so a 20% to 80% slew of s is a ramp of
 s / 0.6 from rail to rail. The decks use the sign-off's simulator tolerances and let the truncation
-error set the time step, with the fastest measured ramp as the largest step.
+error set the time step, with the fastest measured ramp as the largest step. They load the sign-off's
+model header, less the sections other than the low-voltage MOS one where the netlist calls no other
+device, which changes no figure.
 
 | Figure | How it is measured |
 |---|---|
-| delay, transition, internal energy | one deck for each arc and input slew, holding the seven loads as copies of the cell; the output must start at its rail and end within 20% of the other; energy is what the supply gives less leakage and less the load's charge times VDD |
+| delay, transition, internal energy | one deck for each arc and input slew, holding the seven loads as copies of the cell; the output must start at its rail and end within 20% of the other; energy is what the supply gives less leakage and less the load's charge times VDD. The CLK to Q copies of `dnu_dlhq_1` start from the DC solution with `D = 1`, `CLK = 0` and the stored nodes set to 0 by nodesets, and the fall follows the measured rise through `CLK` and `D` falling |
 | enable arcs of `dnu_cgcelem2_1` | the output floats at the other rail, held there by a conductance that is released when the measured edge starts |
 | disable arcs of `dnu_cgcelem2_1` | from the input's half-way point the output is pulled towards the other rail through 10 kOhm; the delay runs to a tenth of the swing, and the transition is the pulled output's 20% to 80%, which the pull and the load set more than the cell does |
-| input energy | each input's rise and fall at each of the seven slews, in the states where the output stays put (the Liberty's `when`); an edge that switches the output is counted in the output's energy alone |
+| input energy | each input's rise and fall at each of the seven slews, in the states where the output stays put (the Liberty's `when`), which the output must start in; an edge that switches the output is counted in the output's energy alone. The copies of `dnu_dlhq_1` start from the DC solution of their state, with the stored nodes set by nodesets |
 | pin capacitance | charge that the pin's source gives over one rise and one fall at 96.6 ps, with the other inputs holding the output still (`Y` of `dnu_cgcelem2_1` with the driver off) |
 | leakage | power of every source at the DC solution of each state, with the stored nodes set to the state; `cell_leakage_power` is the mean of the states |
 | setup, pulse width | the least offset at which `Q` passes half the swing no more than 10% later than with ample time, and still holds the new value 2 ns (slow: 3 ns) after `CLK` has fallen |
