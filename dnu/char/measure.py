@@ -2,7 +2,8 @@
 
 from dataclasses import dataclass
 
-from dnu.char.deck import PREP_RAMP_NS, SLEW_SHARE, Copy, Step, assemble, nodes, opening, waves
+from dnu.char.deck import (PREP_RAMP_NS, SLEW_SHARE, Copy, Step, assemble, core_only, inner_nodes, nodes, nodesets,
+                           opening, read_netlist, waves)
 from dnu.seu import spice
 
 # the kit's index values
@@ -70,11 +71,16 @@ def story_steps(story, ramp_ns, settle_ns):
     return steps
 
 
-def arc_run(arc, slew_ns, settle_ns):
-    """Steps of a copy that times both edges of an arc, and the edges to measure."""
+def arc_runs(arc, slew_ns, settle_ns):
+    """Copies that time an arc's edges: the steps, the edges to measure and the inner levels of each.
+
+    A story with inner levels starts a copy of its own at the DC solution just
+    before its measured edge. A story without them follows the one before it
+    in the same copy, or starts one at its first step.
+    """
     ramp = slew_ns / SLEW_SHARE
-    steps, edges = [], []
-    for rising_out, story in ((True, arc.rise), (False, arc.fall)):
+    runs = []
+    for rising_out, story, stored in ((True, arc.rise, arc.rise_nodes), (False, arc.fall, arc.fall_nodes)):
         if story is None:
             continue
         if len(story) < 2:
@@ -82,6 +88,20 @@ def arc_run(arc, slew_ns, settle_ns):
         before, after = story[-2][arc.related], story[-1][arc.related]
         if before == after:
             raise MeasureError(f"the last step of arc {arc.related} to {arc.output} does not move {arc.related}")
+        edge = Edge("r" if rising_out else "f", arc.related, arc.output, after == 1, rising_out, 0.0, 0.0,
+                    disable=arc.kind == "three_state_disable")
+
+        # start a copy at the measured edge's state
+        if stored:
+            steps = story_steps(story[-2:], ramp, settle_ns)
+            steps[0].hold_ns = START_NS
+            runs.append((steps, [(1, edge)], dict(stored)))
+            continue
+
+        # play the story out after the one before
+        if not runs:
+            runs.append(([], [], {}))
+        steps, edges, _ = runs[-1]
         # a story that starts where the last one ended needs no time there
         story = list(story)
         if steps and story[0] == steps[-1].levels:
@@ -90,10 +110,8 @@ def arc_run(arc, slew_ns, settle_ns):
         if not steps and len(added) > 1:
             added[0].hold_ns = START_NS
         steps += added
-        edges.append((len(steps) - 1, Edge("r" if rising_out else "f", arc.related, arc.output,
-                                           after == 1, rising_out, 0.0, 0.0,
-                                           disable=arc.kind == "three_state_disable")))
-    return steps, edges
+        edges.append((len(steps) - 1, edge))
+    return runs
 
 
 def edge_measures(copy, edge, vdd):
@@ -131,20 +149,23 @@ def run_deck(deck, folder, expect):
 def arc_tables(cell, arc, corner, netlist, ports, slew_ns, folder):
     """One row of an arc's tables: every load at one input slew."""
     settle = SETTLE_NS[corner.process] * cell.settle_scale
-    copies, edges = [], {}
+    copies, edges, loads = [], {}, []
     for index, load in enumerate(LOADS_PF):
-        steps, marked = arc_run(arc, slew_ns, settle)
-        copy = Copy(f"c{index}", steps)
-        _, starts, _ = waves(copy, cell.inputs)
-        timed = []
-        for step_index, edge in marked:
-            step = steps[step_index]
-            edge.start = starts[step_index]
-            edge.stop = edge.start + step.ramp_ns + step.hold_ns
-            timed.append(edge)
-        node = f"{arc.output.lower()}_{copy.name}"
-        copies.append((copy, cell.inputs, [f"c_{node} {node} 0 {load * 1e-12:.6e}"]))
-        edges[copy.name] = timed
+        runs = arc_runs(arc, slew_ns, settle)
+        for steps, marked, stored in runs:
+            suffix = "" if len(runs) == 1 else "".join(edge.label for _, edge in marked)
+            copy = Copy(f"c{index}{suffix}", steps, stored)
+            _, starts, _ = waves(copy, cell.inputs)
+            timed = []
+            for step_index, edge in marked:
+                step = steps[step_index]
+                edge.start = starts[step_index]
+                edge.stop = edge.start + step.ramp_ns + step.hold_ns
+                timed.append(edge)
+            node = f"{arc.output.lower()}_{copy.name}"
+            copies.append((copy, cell.inputs, [f"c_{node} {node} 0 {load * 1e-12:.6e}"]))
+            edges[copy.name] = timed
+            loads.append(load)
     extra = []
     for copy, _, _ in copies:
         for number, edge in enumerate(edges[copy.name]):
@@ -159,10 +180,10 @@ def arc_tables(cell, arc, corner, netlist, ports, slew_ns, folder):
     figures = run_deck(deck, folder, expect)
 
     row = {}
-    for index, (copy, _, _) in enumerate(copies):
+    for (copy, _, _), load in zip(copies, loads):
         for edge in edges[copy.name]:
-            where = f"{cell.name} {arc.related} to {arc.output} at slew {slew_ns} ns, load {LOADS_PF[index]} pF"
-            point = edge_result(figures, f"{copy.name}_{edge.label}", edge, LOADS_PF[index], corner.vdd, where)
+            where = f"{cell.name} {arc.related} to {arc.output} at slew {slew_ns} ns, load {load} pF"
+            point = edge_result(figures, f"{copy.name}_{edge.label}", edge, load, corner.vdd, where)
             row.setdefault(edge.rising_out, []).append(point)
     return row
 
@@ -266,7 +287,9 @@ def leakage_run(cell, corner, netlist, ports, folder):
     it; floating stack nodes then sit where leakage balances, which a transient
     would take microseconds to reach.
     """
-    lines = opening(f"* leakage of {cell.name} at {corner.name}", corner, netlist)
+    text, _ = read_netlist(netlist, cell.name)
+    lines = opening(f"* leakage of {cell.name} at {corner.name}", corner, netlist, core_only(text, cell.name))
+    known = inner_nodes(text, cell.name) if any(leak.nodes for leak in cell.leaks) else frozenset()
     names = []
     for index, leak in enumerate(cell.leaks):
         copy = f"l{index}"
@@ -275,11 +298,9 @@ def leakage_run(cell, corner, netlist, ports, folder):
         lines.append(f"v_vdd_{copy} vdd_{copy} 0 {corner.vdd:g}")
         for pin in cell.inputs:
             lines.append(f"v_{pin.lower()}_{copy} {pin.lower()}_{copy} 0 {levels[pin] * corner.vdd:g}")
-        stored = dict(leak.nodes)
-        stored.update(state_outputs(cell, leak.when))
-        for node, value in stored.items():
-            name = f"{node.lower()}_{copy}" if node in cell.outputs else f"x_{copy}.{node.lower()}"
-            lines.append(f".nodeset v({name})={value * corner.vdd:g}")
+        lines += nodesets(cell.name, copy, leak.nodes, known, corner.vdd)
+        for pin, value in state_outputs(cell, leak.when).items():
+            lines.append(f".nodeset v({pin.lower()}_{copy})={value * corner.vdd:g}")
         names.append(copy)
     lines += [".control", "op"]
     for index, leak in enumerate(cell.leaks):
@@ -323,8 +344,10 @@ def state_outputs(cell, when):
 def passive_run(cell, corner, netlist, ports, slew_ns, folder):
     """Energy of each input's rise and fall while the output stays put, at one input slew.
 
-    Each item's story ends with the pin's rise and fall; the output must not
-    pass half the swing in either window.
+    Each item's story ends with the pin's rise and fall; an item with inner
+    levels starts at the DC solution just before the rise. An output that the
+    state names must start each window at its rail, and no output may pass
+    half the swing in either window.
     """
     ramp = slew_ns / SLEW_SHARE
     copies, measures, marks = [], [], []
@@ -332,11 +355,12 @@ def passive_run(cell, corner, netlist, ports, slew_ns, folder):
         if len(item.story) < 3 or item.story[-3][item.pin] != 0 or item.story[-2][item.pin] != 1 \
                 or item.story[-1][item.pin] != 0:
             raise MeasureError(f"{cell.name} pin {item.pin} ({item.when}): the story must end with its rise and fall")
-        steps = [Step(dict(levels), hold_ns=PREP_NS) for levels in item.story[:-2]]
+        played = item.story[-3:-2] if item.nodes else item.story[:-2]
+        steps = [Step(dict(levels), hold_ns=PREP_NS) for levels in played]
         steps[0].hold_ns = START_NS
         steps += [Step(dict(item.story[-2]), ramp_ns=ramp, hold_ns=PREP_NS),
                   Step(dict(item.story[-1]), ramp_ns=ramp, hold_ns=PREP_NS)]
-        copy = Copy(f"e{index}", steps)
+        copy = Copy(f"e{index}", steps, dict(item.nodes))
         _, starts, _ = waves(copy, cell.inputs)
         copies.append((copy, cell.inputs, []))
         for step_index, edge in ((len(steps) - 2, "rise"), (len(steps) - 1, "fall")):
@@ -356,6 +380,11 @@ def passive_run(cell, corner, netlist, ports, slew_ns, folder):
     result = {}
     for index, edge, label, window in marks:
         item = cell.passives[index]
+        for pin, level in state_outputs(cell, item.when).items():
+            start = figures[f"a_{label}_{pin.lower()}"]
+            if abs(start - level * corner.vdd) > RAIL_SHARE * corner.vdd:
+                raise MeasureError(f"{cell.name} pin {item.pin} {edge} ({item.when}): {pin} is at {start:.3f} V "
+                                   f"before the edge, not within {RAIL_SHARE:.0%} of {level * corner.vdd:g} V")
         for pin in cell.outputs:
             start = figures[f"a_{label}_{pin.lower()}"]
             swing = max(figures[f"h_{label}_{pin.lower()}"] - start, start - figures[f"l_{label}_{pin.lower()}"])
