@@ -262,6 +262,17 @@ def test_pulse_store_time_follows_the_fall_of_the_pulse():
         assert point.store_at(width) == pytest.approx(fall_end + 2.0)
 
 
+def test_search_copy_with_an_unknown_held_node_fails():
+    print("a pulse point that holds a node the netlist lacks, or holds it at 2, fails")
+    cell, path, ports = sample_hold()
+    place, low, high = search.pulse_point("D", "CLK", "Q", 2.0, 0.0186, 1, {"n1": 0})
+    with pytest.raises(search.SearchError, match="no inner node"):
+        search.copy_lines("* held", cell, TYPICAL, path, ports, place(low, high), {})
+    place, low, high = search.pulse_point("D", "CLK", "Q", 2.0, 0.0186, 1, {"n1": 2})
+    with pytest.raises(search.SearchError, match="to 2"):
+        search.copy_lines("* held", cell, TYPICAL, path, ports, place(low, high), {})
+
+
 def test_schedule_runs_jobs_after_what_they_need():
     print("a job sees the results it needs; a missing or circular need fails")
     from dnu.char.run import schedule

@@ -77,13 +77,12 @@ LATCH_NETLIST = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__f
 
 def stored_level(cell, ports, point, offset, folder, after_ns=4.0):
     """Q long after the enable's fall, with the point's edges at an offset."""
-    from dnu.char.deck import header, transient
+    from dnu.char.deck import transient
     edges = point.edges(offset)
     end = max(begin + ramp for pin_edges in edges.values() for begin, ramp, _ in pin_edges) + after_ns
-    lines = [f"* latch state after a setup of {offset * 1e3:.1f} ps", header(TYPICAL),
-             f'.include "{LATCH_NETLIST}"']
-    lines += search.pwl_lines("k0", ports, cell.name, point.start, edges, TYPICAL.vdd, point.held)
-    lines += ["c_k0 q_k0 0 1e-15", transient(end, 0.031), ".control", "run",
+    lines = search.copy_lines(f"* latch state after a setup of {offset * 1e3:.1f} ps", cell, TYPICAL,
+                              LATCH_NETLIST, ports, point, edges)
+    lines += [transient(end, 0.031), ".control", "run",
               f"meas tran q_end find v(q_k0) at={end * 1e-9:.6e}", ".endc", ".end"]
     return spice.run("\n".join(lines) + "\n", folder, ["q_end"])["q_end"]
 

@@ -99,7 +99,7 @@ def read_netlist(path, cell):
 # nodes of an element line by its first letter, and whether a model follows them; a
 # call names every word but its last as a node
 ELEMENTS = {"x": (None, True), "m": (4, True), "d": (2, True), "c": (2, False), "r": (2, False),
-            "l": (2, False)}
+            "l": (2, False), "b": (2, False), "v": (2, False), "i": (2, False), "e": (4, False), "g": (4, False)}
 
 
 def elements(text, cell):

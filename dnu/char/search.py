@@ -5,7 +5,8 @@ import os
 from dataclasses import dataclass, field
 from typing import Callable, Dict, List, Tuple
 
-from dnu.char.deck import SLEW_SHARE, largest_step, nodes, opening, transient
+from dnu.char.deck import (SLEW_SHARE, DeckError, core_only, inner_nodes, largest_step, nodes, nodesets, opening,
+                           read_netlist, transient)
 from dnu.char.measure import CONSTRAINT_SLEWS_NS, run_deck
 
 # bracket that the bisections must leave; their count follows from the range
@@ -76,18 +77,28 @@ def corners(start, edges):
     return table
 
 
-def pwl_lines(copy, ports, cell, start, edges, vdd, held=None):
-    """The copy with sources made of explicit edges: (start time, ramp, level), and its held nodes."""
+def pwl_lines(copy, ports, cell, start, edges, vdd):
+    """The copy with sources made of explicit edges: (start time, ramp, level)."""
     lines = [f"x_{copy} {' '.join(nodes(ports, copy))} {cell}", f"v_vdd_{copy} vdd_{copy} 0 {vdd:g}"]
     for pin, points in corners(start, edges).items():
         if any(b[0] < a[0] for a, b in zip(points, points[1:])):
             raise SearchError(f"copy {copy}: edges of {pin} overlap")
         text = " ".join(f"{t * 1e-9:.6e} {v * vdd:.6g}" for t, v in points)
         lines.append(f"v_{pin.lower()}_{copy} {pin.lower()}_{copy} 0 pwl({text})")
-    for node, level in (held or {}).items():
-        if level not in (0, 1):
-            raise SearchError(f"copy {copy}: held node {node} set to {level!r}")
-        lines.append(f".nodeset v(x_{copy}.{node.lower()})={level * vdd:g}")
+    return lines
+
+
+def copy_lines(title, cell, corner, netlist, ports, point, edges):
+    """A search deck's opening and its one copy, started from the point's held nodes."""
+    text, _ = read_netlist(netlist, cell.name)
+    lines = opening(title, corner, netlist, core_only(text, cell.name))
+    lines += pwl_lines("k0", ports, cell.name, point.start, edges, corner.vdd)
+    try:
+        known = inner_nodes(text, cell.name) if point.held else frozenset()
+        lines += nodesets(cell.name, "k0", point.held, known, corner.vdd)
+    except DeckError as error:
+        raise SearchError(str(error))
+    lines.append(f"c_k0 {point.output.lower()}_k0 0 1e-15")
     return lines
 
 
@@ -107,9 +118,8 @@ def reference(cell, corner, netlist, ports, point, offset, folder):
     sense = "rise" if point.want else "fall"
     extreme = "min" if point.want else "max"
 
-    lines = opening(f"* reference edge of {cell.name} at {corner.name}", corner, netlist)
-    lines += pwl_lines("k0", ports, cell.name, point.start, edges, corner.vdd, point.held)
-    lines.append(f"c_k0 {point.output.lower()}_k0 0 1e-15")
+    lines = copy_lines(f"* reference edge of {cell.name} at {corner.name}", cell, corner, netlist, ports, point,
+                       edges)
     lines += [transient(end, fastest), ".control", "run",
               f"meas tran t_k0 when {node}={half:g} {sense}=1 td={begin * 1e-9:.6e}",
               f"let deadline = t_k0 + {PUSHOUT_SHARE:g} * (t_k0 - {begin * 1e-9:.6e})",
@@ -209,9 +219,8 @@ def in_loop(cell, corner, netlist, ports, point, low, high, limit, folder, known
     band = 0.5 * vdd if point.pushout else GLITCH_SHARE * vdd
     stretches = pieces(point, limit, low, high)
 
-    lines = opening(f"* search on {cell.name} at {corner.name}", corner, netlist)
-    lines += pwl_lines(copy, ports, cell.name, point.start, point.edges(high), vdd, point.held)
-    lines.append(f"c_{copy} {point.output.lower()}_{copy} 0 1e-15")
+    lines = copy_lines(f"* search on {cell.name} at {corner.name}", cell, corner, netlist, ports, point,
+                       point.edges(high))
     fastest = min(ramp for offset in (low, high) for edges in point.edges(offset).values()
                   for _, ramp, _ in edges if ramp > 0)
     largest = largest_step(fastest)
