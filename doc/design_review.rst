@@ -734,12 +734,13 @@ place.
      - Covered by
    * - 52
      - The characterisation's line of 1220 s of ngspice CPU can't be met by cheaper searches
-     - Runs of the latch alone with every ngspice run timed: outside its searches the latch takes
+     - Runs of the latch alone with every ngspice run timed: outside its searches the latch took
        435 s a corner (delay tables 350 s, input energy 80 s), and the other four cells 180 s a
-       corner, 1225 s at both corners before any search runs. With the searches bracketed by their
-       neighbours the five cells take 2747 s
+       corner, 1225 s at both corners before any search ran. With the searches bracketed by their
+       neighbours, and the latch's clock arc and input energy started from the stored state at DC,
+       the five cells take 2301 s, of which about 950 s lie outside the searches and about 1340 s
+       are 8.75 search transients of 1 to 2.5 s for each of the 72 points at each corner
      - budget
-     - None in this change. The tables keep the kit's templates and the sign-off's tolerances; the
-       latch's delay and energy decks spend about a third of their edges on reaching the state
-       before the measured edge, which a start from the stored state at DC would save
+     - None in this change. The tables keep the kit's templates and the sign-off's tolerances, and
+       a bisection to 4 ps needs about eight transients from a neighbour's bracket
      - ``signoff/pending`` (``plan:budget:characterisation``); the CPU times that ``.ci/run`` prints

@@ -342,27 +342,29 @@ data edge instead of the clock edge), every time and level is checked to move in
 offset, and a point that does not stops the characterisation.
 
 The characterisation takes the following CPU time of its ngspice runs, from `make lib verilog
-CHAR_WORKERS=8` on d40c99f, whose searches start from their neighbours, on an 8-core
-machine that also ran three other ngspice runs at a time. The figures before are from `.ci/run` on
-7b16cef. Over two cores the whole now takes about 23 minutes, and `.ci/run` prints the same
-figures for its own run.
+CHAR_WORKERS=8` on 78098ab on an 8-core machine that ran nothing else. The figures before are from
+`.ci/run` on 7b16cef. Over two cores the whole now takes about 19 minutes, and `.ci/run` prints the
+same figures for its own run.
 
 | Cell | `typ_1p20V_25C` before / now (s) | `slow_1p08V_125C` before / now (s) |
 |---|---|---|
 | `dnu_tap` | 0 / 0 | 0 / 0 |
-| `dnu_inv_1` | 7 / 8 | 7 / 7 |
-| `dnu_celem2_1` | 51 / 49 | 47 / 52 |
-| `dnu_cgcelem2_1` | 119 / 121 | 126 / 121 |
-| `dnu_dlhq_1` | 1687 / 1221 | 1861 / 1168 |
+| `dnu_inv_1` | 7 / 6 | 7 / 5 |
+| `dnu_celem2_1` | 51 / 42 | 47 / 36 |
+| `dnu_cgcelem2_1` | 119 / 88 | 126 / 89 |
+| `dnu_dlhq_1` | 1687 / 1020 | 1861 / 1015 |
 
 Runs of the latch alone at each corner, with the CPU time of every ngspice run taken, show where it
 goes. Before the change the searches took 1290 s of 1725 s at the typical corner (setup 594 s, hold
-442 s, pulse width 253 s), and the delay tables, input energy, capacitance and leakage 435 s. On the
-first commit of the change the searches took 820 s of 1249 s. A search transient of the latch costs 1
-to 2.5 s whatever its window, because the time steps follow the switching, so the saving comes from
-running fewer transients: 8.75 for a table point, references included, instead of 12.3. The plan's
-line of 1220 s for all five cells at both corners can't be met this way, because the work outside
-the searches alone takes about 1225 s (`signoff/pending`, `plan:budget:characterisation`).
+442 s, pulse width 253 s), and the delay tables, input energy, capacitance and leakage 435 s. On
+787dfc6, the first commit of the bracketed searches, the searches took 820 s of 1249 s. A search
+transient of the latch costs 1 to 2.5 s whatever its window, because the time steps follow the
+switching, so the saving comes from running fewer transients: 8.75 for a table point, references
+included, instead of 12.3. The clock arc and the input energy of the latch start from the stored
+state at DC, which took their CPU time from 219 to 157 s and from 66 to 38 s at the typical corner,
+in runs of the old and new decks side by side. The plan's line of 1220 s for all five cells at both
+corners can't be met this way, because the work outside the latch's searches alone takes about
+950 s (`signoff/pending`, `plan:budget:characterisation`).
 
 Two characterisers are served as Python packages, CharLib and lctime. Their manuals and source were
 read, but neither was installed or run, and neither can describe these cells. The CharLib manual
@@ -424,7 +426,7 @@ Corner `typ_1p20V_25C`:
 | `dnu_cgcelem2_1` | A to Y | 32.66 | 379.8 / 317.6 | 464.0 / 364.2 | 2.70 | 59.7 |
 | no kit cell (2) | - | - | - | - | - | - |
 | `dnu_dlhq_1` | D to Q | 159.67 | 299.7 / 425.6 | 141.8 / 179.8 | 349.78 | 597.1 |
-| `dnu_dlhq_1` | CLK to Q |  | 297.5 / 440.9 | 141.7 / 179.2 | 334.60 |  |
+| `dnu_dlhq_1` | CLK to Q |  | 297.5 / 440.9 | 141.8 / 179.2 | 334.60 |  |
 | `sg13g2_dlhq_1` (kit) | D to Q | 30.84 | 276.8 / 246.2 | 102.8 / 78.5 | 37.63 | 368.5 |
 | `sg13g2_dlhq_1` (kit) | GATE to Q |  | 250.9 / 251.6 | 102.8 / 78.5 | 42.74 |  |
 
@@ -443,7 +445,7 @@ Corner `slow_1p08V_125C`:
 | `dnu_cgcelem2_1` | A to Y | 32.66 | 586.4 / 517.2 | 723.8 / 612.9 | 2.18 | 209.1 |
 | no kit cell (2) | - | - | - | - | - | - |
 | `dnu_dlhq_1` | D to Q | 159.67 | 483.3 / 685.7 | 227.1 / 289.3 | 281.05 | 2512.1 |
-| `dnu_dlhq_1` | CLK to Q |  | 476.8 / 708.0 | 227.3 / 288.4 | 269.50 |  |
+| `dnu_dlhq_1` | CLK to Q |  | 476.9 / 708.0 | 227.1 / 288.4 | 269.56 |  |
 | `sg13g2_dlhq_1` (kit) | D to Q | 30.84 | 417.1 / 373.1 | 159.0 / 129.3 | 29.54 | 1700.6 |
 | `sg13g2_dlhq_1` (kit) | GATE to Q |  | 377.3 / 384.5 | 159.0 / 129.2 | 34.07 |  |
 
