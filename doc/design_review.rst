@@ -659,7 +659,10 @@ of times inside the point's whole range, the setup's reference edge is shared by
 one data slew, and the pulse width starts from the held state at DC. While this was measured, 47
 and 48 were found in the method that was there before. The change then had a reading of the same
 kind, given the criteria of the Characterisation section, the budget and the change, which found
-49 to 51 with failing cases that were run; the fixes are in the same change.
+49 to 51 with failing cases that were run; the fixes are in the same change. The latch's clock arc
+and input energy were then started from the stored state at DC, with nodesets checked against the
+netlist's nets, and decks of core transistors load the low-voltage MOS section alone. That change
+had no reading of its own; the sign-off's arcs check simulates those figures again.
 
 .. list-table::
    :header-rows: 1
