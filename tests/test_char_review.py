@@ -10,16 +10,16 @@ from dnu.seu import spice
 
 TYPICAL = spice.CORNERS["typ_1p20V_25C"]
 CASES = os.path.join(os.path.dirname(__file__), "cases", "review")
-FORGETFUL = os.path.join(CASES, "forgetful_latch.spice")
 
 STORE = search.STORE_NS["tt"]
 FASTEST = search.CONSTRAINT_SLEWS_NS[0]
 
 
-def forgetful():
-    _, ports = read_netlist(FORGETFUL, "forgetful_latch")
-    cell = cells.Cell(name="forgetful_latch", inputs=["D", "CLK"], outputs=["Q"], footprint="none")
-    return cell, ports
+def buggy(name):
+    """A deliberately wrong latch model of tests/cases/review, its netlist and ports."""
+    path = os.path.join(CASES, f"{name}.spice")
+    _, ports = read_netlist(path, name)
+    return cells.Cell(name=name, inputs=["D", "CLK"], outputs=["Q"], footprint="none"), path, ports
 
 
 # searches on a latch that stores nothing
@@ -31,41 +31,34 @@ def searched(cell, netlist, ports, place, low, high, folder):
     return search.search_point(cell, TYPICAL, netlist, ports, place, low, high, limit, os.path.join(folder, "search"))
 
 
-def test_setup_of_a_latch_that_stores_nothing_fails(tmp_path):
-    print("setup_rising search on a latch that forgets a 1 once CLK falls")
-    cell, ports = forgetful()
-    place, low, high = search.setup_point("D", "CLK", "Q", True, STORE, FASTEST, FASTEST)
-    with pytest.raises(search.SearchError, match="does not hold"):
-        found = searched(cell, FORGETFUL, ports, place, low, high, str(tmp_path))
-        print(f"  setup found: {found * 1e3:.1f} ps")
-
-
-def test_setup_search_whose_written_value_does_not_hold_fails(tmp_path):
-    print("the forgetful latch searched from a bracket, with a deadline taken from a latch that holds")
-    cell, ports = forgetful()
-    place, low, high = search.setup_point("D", "CLK", "Q", True, STORE, FASTEST, FASTEST)
-    with pytest.raises(search.SearchError, match="fails still at 1.031 ns, the high end of its whole range"):
-        found = search.search_point(cell, TYPICAL, FORGETFUL, ports, place, 0.2, 0.4, 0.1, str(tmp_path), (low, high))
-        print(f"  setup found: {found * 1e3:.1f} ps")
-
-
-def test_setup_of_a_latch_whose_output_dips_after_closing_fails(tmp_path):
-    print("setup_rising search on a latch whose Q drops to 0 for 0.7 ns once CLK falls, right again at the store time")
-    path = os.path.join(CASES, "dipping_latch.spice")
-    _, ports = read_netlist(path, "dipping_latch")
-    cell = cells.Cell(name="dipping_latch", inputs=["D", "CLK"], outputs=["Q"], footprint="none")
+@pytest.mark.parametrize("name, story", [
+    ("forgetful_latch", "forgets a 1 once CLK falls"),
+    ("dipping_latch", "drops Q to 0 for 0.7 ns once CLK falls and is right again at the store time"),
+])
+def test_setup_of_a_latch_that_does_not_hold_fails(tmp_path, name, story):
+    print(f"setup_rising search on a latch that {story}")
+    cell, path, ports = buggy(name)
     place, low, high = search.setup_point("D", "CLK", "Q", True, STORE, FASTEST, FASTEST)
     with pytest.raises(search.SearchError, match="does not hold"):
         found = searched(cell, path, ports, place, low, high, str(tmp_path))
         print(f"  setup found: {found * 1e3:.1f} ps")
 
 
+def test_setup_search_whose_written_value_does_not_hold_fails(tmp_path):
+    print("the forgetful latch searched from a bracket, with a deadline taken from a latch that holds")
+    cell, path, ports = buggy("forgetful_latch")
+    place, low, high = search.setup_point("D", "CLK", "Q", True, STORE, FASTEST, FASTEST)
+    with pytest.raises(search.SearchError, match="fails still at 1.031 ns, the high end of its whole range"):
+        found = search.search_point(cell, TYPICAL, path, ports, place, 0.2, 0.4, 0.1, str(tmp_path), (low, high))
+        print(f"  setup found: {found * 1e3:.1f} ps")
+
+
 def test_pulse_width_of_a_latch_that_stores_nothing_fails(tmp_path):
     print("min_pulse_width search on a latch that forgets a 1 once CLK falls")
-    cell, ports = forgetful()
+    cell, path, ports = buggy("forgetful_latch")
     place, low, high = search.pulse_point("D", "CLK", "Q", STORE, FASTEST, 1, {})
     with pytest.raises(search.SearchError):
-        found = searched(cell, FORGETFUL, ports, place, low, high, str(tmp_path))
+        found = searched(cell, path, ports, place, low, high, str(tmp_path))
         print(f"  pulse width found: {found * 1e3:.1f} ps")
 
 

@@ -229,9 +229,10 @@ def transient(stop_ns, fastest_ramp_ns):
     return f".tran {largest * 1e-9:.4e} {(stop_ns + TAIL_NS) * 1e-9:.6e} 0 {largest * 1e-9:.4e}"
 
 
-def opening(title, corner, netlist_path, core=False):
-    """A deck's title, the corner's models and the cell's netlist."""
-    return [title, header(corner, core), f'.include "{os.path.abspath(netlist_path)}"']
+def opening(title, corner, netlist_path, cell):
+    """A deck's title, the corner's models and the cell's netlist; a cell of core transistors loads the shorter set."""
+    text, _ = read_netlist(netlist_path, cell)
+    return [title, header(corner, core_only(text, cell)), f'.include "{os.path.abspath(netlist_path)}"']
 
 
 def assemble(corner, netlist_path, cell, ports, copies, measures, fastest_ramp_ns, extra=()):
@@ -240,7 +241,7 @@ def assemble(corner, netlist_path, cell, ports, copies, measures, fastest_ramp_n
     copies holds (copy, driven pins, own lines); the transient runs to the last copy's end.
     """
     text, _ = read_netlist(netlist_path, cell)
-    lines = opening(f"* characterisation of {cell} at {corner.name}", corner, netlist_path, core_only(text, cell))
+    lines = opening(f"* characterisation of {cell} at {corner.name}", corner, netlist_path, cell)
     known = inner_nodes(text, cell) if any(copy.nodes for copy, _, _ in copies) else frozenset()
     stop = 0.0
     for copy, driven, own in copies:

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from dnu.char.deck import (PREP_RAMP_NS, SLEW_SHARE, Copy, Step, assemble, core_only, inner_nodes, nodes, nodesets,
+from dnu.char.deck import (PREP_RAMP_NS, SLEW_SHARE, Copy, Step, assemble, inner_nodes, nodes, nodesets,
                            opening, read_netlist, waves)
 from dnu.seu import spice
 
@@ -288,7 +288,7 @@ def leakage_run(cell, corner, netlist, ports, folder):
     would take microseconds to reach.
     """
     text, _ = read_netlist(netlist, cell.name)
-    lines = opening(f"* leakage of {cell.name} at {corner.name}", corner, netlist, core_only(text, cell.name))
+    lines = opening(f"* leakage of {cell.name} at {corner.name}", corner, netlist, cell.name)
     known = inner_nodes(text, cell.name) if any(leak.nodes for leak in cell.leaks) else frozenset()
     names = []
     for index, leak in enumerate(cell.leaks):

@@ -82,7 +82,6 @@ def constraint_jobs(cell, corner, netlist, ports, folder):
                 low, high = full
             else:
                 low, high = search.bracket(search.table_neighbours(results, row, column, slews))
-                low, high = max(low, full[0]), min(high, full[1])
             limit = done[limit_key] if limit_key else None
             return search.search_point(cell, corner, netlist, ports, place, low, high, limit,
                                        os.path.join(folder, name), full)
@@ -165,11 +164,6 @@ def fixed(function, *args):
     return lambda done: function(*args)
 
 
-def unpacked(job):
-    """A constraint job that reads the results under their own keys."""
-    return lambda done: job({key[1:]: value for key, value in done.items() if key[0] == "constraint"})
-
-
 def characterise(cell, corner, netlist, lef, folder, workers):
     """Every figure of one cell at one corner."""
     result = {"cell": cell.name, "corner": corner.name, "area": area(lef, cell.name)}
@@ -183,8 +177,7 @@ def characterise(cell, corner, netlist, lef, folder, workers):
     # the searches first, since each is a chain of runs
     jobs = {}
     if cell.latch:
-        for key, job in constraint_jobs(cell, corner, netlist, ports, folder).items():
-            jobs[("constraint", *key)] = ([("constraint", *need) for need in job[0]], unpacked(job[1]))
+        jobs.update(constraint_jobs(cell, corner, netlist, ports, folder))
     for number, arc in enumerate(cell.arcs):
         for slew in SLEWS_NS:
             jobs[("arc", number, slew)] = ([], fixed(measure.arc_tables, cell, arc, corner, netlist, ports, slew,
@@ -213,7 +206,7 @@ def characterise(cell, corner, netlist, lef, folder, workers):
     result["leakage"] = done[("leakage",)]
     if cell.latch:
         data, enable = cell.latch["data_in"], cell.latch["enable"]
-        tables = constraint_tables({key[1:]: value for key, value in done.items() if key[0] == "constraint"})
+        tables = constraint_tables(done)
         result["constraints"] = [
             {"pin": data, "related": enable, "kind": "setup_falling",
              "rise": tables["setup_rise"], "fall": tables["setup_fall"]},

@@ -5,8 +5,8 @@ import os
 from dataclasses import dataclass, field
 from typing import Callable, Dict, List, Tuple
 
-from dnu.char.deck import (SLEW_SHARE, DeckError, core_only, inner_nodes, largest_step, nodes, nodesets, opening,
-                           read_netlist, transient)
+from dnu.char.deck import (SLEW_SHARE, DeckError, inner_nodes, largest_step, nodes, nodesets, opening, read_netlist,
+                           transient)
 from dnu.char.measure import CONSTRAINT_SLEWS_NS, run_deck
 
 # bracket that the bisections must leave; their count follows from the range
@@ -90,11 +90,10 @@ def pwl_lines(copy, ports, cell, start, edges, vdd):
 
 def copy_lines(title, cell, corner, netlist, ports, point, edges):
     """A search deck's opening and its one copy, started from the point's held nodes."""
-    text, _ = read_netlist(netlist, cell.name)
-    lines = opening(title, corner, netlist, core_only(text, cell.name))
+    lines = opening(title, corner, netlist, cell.name)
     lines += pwl_lines("k0", ports, cell.name, point.start, edges, corner.vdd)
     try:
-        known = inner_nodes(text, cell.name) if point.held else frozenset()
+        known = inner_nodes(read_netlist(netlist, cell.name)[0], cell.name) if point.held else frozenset()
         lines += nodesets(cell.name, "k0", point.held, known, corner.vdd)
     except DeckError as error:
         raise SearchError(str(error))
@@ -333,8 +332,10 @@ def search_point(cell, corner, netlist, ports, place, low, high, limit, folder, 
     def loop(point, lo, hi, known, attempt):
         return in_loop(cell, corner, netlist, ports, point, lo, hi, limit,
                        os.path.join(folder, f"range{attempt}"), known)
+    whole = whole or (low, high)
+    low, high = max(low, whole[0]), min(high, whole[1])
     key = place(low, high).key
-    return widen(cell, key, place, low, high, loop, whole or (low, high))
+    return widen(cell, key, place, low, high, loop, whole)
 
 
 def bracket(neighbours, pad=PAD_NS):
