@@ -683,7 +683,7 @@ had no reading of its own; the sign-off's arcs check simulates those figures aga
      - blocks sign-off
      - ``Q`` must stay past half the swing from the push-out deadline until the store time, with
        both ends of that window judged on their own (ngspice's extreme leaves them out). The
-       setup at those slews is now 473.4 ps
+       setup at those slews is now 473.4 ps (``make lib`` on d40c99f)
      - ``tests/test_char_review.py`` (a latch whose ``Q`` dips for 0.7 ns after closing must fail)
    * - 48
      - The hold window was fitted as one straight line across its bend
@@ -741,7 +741,7 @@ place.
        435 s a corner (delay tables 350 s, input energy 80 s), and the other four cells 180 s a
        corner, 1225 s at both corners before any search ran. With the searches bracketed by their
        neighbours, and the latch's clock arc and input energy started from the stored state at DC,
-       the five cells take 2301 s, of which about 950 s lie outside the searches and about 1340 s
+       the five cells take 2301 s (``make lib verilog`` on 78098ab), of which about 950 s lie outside the searches and about 1340 s
        are 8.75 search transients of 1 to 2.5 s for each of the 72 points at each corner
      - budget
      - None in this change. The tables keep the kit's templates and the sign-off's tolerances, and

@@ -362,7 +362,7 @@ transient of the latch costs 1 to 2.5 s whatever its window, because the time st
 switching, so the saving comes from running fewer transients: 8.75 for a table point, references
 included, instead of 12.3. The clock arc and the input energy of the latch start from the stored
 state at DC, which took their CPU time from 219 to 157 s and from 66 to 38 s at the typical corner,
-in runs of the old and new decks side by side. The plan's line of 1220 s for all five cells at both
+in runs of the decks of 7b16cef and cf002c1 side by side on a loaded machine. The plan's line of 1220 s for all five cells at both
 corners can't be met this way, because the work outside the latch's searches alone takes about
 950 s (`signoff/pending`, `plan:budget:characterisation`).
 
