@@ -6,7 +6,7 @@ import pytest
 from dnu.layout import Canvas, Diff, Gate, Row, Schematic, draw_frame
 from dnu.layout.build import load_recipe
 from dnu.layout.devices import SchematicError
-from dnu.layout.frame import FingerError, Geometry, check_finger
+from dnu.layout.frame import FingerError, Geometry, LayoutError, check_finger
 
 
 def test_caps_by_hand(rules):
@@ -151,3 +151,78 @@ def test_wider_finger_keeps_activ_extension_at_a_step(rules, case, order):
         assert reach >= extension
         # the step sits in the shared column or just past it, never short of Act.c
         assert reach == max(extension, abs(items[2].x - inner))
+
+
+def narrow_row(rules, case, width, gate_at=1550, right_at=2230, right_contact=True, stubs=False):
+    schematic = Schematic(case("narrow_fingers.spice"))
+    canvas = Canvas(rules, "narrow", 4800)
+    items = [Diff("VSS", "VDD"), Gate(f"MN{width}", f"MP{width}", at=gate_at),
+             Diff("Y", "Y", at=right_at, contact=right_contact)]
+    row = Row(canvas, schematic, items, stubs=stubs)
+    row.draw()
+    return canvas, row, items
+
+
+def activ_heights(canvas, x):
+    """Heights of the merged Activ pieces that a vertical line at x crosses."""
+    line = db.Region(db.Box(x - 1, -10000, x + 1, 10000))
+    return sorted(polygon.bbox().height() for polygon in (canvas.region("Activ") & line).merged().each())
+
+
+@pytest.mark.parametrize("stubs", [False, True])
+def test_narrow_finger_gets_contact_pads(rules, case, stubs):
+    print(f"checking the contact pads beside a 0.15 um finger, stubs {stubs}")
+    canvas, row, items = narrow_row(rules, case, 150, stubs=stubs)
+    g = canvas.geometry
+    need = g.contact + 2 * g.activ_over_contact
+    for column in (items[0], items[2]):
+        print(f"column {column.nets['nmos']} at {column.x}: Activ {activ_heights(canvas, column.x)} nm high")
+        assert activ_heights(canvas, column.x) == [need, need]
+    assert activ_heights(canvas, items[1].x) == [150, 150]
+
+    # each pad keeps the finger's own edge, next to its gate head
+    for kind in ("nmos", "pmos"):
+        neck = row._span(kind, f"{'MN' if kind == 'nmos' else 'MP'}150")
+        pad = row._pad_span(kind, f"{'MN' if kind == 'nmos' else 'MP'}150")
+        keeps_top = (kind == "nmos") != stubs
+        assert (pad[1] == neck[1]) if keeps_top else (pad[0] == neck[0])
+        assert pad[1] - pad[0] == need
+    contacts = [box for box in (polygon.bbox() for polygon in canvas.region("Cont").each())
+                if box.center().x in (items[0].x, items[2].x)]
+    assert len(contacts) == 4
+
+
+@pytest.mark.parametrize("width,padded", [(295, True), (300, False)])
+def test_pad_only_below_contact_width(rules, case, width, padded):
+    print(f"checking that a {width} nm finger {'gets' if padded else 'gets no'} contact pads")
+    canvas, row, items = narrow_row(rules, case, width)
+    heights = activ_heights(canvas, items[0].x)
+    print(f"Activ at the source column: {heights} nm")
+    assert heights == [300, 300]
+    assert activ_heights(canvas, items[1].x) == [width, width]
+    assert (row._pad_span("nmos", f"MN{width}") != row._span("nmos", f"MN{width}")) == padded
+
+
+@pytest.mark.parametrize("gate_at,right_at", [(1545, 2225), (1550, 2225)])
+def test_pad_inside_activ_extension_fails(rules, case, gate_at, right_at):
+    print(f"checking that a pad 5 nm inside Act.c of its gate stops the build (gate {gate_at}, drain {right_at})")
+    with pytest.raises(LayoutError, match="Act.c"):
+        narrow_row(rules, case, 150, gate_at=gate_at, right_at=right_at)
+
+
+def test_pad_at_activ_extension_passes(rules, case):
+    print("checking that pads exactly Act.c from the gate on both sides are drawn")
+    canvas, row, items = narrow_row(rules, case, 150)
+    g = canvas.geometry
+    edge = g.contact // 2 + g.activ_over_contact
+    left = items[1].x - 300 - (items[0].x + edge)
+    right = items[2].x - edge - (items[1].x + 300)
+    print(f"pads {left} and {right} nm from the gate")
+    assert left == right == rules.nm("Act_c")
+
+
+def test_no_pad_beside_uncontacted_column(rules, case):
+    print("checking that a narrow finger beside an uncontacted column gets no pad there")
+    canvas, row, items = narrow_row(rules, case, 150, right_at=2100, right_contact=False)
+    assert activ_heights(canvas, items[0].x) == [300, 300]
+    assert activ_heights(canvas, items[2].x) == [150, 150]

@@ -340,6 +340,21 @@ class Row:
             return g.n_activ_top - width, g.n_activ_top
         return g.p_activ_bottom, g.p_activ_bottom + width
 
+    def _pad_span(self, kind, device):
+        """Span of Activ at a contacted column beside a finger.
+
+        A finger narrower than a contact needs gets a pad of that width at
+        the column, on the edge that the finger keeps.
+        """
+        g = self.geometry
+        y0, y1 = self._span(kind, device)
+        need = g.contact + 2 * g.activ_over_contact
+        if y1 - y0 >= need:
+            return y0, y1
+        if (kind == "nmos") != self.stubs:
+            return y1 - need, y1
+        return y0, y0 + need
+
     def _has(self, index, kind):
         return 0 <= index < len(self.items) and isinstance(self.items[index], Gate) \
             and self.items[index].devices[kind] is not None
@@ -371,6 +386,23 @@ class Row:
                         reach = gate.x + step * (half_length + g.activ_extension)
                         x0, x1 = (min(x0, reach), x1) if step < 0 else (x0, max(x1, reach))
             canvas.box("Activ", x0, y0, x1, y1, row)
+
+            # pads for the contacts beside a narrow finger
+            # The pad's edge must stay Act.c from the gate, because the
+            # narrow neck is the drain and source extension there.
+            pad = self._pad_span(kind, gate.devices[kind])
+            if pad == (y0, y1):
+                continue
+            half_length = self.schematic.device(gate.devices[kind]).length // 2
+            for column, step in ((self.items[index - 1], -1), (self.items[index + 1], 1)):
+                if not column.contact or column.nets[kind] is None:
+                    continue
+                reach = step * (column.x - step * edge - gate.x) - half_length
+                if reach < g.activ_extension:
+                    raise LayoutError(f"{canvas.name}: contact pad of {gate.devices[kind]} in column "
+                                      f"{column.nets[kind]} is {reach} nm from the gate, Act.c asks "
+                                      f"{g.activ_extension} nm")
+                canvas.box("Activ", column.x - edge, pad[0], column.x + edge, pad[1], row)
 
         # gate lines up to the head row
         heads = {}
@@ -420,7 +452,7 @@ class Row:
         for index, item in enumerate(self.items):
             if not isinstance(item, Diff) or not item.contact or item.nets[kind] is None:
                 continue
-            spans = [self._span(kind, self.items[i].devices[kind])
+            spans = [self._pad_span(kind, self.items[i].devices[kind])
                      for i in (index - 1, index + 1) if self._has(i, kind)]
             if not spans:
                 raise LayoutError(f"{canvas.name}: column {item.nets[kind]} has no {kind} finger beside it")
