@@ -40,8 +40,8 @@ module dnu_celem2_1 (Y, A, B);
 	// Timing
 
 	specify
-		(A => Y) = (0.238, 0.339);
-		(B => Y) = (0.244, 0.345);
+		(A => Y) = (0.234, 0.281);
+		(B => Y) = (0.240, 0.287);
 	endspecify
 
 endmodule
