@@ -361,7 +361,7 @@ def hand_ratio(bench, calculated):
 
 
 def test_extracted_hold_matches_hand_calculation(tmp_path):
-    """The README's hold of a disabled held 0 on the extracted netlist against C_Y * 0.1 VDD / I.
+    """Hold of an extracted disabled held 0 against C_Y * 0.1 VDD / I (Hold time of the clock-gated C-element).
 
     With the settled start only leakage moves Y, and the current into Y changes by 3% across the band.
     C_Y comes from a 10 ns ramp, in which the PMOS stack's inner nodes barely follow Y. Were they to
