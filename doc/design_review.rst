@@ -747,3 +747,39 @@ place.
      - None in this change. The tables keep the kit's templates and the sign-off's tolerances, and
        a bisection to 4 ps needs about eight transients from a neighbour's bracket
      - ``signoff/pending`` (``plan:budget:characterisation``); the CPU times that ``.ci/run`` prints
+
+Repair of the C-element's new 0
+-------------------------------
+
+Finding 32 left ``dnu_celem2_1`` losing a new 0 at the slow corner. Probes of the extracted netlist
+found where the time goes, and the repair narrows the keeper NMOS instead of doubling the PMOS
+stack, so the cell keeps its width and its input loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 16 24 8 24 25
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 53
+     - The keeper NMOS and its gate load on ``XB`` pull a rising ``X`` back
+     - Extracted ``dnu_celem2_1`` (8183204), slow corner, 300 fF on ``Y``, ``A`` and ``B`` low for
+       300 ps: ``X`` reaches 0.80 V when ``B`` returns, while ``XB`` is still at 0.93 V, because the
+       small inverter drives about 0.48 um2 of keeper gate. The keeper NMOS, still on, takes ``X``
+       down to 0.12 V within 700 ps. Probes that bisected the least overlap to 5 ps on that netlist
+       gave 320 ps for a new 0 at the slow corner and 230 ps at the typical one. Widening the small
+       inverter's NMOS to 0.44 um gave 305 ps, a keeper NMOS of 0.30/2.00 um 305 ps (its gate
+       load grows with it), and a second PMOS stack 155 ps at the cost of a wider cell
+     - blocks sign-off
+     - Keeper NMOS 0.15/0.60 um, drawn as a neck between two contact pads, which halves both its
+       pull and its gate load. The same probes on the drawn cell give 230 ps (new 0) and 175 ps
+       (new 1) at the slow corner, 155 and 105 ps at the typical one, against 320, 180, 230 and
+       110 ps before. The fault ``keeper_from_y`` keeps its 8-device cell and still fails the
+       new-1 row
+     - Rows ``celem_hold_heavy_load`` and ``celem_hold0_heavy_load`` at both corners;
+       ``tests/test_devices.py`` (pads beside a 0.15 um finger, none at 0.30 um, a pad 5 nm inside
+       Act.c on either side stops the build)

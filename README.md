@@ -73,18 +73,23 @@ Single Event Upset Enhanced Tolerance" (RADECS 2019, Section 2), with a keeper l
 |---|---|---|
 | two series PMOS and two series NMOS | drive `X` | PMOS 0.72/0.13, NMOS 0.42/0.13 |
 | small inverter | `X` to `XB` | PMOS 0.56/0.13, NMOS 0.37/0.13 |
-| weak keeper inverter | `XB` back to `X` | PMOS 0.30/0.59, NMOS 0.30/1.00 |
+| weak keeper inverter | `XB` back to `X` | PMOS 0.30/0.59, NMOS 0.15/0.60 |
 | output inverter, two fingers each | `X` to `Y` | PMOS 1.12/0.13, NMOS 0.74/0.13 |
 
 The held state is static. The keeper's long channels let the stacks overpower it at both corners.
+The keeper NMOS is drawn as a 0.15 um neck of Activ under its gate, with a 0.30 um pad around each
+of its contacts, 0.23 um (Act.c) from the gate.
+
 Because the loop closes inside the cell, the keeper follows `X` within the small inverter's delay,
 whatever the load on `Y`. A keeper fed from `Y` would pull the undriven `X` back while a heavy load
-still held `Y` at the old value. The row `celem_hold_heavy_load` of `signoff/dnu.toml` (bench
-`benches/celem_load.sp`) checks this case at both corners. With 300 fF on `Y`, `A` and `B` high
-together for 300 ps and then `B` low, `Y` must still be high 10 ns later. The fault patch
-`tests/cases/faults/celem_keeper_from_y.patch` restores the keeper fed from `Y`, and the sign-off's
-`faults` check requires that row to fail on it. The keeper still slows the output when it switches,
-and the section Results gives the delays.
+still held `Y` at the old value. Two rows of `signoff/dnu.toml` (bench `benches/celem_load.sp`)
+check that a new value holds at both corners. With 300 fF on `Y`, `A` and `B` agree for 300 ps and
+then `B` returns, and 10 ns later `Y` must still hold the new value: a 1 in `celem_hold_heavy_load`
+and a 0 in `celem_hold0_heavy_load`. A shorter agreement of the inputs may be lost, so hold `A` and
+`B` equal for at least 300 ps. The fault patch `tests/cases/faults/celem_keeper_from_y.patch`
+restores the keeper fed from `Y`, and the sign-off's `faults` check requires `celem_hold_heavy_load`
+to fail on it. The keeper still slows the output when it switches, and the section Results gives
+the delays.
 
 ### Clock-gated C-element
 
@@ -191,7 +196,7 @@ Corner `typ_1p20V_25C`:
 | no kit cell (1) | - | - | - | - | - | - |
 | `dnu_inv_1` | A to Y | 21.77 | 115.4 / 104.7 | 99.7 / 79.1 | 3.12 | 56.0 |
 | `sg13g2_inv_1` (kit) | A to Y | 5.44 | 127.4 / 117.8 | 110.2 / 88.9 | 3.46 | 63.0 |
-| `dnu_celem2_1` | A to Y | 36.29 | 238.1 / 339.1 | 124.4 / 129.5 | 37.62 | 289.1 |
+| `dnu_celem2_1` | A to Y | 36.29 | 234.2 / 281.4 | 117.2 / 113.0 | 29.46 | 193.6 |
 | no kit cell (2) | - | - | - | - | - | - |
 | `dnu_cgcelem2_1` | A to Y | 32.66 | 379.8 / 317.6 | 464.0 / 364.2 | 2.70 | 59.7 |
 | no kit cell (2) | - | - | - | - | - | - |
@@ -210,7 +215,7 @@ Corner `slow_1p08V_125C`:
 | no kit cell (1) | - | - | - | - | - | - |
 | `dnu_inv_1` | A to Y | 21.77 | 159.4 / 148.9 | 153.6 / 130.8 | 2.65 | 284.3 |
 | `sg13g2_inv_1` (kit) | A to Y | 5.44 | 172.2 / 162.2 | 159.3 / 131.6 | 2.97 | 306.5 |
-| `dnu_celem2_1` | A to Y | 36.29 | 372.5 / 492.3 | 197.3 / 205.3 | 28.44 | 1079.9 |
+| `dnu_celem2_1` | A to Y | 36.29 | 365.8 / 420.7 | 184.8 / 182.7 | 22.86 | 789.9 |
 | no kit cell (2) | - | - | - | - | - | - |
 | `dnu_cgcelem2_1` | A to Y | 32.66 | 586.4 / 517.2 | 723.8 / 612.9 | 2.18 | 209.1 |
 | no kit cell (2) | - | - | - | - | - | - |
@@ -222,13 +227,25 @@ Corner `slow_1p08V_125C`:
 (1) The kit has no tap cell, because its cells carry their own ties. (2) The kit has no C-element.
 <!-- results end -->
 
+The keeper NMOS of `dnu_celem2_1` was narrowed from 0.30/1.00 um to 0.15/0.60 um, so that a new 0
+holds at the slow corner. The area stayed the same, and the A to Y arc changed as follows, at the
+same slew and load as the tables above. The figures before come from `lib/` on 8183204, and those
+after from `make lib verilog CHAR_WORKERS=3` on 9f3b0d1.
+
+| Corner | Area (um2) | Delay rise / fall (ps) | Transition rise / fall (ps) | Energy (fJ) | Leakage (pW) |
+|---|---|---|---|---|---|
+| `typ_1p20V_25C`, before | 36.29 | 238.1 / 339.1 | 124.4 / 129.5 | 37.62 | 289.1 |
+| `typ_1p20V_25C`, after | 36.29 | 234.2 / 281.4 | 117.2 / 113.0 | 29.46 | 193.6 |
+| `slow_1p08V_125C`, before | 36.29 | 372.5 / 492.3 | 197.3 / 205.3 | 28.44 | 1079.9 |
+| `slow_1p08V_125C`, after | 36.29 | 365.8 / 420.7 | 184.8 / 182.7 | 22.86 | 789.9 |
+
 ## Pending list
 
 `signoff/pending` holds every open item, one row each with its key and reason. A listed check is
 still run and printed, and a run in which everything that failed is listed ends with `SIGNOFF OPEN`
 instead of `SIGNOFF PASS`. A row under which nothing fails any more must be removed.
 Rows keyed `dnu:CHECK` or `dnu:CHECK:ITEM` name failing checks of `signoff/dnu.toml`, such as the
-C-element's hold of a new 0 under a heavy load and the strike rows that need the extracted latch.
+strike rows that need the extracted latch.
 Rows keyed `plan:` are the project's own items, which the sign-off does not judge: cells not drawn
 yet, block requirements, budgets, stretch rows and finds in the kit's files. `.ci/run` prints the
 whole file at the end of every run, whether the run passed or failed.

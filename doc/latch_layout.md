@@ -71,7 +71,10 @@ PCell:
 
 The devices and their nets come from the schematic, never from the layout. A recipe stops with a
 message when a finger is wider than a guard-ringed 3.78 um row allows, which is 0.44 um for NMOS and
-0.72 um for PMOS, with an uncontacted ring segment facing the NWell edge.
+0.72 um for PMOS, with an uncontacted ring segment facing the NWell edge. A finger narrower than the
+0.30 um that a contact needs (the keeper NMOS of `dnu_celem2_1`) gets a 0.30 um pad of Activ at each
+contacted column beside it, on the finger's own edge, and the recipe stops when a pad comes closer
+than Act.c (0.23 um) to the gate.
 
 ## Wiring of the clock-gated C-element
 
