@@ -11,11 +11,10 @@ WIDTH = 4800
 # head and the input heads sit on the pin grid, 0.48 um apart, and the X
 # column between them carries a Metal2 wire on the same grid, so that a
 # router's via may shift a little on any pin.  The row ends 0.57 um past the
-# A head to keep the A pin's reach clear of the VSS column.  The keeper's
-# short channel leaves room for the contact pads of its narrow NMOS.
+# A head to keep the A pin's reach clear of the VSS column.
 LOWER = [
-    Diff("VSS", "VDD", at=1020),
-    Gate("MNK", "MPK", pad=-270, grid=True),
+    Diff("VSS", "VDD"),
+    Gate("MNK", "MPK", pad=-190, grid=True),
     Diff("X", "X", at=2400),
     Gate("MNB", "MPB", pad=30, grid=True),
     Diff("mn", "mp", contact=False),

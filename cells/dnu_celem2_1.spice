@@ -15,7 +15,7 @@ MNA mn A VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 MPI XB X VDD VDD sg13_lv_pmos w=0.56u l=0.13u ng=1
 MNI XB X VSS VSS sg13_lv_nmos w=0.37u l=0.13u ng=1
 MPK X XB VDD VDD sg13_lv_pmos w=0.30u l=0.59u ng=1
-MNK X XB VSS VSS sg13_lv_nmos w=0.15u l=0.60u ng=1
+MNK X XB VSS VSS sg13_lv_nmos w=0.15u l=0.76u ng=1
 * output inverter
 MPO Y X VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=2
 MNO Y X VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=2

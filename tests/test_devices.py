@@ -153,11 +153,11 @@ def test_wider_finger_keeps_activ_extension_at_a_step(rules, case, order):
         assert reach == max(extension, abs(items[2].x - inner))
 
 
-def narrow_row(rules, case, width, gate_at=1550, right_at=2230, right_contact=True, stubs=False):
+def narrow_row(rules, case, width, gate_at=None, right_at=None, right_contact=True, stubs=False, extras=(0, 0)):
     schematic = Schematic(case("narrow_fingers.spice"))
     canvas = Canvas(rules, "narrow", 4800)
-    items = [Diff("VSS", "VDD"), Gate(f"MN{width}", f"MP{width}", at=gate_at),
-             Diff("Y", "Y", at=right_at, contact=right_contact)]
+    items = [Diff("VSS", "VDD"), Gate(f"MN{width}", f"MP{width}", at=gate_at, extra=extras[0]),
+             Diff("Y", "Y", at=right_at, contact=right_contact, extra=extras[1])]
     row = Row(canvas, schematic, items, stubs=stubs)
     row.draw()
     return canvas, row, items
@@ -203,22 +203,38 @@ def test_pad_only_below_contact_width(rules, case, width, padded):
     assert (row._pad_span("nmos", f"MN{width}") != row._span("nmos", f"MN{width}")) == padded
 
 
-@pytest.mark.parametrize("gate_at,right_at", [(1545, 2225), (1550, 2225)])
-def test_pad_inside_activ_extension_fails(rules, case, gate_at, right_at):
-    print(f"checking that a pad 5 nm inside Act.c of its gate stops the build (gate {gate_at}, drain {right_at})")
+@pytest.mark.parametrize("extras", [(-5, 0), (0, -5)])
+def test_pad_inside_activ_extension_fails(rules, case, extras):
+    print(f"checking that a pad pulled 5 nm inside Act.c of its gate stops the build (extras {extras})")
     with pytest.raises(LayoutError, match="Act.c"):
+        narrow_row(rules, case, 150, extras=extras)
+
+
+@pytest.mark.parametrize("gate_at,right_at", [(1545, None), (None, 2225)])
+def test_column_asked_inside_pad_clearance_fails(rules, case, gate_at, right_at):
+    print(f"checking that a column asked 5 nm inside a pad's clearance stops the build ({gate_at}, {right_at})")
+    with pytest.raises(LayoutError, match="least is"):
         narrow_row(rules, case, 150, gate_at=gate_at, right_at=right_at)
 
 
-def test_pad_at_activ_extension_passes(rules, case):
-    print("checking that pads exactly Act.c from the gate on both sides are drawn")
-    canvas, row, items = narrow_row(rules, case, 150)
-    g = canvas.geometry
-    edge = g.contact // 2 + g.activ_over_contact
-    left = items[1].x - 300 - (items[0].x + edge)
-    right = items[2].x - edge - (items[1].x + 300)
-    print(f"pads {left} and {right} nm from the gate")
+@pytest.mark.parametrize("stubs", [False, True])
+def test_placed_pads_keep_activ_extension(rules, case, stubs):
+    print(f"checking that placed pads stand exactly Act.c from the gate, stubs {stubs}")
+    canvas, row, items = narrow_row(rules, case, 150, stubs=stubs)
+    neck = row._span("nmos", "MN150")
+    pad = row._pad_span("nmos", "MN150")
+    band = (pad[0], neck[0]) if pad[0] < neck[0] else (neck[1], pad[1])
+    pads = sorted((polygon.bbox() for polygon in
+                   (canvas.region("Activ") & db.Region(db.Box(0, band[0], 4800, band[1]))).merged().each()),
+                  key=lambda box: box.left)
+    gate = [polygon.bbox() for polygon in canvas.region("GatPoly").each()
+            if polygon.bbox().bottom <= neck[0] and polygon.bbox().top >= neck[1]]
+    assert len(pads) == 2 and len(gate) == 1
+    left = gate[0].left - pads[0].right
+    right = pads[1].left - gate[0].right
+    print(f"drawn pads {left} and {right} nm from the gate, {pads[0].width()} and {pads[1].width()} nm wide")
     assert left == right == rules.nm("Act_c")
+    assert pads[0].width() == pads[1].width() == 300
 
 
 def test_no_pad_beside_uncontacted_column(rules, case):

@@ -240,10 +240,12 @@ class Row:
             if previous is not None:
                 if isinstance(item, Gate):
                     x = previous.x + half + g.contact_to_gate + self.length(item) // 2
+                    x = max(x, previous.x + self._pad_clearance(previous, item))
                     if self.through(previous) and item.carries_pad:
                         x = max(x, previous.x + clear - item.pad)
                 else:
                     x = previous.x + self.length(previous) // 2 + g.contact_to_gate + half
+                    x = max(x, previous.x + self._pad_clearance(item, previous))
                     if self.through(item) and previous.carries_pad:
                         x = max(x, previous.x + previous.pad + clear)
                 x += item.extra
@@ -271,6 +273,7 @@ class Row:
             if isinstance(item, Diff):
                 if isinstance(previous, Gate):
                     x = previous.x + self.length(previous) // 2 + g.contact_to_gate + half
+                    x = max(x, previous.x + self._pad_clearance(item, previous))
                 elif isinstance(previous, Diff):
                     x = previous.x + 2 * edge + g.activ_space
                 elif isinstance(previous, Bar):
@@ -292,6 +295,7 @@ class Row:
             else:
                 length = self.length(item)
                 x = previous.x + half + g.contact_to_gate + length // 2
+                x = max(x, previous.x + self._pad_clearance(previous, item))
                 if item.first is item:
                     if group_right is not None:
                         head_floor = group_right + g.endcap
@@ -354,6 +358,18 @@ class Row:
         if (kind == "nmos") != self.stubs:
             return y1 - need, y1
         return y0, y0 + need
+
+    def _pad_clearance(self, column, gate):
+        """Least distance from a column to a gate whose narrow finger needs a pad in it."""
+        g = self.geometry
+        edge = g.contact // 2 + g.activ_over_contact
+        least = 0
+        for kind, name in gate.devices.items():
+            if name is None or not column.contact or column.nets[kind] is None:
+                continue
+            if self._pad_span(kind, name) != self._span(kind, name):
+                least = max(least, edge + g.activ_extension + self.schematic.device(name).length // 2)
+        return least
 
     def _has(self, index, kind):
         return 0 <= index < len(self.items) and isinstance(self.items[index], Gate) \
