@@ -46,7 +46,7 @@ MACRO dnu_celem2_1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 4.8 4 ;
-        RECT 0.94 2.6 1.1 3.56 ;
+        RECT 0.79 2.6 0.95 3.56 ;
         RECT 2.29 4 2.45 4.7 ;
         RECT 3.31 4 3.47 4.7 ;
         RECT 3.85 2.68 4.01 3.56 ;
@@ -59,7 +59,7 @@ MACRO dnu_celem2_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 4.8 0.22 ;
-        RECT 0.94 0.22 1.1 0.9 ;
+        RECT 0.79 0.22 0.95 0.9 ;
         RECT 3.85 0.22 4.01 0.78 ;
     END
     PORT

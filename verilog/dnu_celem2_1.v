@@ -40,8 +40,8 @@ module dnu_celem2_1 (Y, A, B);
 	// Timing
 
 	specify
-		(A => Y) = (0.234, 0.281);
-		(B => Y) = (0.240, 0.287);
+		(A => Y) = (0.236, 0.272);
+		(B => Y) = (0.241, 0.278);
 	endspecify
 
 endmodule
