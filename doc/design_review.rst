@@ -753,7 +753,11 @@ Repair of the C-element's new 0
 
 Finding 32 left ``dnu_celem2_1`` losing a new 0 at the slow corner. Probes of the extracted netlist
 found where the time goes, and the repair narrows the keeper NMOS instead of doubling the PMOS
-stack, so the cell keeps its width and its input loads.
+stack, so the cell keeps its width and its input loads. The probes bisected the least overlap of
+``A`` and ``B`` that keeps a new value under 300 fF to 5 ps, with the bench's 20 ps ramps. The
+repair then had a reading of the same kind, given the C-element's rows and the change at 9f3b0d1
+(keeper NMOS 0.15/0.60 um), which found 54 to 57 with cases that were run. The fixes of 55 to 57
+are in the same change and had no reading of their own.
 
 .. list-table::
    :header-rows: 1
@@ -770,16 +774,55 @@ stack, so the cell keeps its width and its input loads.
      - Extracted ``dnu_celem2_1`` (8183204), slow corner, 300 fF on ``Y``, ``A`` and ``B`` low for
        300 ps: ``X`` reaches 0.80 V when ``B`` returns, while ``XB`` is still at 0.93 V, because the
        small inverter drives about 0.48 um2 of keeper gate. The keeper NMOS, still on, takes ``X``
-       down to 0.12 V within 700 ps. Probes that bisected the least overlap to 5 ps on that netlist
-       gave 320 ps for a new 0 at the slow corner and 230 ps at the typical one. Widening the small
-       inverter's NMOS to 0.44 um gave 305 ps, a keeper NMOS of 0.30/2.00 um 305 ps (its gate
-       load grows with it), and a second PMOS stack 155 ps at the cost of a wider cell
+       down to 0.12 V within 700 ps. The least overlap for a new 0 was 320 ps at the slow corner
+       and 230 ps at the typical one. Widening the small inverter's NMOS to 0.44 um gave 305 ps, a
+       keeper NMOS of 0.30/2.00 um 305 ps (its gate load grows with it), and a second PMOS stack
+       155 ps at the cost of a wider cell
      - blocks sign-off
-     - Keeper NMOS 0.15/0.60 um, drawn as a neck between two contact pads, which halves both its
-       pull and its gate load. The same probes on the drawn cell give 230 ps (new 0) and 175 ps
-       (new 1) at the slow corner, 155 and 105 ps at the typical one, against 320, 180, 230 and
-       110 ps before. The fault ``keeper_from_y`` keeps its 8-device cell and still fails the
-       new-1 row
-     - Rows ``celem_hold_heavy_load`` and ``celem_hold0_heavy_load`` at both corners;
-       ``tests/test_devices.py`` (pads beside a 0.15 um finger, none at 0.30 um, a pad 5 nm inside
-       Act.c on either side stops the build)
+     - Keeper NMOS 0.15/0.76 um, drawn as a neck between two contact pads, which cuts both its
+       pull and its gate load. On the drawn cell (2da4d2f) the least overlap is 215 ps for a new 0
+       and 175 ps for a new 1 at the slow corner, and 150 and 110 ps at the typical one, against
+       320, 180, 230 and 110 ps before. The fault ``keeper_from_y`` keeps its 8-device cell
+     - Rows ``celem_hold_heavy_load`` and ``celem_hold0_heavy_load`` at both corners; the
+       ``faults`` check (``keeper_from_y`` fails the new-1 row)
+   * - 54
+     - The reading's commit carried the old views and the pending row of the new 0
+     - 9f3b0d1: ``signoff run --only spec`` stops on ``dnu:spec:celem_hold0_heavy_load``, under
+       which nothing fails any more, and the committed Liberty differs from a fresh
+       characterisation (``cell_leakage_power`` 289.1 against 193.6 pW at the typical corner)
+     - blocks sign-off
+     - The next two commits characterised the cell again and took the row off the list
+     - The sign-off's ``rebuilt`` check and its rule on pending rows
+   * - 55
+     - A cold slow die is harder than the slow corner for a new 0
+     - At 9f3b0d1 the least overlap for a new 0 was 227 ps at ss, 1.08 V, 125 C, but 281 ps at
+       25 C and 315 ps at -40 C, and 5 of 30 mismatch samples (``mos_ss_mismatch``) lost it after
+       300 ps at 25 C. The cell before the repair also lost it at -40 C
+     - cosmetic (outside the library's corners)
+     - Keeper NMOS lengthened from 0.60 to 0.76 um, as far as the lower row allows: 285 ps at
+       -40 C, and 0 of 30 samples lost at 25 C and at 125 C. At -40 C 5 of 30 samples still lose
+       the new 0 after 300 ps, which the C-element's section of the guide states. A longer keeper
+       channel (1.00 um gave 265 ps) needs a wider cell
+     - None in CI: the library's corners are typical and ``slow_1p08V_125C``
+   * - 56
+     - The pad tests checked placement arithmetic, not the drawn pads
+     - A copy that draws every pad 100 nm wider on each side (130 nm from the gate) passed every
+       test in ``tests/test_devices.py``, and the kit's deck also passes it, because its Act.c
+       check does not measure a pad against the gate
+     - cosmetic
+     - The test measures both pads and the gate in the drawn Activ and GatPoly
+     - ``tests/test_devices.py`` (the wider-pad copy now fails two cases)
+   * - 57
+     - Placement did not allow for the pads
+     - A narrow finger placed without ``at`` stopped the build with its pad 40 nm from the gate
+     - cosmetic
+     - A column and a gate beside a narrow finger are placed at least a pad and Act.c apart, in
+       rows with and without stubs; a drawn pad inside Act.c still stops the build
+     - ``tests/test_devices.py`` (placed pads exactly Act.c from the gate; a column asked 5 nm
+       closer, and a pad pulled 5 nm closer on either side, stop the build)
+
+The reading also ran, without a failure: the kit's KLayout LVS on the cell (W 0.15 um, L 0.60 um
+for the keeper NMOS, netlists match), the kit's DRC on narrow NMOS and PMOS fingers beside wider
+neighbours in both rows, at both ends of a strip and as two fingers of one device, the least
+overlap at the fast corner and at the skewed sections, 30 mismatch samples at the slow corner, and
+both inputs swapped at once while they disagree, which moved ``X`` by at most 0.118 V.

@@ -73,7 +73,7 @@ Single Event Upset Enhanced Tolerance" (RADECS 2019, Section 2), with a keeper l
 |---|---|---|
 | two series PMOS and two series NMOS | drive `X` | PMOS 0.72/0.13, NMOS 0.42/0.13 |
 | small inverter | `X` to `XB` | PMOS 0.56/0.13, NMOS 0.37/0.13 |
-| weak keeper inverter | `XB` back to `X` | PMOS 0.30/0.59, NMOS 0.15/0.60 |
+| weak keeper inverter | `XB` back to `X` | PMOS 0.30/0.59, NMOS 0.15/0.76 |
 | output inverter, two fingers each | `X` to `Y` | PMOS 1.12/0.13, NMOS 0.74/0.13 |
 
 The held state is static. The keeper's long channels let the stacks overpower it at both corners.
@@ -86,7 +86,9 @@ still held `Y` at the old value. Two rows of `signoff/dnu.toml` (bench `benches/
 check that a new value holds at both corners. With 300 fF on `Y`, `A` and `B` agree for 300 ps and
 then `B` returns, and 10 ns later `Y` must still hold the new value: a 1 in `celem_hold_heavy_load`
 and a 0 in `celem_hold0_heavy_load`. A shorter agreement of the inputs may be lost, so hold `A` and
-`B` equal for at least 300 ps. The fault patch `tests/cases/faults/celem_keeper_from_y.patch`
+`B` equal for at least 300 ps. Note that a cold slow die is harder than the library's slow corner
+for a new 0, and at ss, 1.08 V and -40 C some mismatch samples lose it after 300 ps (design review,
+finding 55). The fault patch `tests/cases/faults/celem_keeper_from_y.patch`
 restores the keeper fed from `Y`, and the sign-off's `faults` check requires `celem_hold_heavy_load`
 to fail on it. The keeper still slows the output when it switches, and the section Results gives
 the delays.
@@ -227,17 +229,17 @@ Corner `slow_1p08V_125C`:
 (1) The kit has no tap cell, because its cells carry their own ties. (2) The kit has no C-element.
 <!-- results end -->
 
-The keeper NMOS of `dnu_celem2_1` was narrowed from 0.30/1.00 um to 0.15/0.60 um, so that a new 0
+The keeper NMOS of `dnu_celem2_1` was narrowed from 0.30/1.00 um to 0.15/0.76 um, so that a new 0
 holds at the slow corner. The area stayed the same, and the A to Y arc changed as follows, at the
 same slew and load as the tables above. The figures before come from `lib/` on 8183204, and those
-after from `make lib verilog CHAR_WORKERS=3` on 9f3b0d1.
+after from `make gds lef lib verilog CHAR_WORKERS=6` on 2da4d2f.
 
 | Corner | Area (um2) | Delay rise / fall (ps) | Transition rise / fall (ps) | Energy (fJ) | Leakage (pW) |
 |---|---|---|---|---|---|
 | `typ_1p20V_25C`, before | 36.29 | 238.1 / 339.1 | 124.4 / 129.5 | 37.62 | 289.1 |
-| `typ_1p20V_25C`, after | 36.29 | 234.2 / 281.4 | 117.2 / 113.0 | 29.46 | 193.6 |
+| `typ_1p20V_25C`, after | 36.29 | 235.5 / 272.1 | 118.9 / 114.0 | 29.10 | 210.4 |
 | `slow_1p08V_125C`, before | 36.29 | 372.5 / 492.3 | 197.3 / 205.3 | 28.44 | 1079.9 |
-| `slow_1p08V_125C`, after | 36.29 | 365.8 / 420.7 | 184.8 / 182.7 | 22.86 | 789.9 |
+| `slow_1p08V_125C`, after | 36.29 | 368.0 / 409.2 | 187.7 / 184.1 | 22.68 | 806.0 |
 
 ## Pending list
 
