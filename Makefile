@@ -16,7 +16,7 @@ WORKERS ?= 2
 # characterisation: corners, and ngspice runs at once
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 LIBS := $(CORNERS:%=build/lib/dnu_%.lib)
-CHAR := $(wildcard dnu/char/*.py) dnu/seu/spice.py
+CHAR := $(wildcard dnu/char/*.py) dnu/spice.py dnu/nodes.py
 CHAR_WORKERS ?= 2
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
 
@@ -106,7 +106,7 @@ margin: build/pylib/.installed
 
 # drain spacing of the latch's node pairs, nets named by the kit's LVS deck
 spacing: build/gds/dnu_dlhq_1.gds | build/pylib/.installed
-	$(PYTHON) -m dnu.seu.spacing
+	$(PYTHON) -m dnu.layout.spacing
 
 # write margin and write time of the latch's schematic, both library corners
 write: build/pylib/.installed

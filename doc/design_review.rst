@@ -285,7 +285,7 @@ of findings 19 to 22 came after it and have had no reading of their own.
      - cosmetic
      - None in the cells. A project bench that simulates a schematic rewrites its ``M`` lines as the
        sign-off does
-     - The strike runs on the latch's schematic (``dnu.seu.spice.schematic``, ``tests/test_strike.py``)
+     - The strike runs on the latch's schematic (``dnu.spice.schematic``, ``tests/test_strike.py``)
 
 The same reading found that library pins were reached with a sideways Metal2 jog inside the cell
 more often than kit pins (47 to 52 % against 35 to 41 %), with every pin reached. That is not

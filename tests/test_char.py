@@ -5,10 +5,10 @@ import math
 
 import pytest
 
+from dnu import spice
 from dnu.char import cells, liberty, measure, search
 from dnu.char.deck import DeckError, read_netlist
 from dnu.char.measure import LOADS_PF, SLEWS_NS, Edge, MeasureError, edge_result
-from dnu.seu import spice
 
 VDD = 1.2
 TYPICAL = spice.CORNERS["typ_1p20V_25C"]

@@ -4,9 +4,9 @@ import os
 
 import pytest
 
+from dnu import spice
 from dnu.char import cells, search
 from dnu.char.deck import read_netlist
-from dnu.seu import spice
 
 TYPICAL = spice.CORNERS["typ_1p20V_25C"]
 CASES = os.path.join(os.path.dirname(__file__), "cases", "review")

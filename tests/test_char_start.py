@@ -5,11 +5,11 @@ from dataclasses import replace
 
 import pytest
 
+from dnu import spice
 from dnu.char import cells, libread, measure
 from dnu.char.deck import (PREP_RAMP_NS, Copy, DeckError, Step, assemble, inner_nodes, instance, nodesets,
                            read_netlist, waves)
 from dnu.char.measure import MeasureError
-from dnu.seu import spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LATCH_NETLIST = os.path.join(ROOT, "build", "extracted", "dnu_dlhq_1.spice")

@@ -5,8 +5,8 @@ import re
 
 import pytest
 
+from dnu import spice
 from dnu.char import hold
-from dnu.seu import spice
 
 VDD = 1.32
 

@@ -9,7 +9,7 @@ import pytest
 from dnu.char import libread, measure, results
 from dnu.char.cells import KIT_LATCH, LATCH
 from dnu.char.deck import DeckError, read_netlist
-from dnu.seu.spice import CORNERS
+from dnu.spice import CORNERS
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NETLIST = os.path.join(ROOT, "build", "extracted", "sg13g2_dlhq_1.spice")

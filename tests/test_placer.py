@@ -6,8 +6,7 @@ import pytest
 
 from dnu.layout import placer
 from dnu.layout.placer import PlacerError, better, pair_distance, read_weights
-from dnu.seu.campaign import BINDING_PAIRS
-from dnu.seu.strike import STORED_ONE
+from dnu.nodes import BINDING_PAIRS, STORED_ONE
 
 MARGIN = "doc/margin_pairs.csv"
 

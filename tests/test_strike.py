@@ -4,17 +4,17 @@ import os
 
 import pytest
 
-from dnu.seu.campaign import (BINDING_PAIRS, all_pairs, binding, campaign, clock_pair, clock_strikes, input_strikes,
-                              key, strikes)
+from dnu.nodes import BINDING_PAIRS, CLOCKS, NODES, all_pairs, key, levels
+from dnu.seu.campaign import binding, campaign, clock_pair, clock_strikes, input_strikes, strikes
 from dnu.seu.margin import worse_stored
 from dnu.seu.qcrit import bisect, least_failing
 from dnu.seu.sizes import FINGER_CAP, FINGER_LEAST, STARTING, devices, fold, group_of, resize, total_width
 from dnu.seu import sizing
 from dnu.seu.sizing import score
 from dnu.seu.write import Outcome
-from dnu.seu.spice import SpiceError, run, schematic
-from dnu.seu.strike import (CLOCKS, NODES, RAIL_SHARE, Pulse, Result, Run, breakpoints, deck, judge, levels,
-                             node_value, source, strike, transient)
+from dnu.seu.strike import (RAIL_SHARE, Pulse, Result, Run, breakpoints, deck, judge, node_value, source, strike,
+                             transient)
+from dnu.spice import SpiceError, run, schematic
 
 PULSE = Pulse(45, 5, 50)
 VDD = 1.2

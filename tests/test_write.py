@@ -4,7 +4,8 @@ import re
 
 import pytest
 
-from dnu.seu import spice, write
+from dnu import spice
+from dnu.seu import write
 
 VDD = 1.20
 

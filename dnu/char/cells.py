@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass, field, replace
 from typing import Dict, List, Optional, Tuple
 
-from dnu.seu import strike
+from dnu import nodes
 
 # a story: input levels step by step; the last step is the measured edge
 Story = List[Dict[str, int]]
@@ -208,7 +208,7 @@ CGCELEM = Cell(
 
 def stored(value):
     """Levels of the latch's storage nodes while it holds a value, its output aside."""
-    return {node: level for node, level in strike.levels(value).items() if node != "Q"}
+    return {node: level for node, level in nodes.levels(value).items() if node != "Q"}
 
 
 LATCH = Cell(

@@ -2,9 +2,9 @@
 
 from dataclasses import dataclass
 
+from dnu import spice
 from dnu.char.deck import (PREP_RAMP_NS, SLEW_SHARE, Copy, Step, assemble, inner_nodes, nodes, nodesets,
                            opening, read_netlist, waves)
-from dnu.seu import spice
 
 # the kit's index values
 SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)

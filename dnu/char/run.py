@@ -9,11 +9,11 @@ import sys
 import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 
+from dnu import spice
 from dnu.char import liberty, measure, search
 from dnu.char.cells import CELLS
 from dnu.char.deck import read_netlist
 from dnu.char.measure import CONSTRAINT_SLEWS_NS, SLEWS_NS
-from dnu.seu import spice
 
 LIBRARY = "dnu"
 

@@ -8,11 +8,12 @@ import math
 import random
 import sys
 
+from . import spacing
 from .build import load_recipe
 from .devices import Diff
 from .frame import CELL_HEIGHT, LayoutError
 from .rules import Rules
-from dnu.seu import spacing
+from dnu.nodes import BINDING_PAIRS, STORED_ONE, report_name
 
 MARGIN_FILE = "doc/margin_pairs.csv"
 CAP_FC = 200.0
@@ -29,10 +30,6 @@ MIRROR = {"N1": "N2", "N2": "N1", "N3": "N5", "N5": "N3", "N4": "N6", "N6": "N4"
 
 class PlacerError(Exception):
     pass
-
-
-def report_name(node):
-    return "Q" if node == "nq" else node
 
 
 # pair weights from the least failing charges
@@ -279,9 +276,6 @@ def main(argv):
     parser.add_argument("--margin", default=MARGIN_FILE)
     parser.add_argument("--out")
     args = parser.parse_args(argv[1:])
-
-    from dnu.seu.campaign import BINDING_PAIRS
-    from dnu.seu.strike import STORED_ONE
 
     recipe = load_recipe(args.recipe)
     schematic = f"cells/{recipe.NAME}.spice"

@@ -6,32 +6,9 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from dnu.seu.spice import CORNERS, SpiceError
-from dnu.seu.strike import CLOCKS, INPUT, NODES, Run, strike
-
-# pairs of the paper's four cases, with N2 N7 beside its mirror N1 Q
-BINDING_PAIRS = (
-    ("N1", "N2"),
-    ("N1", "nq"), ("N1", "N4"), ("N1", "N6"), ("N1", "N7"), ("N1", "N8"), ("N1", "N9"),
-    ("N2", "N4"), ("N2", "N6"), ("N2", "nq"), ("N2", "N8"), ("N2", "N9"), ("N2", "N7"),
-    ("N4", "N7"), ("N4", "nq"), ("N4", "N6"), ("N6", "N7"), ("N6", "nq"), ("N7", "N8"),
-    ("N7", "N9"), ("nq", "N8"), ("nq", "N9"),
-    ("N4", "N8"), ("N4", "N9"), ("N6", "N8"), ("N6", "N9"), ("N7", "nq"),
-)
-
-
-def report_name(node):
-    """Plan's name of a node: nq is the paper's Q, and the output pin is Q_pin."""
-    return {"nq": "Q", "Q": "Q_pin"}.get(node, node)
-
-
-def key(nodes):
-    """Order-free key of a strike's nodes."""
-    return tuple(sorted(nodes, key=lambda node: NODES.index(node) if node in NODES else len(NODES)))
-
-
-def all_pairs():
-    return [key(pair) for pair in itertools.combinations(NODES, 2)]
+from dnu.nodes import BINDING_PAIRS, CLOCKS, INPUT, NODES, all_pairs, key, report_name
+from dnu.seu.strike import Run, strike
+from dnu.spice import CORNERS, SpiceError
 
 
 def binding(nodes):

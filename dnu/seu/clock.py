@@ -5,10 +5,10 @@ import os
 import sys
 import time
 
-from dnu.seu.campaign import campaign, clock_pair, clock_strikes, input_strikes, label, misses, report_name, runs
+from dnu.nodes import CLOCKS, report_name
+from dnu.seu.campaign import campaign, clock_pair, clock_strikes, input_strikes, label, misses, runs
 from dnu.seu.sizing import SCHEMATIC, TEST_PULSE, write_csv
-from dnu.seu.spice import SpiceError, schematic
-from dnu.seu.strike import CLOCKS
+from dnu.spice import SpiceError, schematic
 
 GENERATOR = "python -m dnu.seu.clock"
 

@@ -6,11 +6,12 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from dnu.seu.campaign import BINDING_PAIRS, label
+from dnu.nodes import BINDING_PAIRS
+from dnu.seu.campaign import label
 from dnu.seu.qcrit import least_failing
 from dnu.seu.sizing import SCHEMATIC, write_csv
-from dnu.seu.spice import CORNERS, SpiceError, schematic
 from dnu.seu.strike import Pulse, Run, strike
+from dnu.spice import CORNERS, SpiceError, schematic
 
 GENERATOR = "python -m dnu.seu.margin"
 

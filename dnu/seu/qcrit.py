@@ -1,6 +1,6 @@
 """Critical charge by bisection"""
 
-from dnu.seu.spice import SpiceError
+from dnu.spice import SpiceError
 
 
 def bisect(crosses, low, high, steps, resolution):

@@ -4,7 +4,7 @@ import math
 import os
 import re
 
-from dnu.seu.spice import SpiceError
+from dnu.spice import SpiceError
 
 # widest finger in nm, set by the guard rings of a 3.78 um row
 FINGER_CAP = {"nmos": 440, "pmos": 720}

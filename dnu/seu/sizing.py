@@ -6,11 +6,12 @@ import os
 import sys
 import time
 
+from dnu.nodes import CLOCKS, report_name
 from dnu.seu import write as write_bench
-from dnu.seu.campaign import binding, campaign, clock_strikes, label, misses, report_name, runs, strikes
+from dnu.seu.campaign import binding, campaign, clock_strikes, label, misses, runs, strikes
 from dnu.seu.sizes import STARTING, fold, total_width, write
-from dnu.seu.spice import SpiceError, schematic
-from dnu.seu.strike import CLOCKS, Pulse
+from dnu.seu.strike import Pulse
+from dnu.spice import SpiceError, schematic
 
 SCHEMATIC = "cells/dnu_dlhq_1.spice"
 

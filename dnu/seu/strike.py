@@ -3,18 +3,11 @@
 import os
 from dataclasses import dataclass
 
-from dnu.seu.spice import CORNERS, SpiceError, model_lines, run
+from dnu.nodes import CELL, CLOCKS, INPUT, NODES, levels
+from dnu.spice import CORNERS, SpiceError, model_lines, run
 
-CELL = "dnu_dlhq_1"
-
-# nodes judged after a strike, as the cell names them
-NODES = ("N1", "N2", "N3", "N4", "N5", "N6", "N7", "N8", "N9", "nq")
+# nodes judged after a strike
 JUDGED = NODES + ("Q",)
-CLOCKS = ("clkb_1", "clkb_7", "clkb_2", "clkb_q")
-INPUT = "dn"
-
-# value of every stored node while the pin Q holds 1
-STORED_ONE = {"N1": 0, "N2": 0, "N3": 1, "N4": 1, "N5": 1, "N6": 1, "N7": 0, "N8": 1, "N9": 1, "nq": 0, "Q": 1}
 
 # share of the supply a node may sit off its rail and still count as recovered
 RAIL_SHARE = 0.10
@@ -64,13 +57,6 @@ class Result:
     @property
     def recovered(self):
         return not self.off
-
-
-def levels(stored):
-    """Logic value of every judged node while the pin Q holds stored."""
-    if stored not in (0, 1):
-        raise SpiceError(f"stored value {stored!r} is neither 0 nor 1")
-    return {node: value if stored else 1 - value for node, value in STORED_ONE.items()}
 
 
 def node_value(stored, node, data_equal=False):

@@ -8,8 +8,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
-from dnu.seu import spice
-from dnu.seu.strike import STORED_ONE
+from dnu import spice
+from dnu.nodes import STORED_ONE
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 SCHEMATIC = os.path.join(ROOT, "cells", "dnu_dlhq_1.spice")

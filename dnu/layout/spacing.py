@@ -10,10 +10,9 @@ import time
 
 import klayout.db as db
 
-from dnu.seu.campaign import BINDING_PAIRS, all_pairs, key, report_name
-from dnu.seu.strike import CELL, INPUT, STORED_ONE
+from dnu.nodes import BINDING_PAIRS, CELL, INPUT, STORED_ONE, all_pairs, key, report_name
 
-GENERATOR = "python -m dnu.seu.spacing"
+GENERATOR = "python -m dnu.layout.spacing"
 DECK = "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
 GDS = f"build/gds/{CELL}.gds"
 SCHEMATIC = f"cells/{CELL}.spice"
