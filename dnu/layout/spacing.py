@@ -10,6 +10,7 @@ import time
 
 import klayout.db as db
 
+from dnu import cli
 from dnu.nodes import BINDING_PAIRS, CELL, INPUT, STORED_ONE, all_pairs, key, report_name
 
 GENERATOR = "python -m dnu.layout.spacing"
@@ -326,7 +327,6 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     arguments = parser.parse_args(argv)
     command = " ".join([GENERATOR] + argv)
-    started = time.time()
 
     # check the report's markers before the deck runs
     split_report(arguments.report)
@@ -349,13 +349,9 @@ def main(argv=None):
     for a, b in WATCHED:
         row = next(row for row in table if key((row["a"], row["b"])) == key((a, b)))
         print(f"{report_name(a)} {report_name(b)}: {row['measure']:.3f} um")
-    print(f"wrote {arguments.csv} and the table in {arguments.report}, {time.time() - started:.0f} s")
+    print(f"wrote {arguments.csv} and the table in {arguments.report}")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except SpacingError as error:
-        print(f"spacing failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(cli.run(main, "spacing", SpacingError))

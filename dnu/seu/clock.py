@@ -1,10 +1,9 @@
 """Strikes on the inverted clocks and on dn"""
 
-import argparse
 import os
 import sys
-import time
 
+from dnu import cli
 from dnu.nodes import CLOCKS, report_name
 from dnu.seu.campaign import campaign, clock_pair, clock_strikes, input_strikes, label, misses, runs
 from dnu.seu.sizing import SCHEMATIC, TEST_PULSE, write_csv
@@ -25,12 +24,8 @@ def rows(results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=GENERATOR, description="Strikes on the inverted clocks and on dn of dnu_dlhq_1")
-    parser.add_argument("--workers", type=int, default=5, help="ngspice runs at once")
-    parser.add_argument("--root", default="build/seu/clock", help="folder of the run folders")
-    parser.add_argument("--doc", default="doc", help="folder of the result table")
+    parser = cli.study_parser(GENERATOR, "Strikes on the inverted clocks and on dn of dnu_dlhq_1", "clock")
     arguments = parser.parse_args(argv)
-    started = time.time()
 
     # strike the clocks, with D opposite to the stored value, and dn, with D equal
     # to it, which is the state in which a strike on dn moves it past a rail
@@ -53,13 +48,8 @@ def main(argv=None):
             failed = sum(1 for result in pairs if not result.recovered)
             print(f"pairs of clocks: {failed} of {len(pairs)} runs did not recover")
         print(f"{study}: {len(missed)} of {len(results)} runs did not recover")
-    print(f"clock and dn study took {time.time() - started:.0f} s")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except SpiceError as error:
-        print(f"clock study failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(cli.run(main, "clock and dn study", SpiceError))

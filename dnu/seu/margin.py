@@ -1,11 +1,10 @@
 """Least failing charge of the binding pairs"""
 
-import argparse
 import os
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 
+from dnu import cli
 from dnu.nodes import BINDING_PAIRS
 from dnu.seu.campaign import label
 from dnu.seu.qcrit import least_failing
@@ -47,12 +46,9 @@ def search(netlist, root, corner, stored, nodes):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=GENERATOR, description="Least equal charge that breaks each binding pair")
-    parser.add_argument("--workers", type=int, default=5, help="searches at once, one ngspice run each")
-    parser.add_argument("--root", default="build/seu/margin", help="folder of the run folders")
-    parser.add_argument("--doc", default="doc", help="folder of the result table")
+    parser = cli.study_parser(GENERATOR, "Least equal charge that breaks each binding pair", "margin",
+                              workers_help="searches at once, one ngspice run each")
     arguments = parser.parse_args(argv)
-    started = time.time()
 
     # search every binding pair at both corners and stored values
     netlist = schematic(SCHEMATIC)
@@ -70,14 +66,11 @@ def main(argv=None):
         rows.append({"corner": corner, "pair": label(nodes), "stored_0_fc": text(pair[0]),
                      "stored_1_fc": text(pair[1]), "least_fc": text(least), "worse_stored": stored})
         print(f"{label(nodes)} at {corner}: {text(least)} fC, worse stored value {stored}", flush=True)
-    write_csv(os.path.join(arguments.doc, "margin_pairs.csv"), rows, f"{GENERATOR} --workers {arguments.workers}")
-    print(f"{len(cases)} searches took {time.time() - started:.0f} s")
+    path = os.path.join(arguments.doc, "margin_pairs.csv")
+    write_csv(path, rows, f"{GENERATOR} --workers {arguments.workers}")
+    print(f"wrote {len(cases)} searches into {path}")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except SpiceError as error:
-        print(f"margin search failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(cli.run(main, "margin search", SpiceError))

@@ -1,11 +1,10 @@
 """Sizing run of the latch on its schematic"""
 
-import argparse
 import csv
 import os
 import sys
-import time
 
+from dnu import cli
 from dnu.nodes import CLOCKS, report_name
 from dnu.seu import write as write_bench
 from dnu.seu.campaign import binding, campaign, clock_strikes, label, misses, runs, strikes
@@ -205,12 +204,8 @@ def result_rows(results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=GENERATOR, description="Sizing run of dnu_dlhq_1 on its schematic")
-    parser.add_argument("--workers", type=int, default=5, help="ngspice runs at once")
-    parser.add_argument("--root", default="build/seu/sizing", help="folder of the run folders")
-    parser.add_argument("--doc", default="doc", help="folder of the result tables")
+    parser = cli.study_parser(GENERATOR, "Sizing run of dnu_dlhq_1 on its schematic", "sizing")
     arguments = parser.parse_args(argv)
-    started = time.time()
     command = f"{GENERATOR} --workers {arguments.workers}"
 
     # search the size groups at 45 fC
@@ -231,13 +226,9 @@ def main(argv=None):
     # write the chosen sizes into the schematic
     with open(SCHEMATIC, "w") as handle:
         handle.write(text)
-    print(f"wrote the sizes of try {number} into {SCHEMATIC}; sizing run took {time.time() - started:.0f} s")
+    print(f"wrote the sizes of try {number} into {SCHEMATIC}")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except SpiceError as error:
-        print(f"sizing run failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(cli.run(main, "sizing run", SpiceError))
