@@ -2,10 +2,10 @@
 
 PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 export PYTHONPATH := $(CURDIR):$(CURDIR)/build/pylib
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 
 CELLS := dnu_tap dnu_inv_1 dnu_celem2_1 dnu_cgcelem2_1 dnu_dlhq_1
-LAYOUT := $(wildcard dnu/layout/*.py)
+LAYOUT := $(filter-out dnu/layout/spacing.py,$(wildcard dnu/layout/*.py))
 GDS := $(CELLS:%=build/gds/%.gds)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/dnu_site.lef
