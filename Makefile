@@ -2,10 +2,10 @@
 
 PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 export PYTHONPATH := $(CURDIR):$(CURDIR)/build/pylib
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 
 CELLS := dnu_tap dnu_inv_1 dnu_celem2_1 dnu_cgcelem2_1 dnu_dlhq_1
-LAYOUT := $(wildcard dnu/layout/*.py)
+LAYOUT := $(filter-out dnu/layout/spacing.py,$(wildcard dnu/layout/*.py))
 GDS := $(CELLS:%=build/gds/%.gds)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/dnu_site.lef
@@ -16,7 +16,7 @@ WORKERS ?= 2
 # characterisation: corners, and ngspice runs at once
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 LIBS := $(CORNERS:%=build/lib/dnu_%.lib)
-CHAR := $(wildcard dnu/char/*.py) dnu/seu/spice.py
+CHAR := $(wildcard dnu/char/*.py) dnu/spice.py dnu/nodes.py
 CHAR_WORKERS ?= 2
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
 
@@ -106,7 +106,7 @@ margin: build/pylib/.installed
 
 # drain spacing of the latch's node pairs, nets named by the kit's LVS deck
 spacing: build/gds/dnu_dlhq_1.gds | build/pylib/.installed
-	$(PYTHON) -m dnu.seu.spacing
+	$(PYTHON) -m dnu.layout.spacing
 
 # write margin and write time of the latch's schematic, both library corners
 write: build/pylib/.installed
