@@ -26,7 +26,7 @@ Only a run of `signoff run signoff/dnu.toml` whose last line reads `SIGNOFF PASS
 | Python 3.9 or newer (`$PYTHON_EXE` if set) | layout generation, LEF writer, tests |
 | `klayout` and `pytest` Python packages | `make` installs them into `build/pylib` where the Python lacks them |
 | `signoff` | the project's sign-off, which runs KLayout DRC, Magic and Netgen LVS, extraction and ngspice |
-| `ngspice` with the kit's OSDI models | characterisation and the benches of `dnu.seu` and `dnu.char` |
+| `ngspice` with the kit's OSDI models | characterisation and the benches of `dnu.seu` and `dnu.char`, each run through `dnu/spice.py` with one thread |
 
 `make views` copies the built LEF abstracts, Liberty files and Verilog views into `lef/`, `lib/` and
 `verilog/`, where they are committed. Run it after a layout or characterisation change, because the

@@ -68,6 +68,7 @@ PCell:
 | `placer` | the latch's column order, chosen by a seeded search |
 | `maze` | the latch's wiring on Metal1, Metal2 and Metal3 |
 | `lef` | the LEF abstract, read back from the GDS |
+| `spacing` | measures the drain spacing of the latch's node pairs, from the kit's LVS of the GDS (`make spacing`) |
 
 The devices and their nets come from the schematic, never from the layout. A recipe stops with a
 message when a finger is wider than a guard-ringed 3.78 um row allows, which is 0.44 um for NMOS and
