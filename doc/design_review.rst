@@ -354,8 +354,8 @@ corner named.
      - For pairs of opposite value the spacing is the least distance from the n+ drains of each net
        to the p+ drains of the other; pairs of equal value keep n+ to n+ and p+ to p+. The placer
        weighs the same distance
-     - Not built yet: the latch layout, its placer and the spacing report (pending
-       ``plan:seu:spacing``)
+     - ``make spacing`` and ``tests/test_spacing.py``; the placer weighs the pairs
+       (``tests/test_placer.py``)
 
 Changes while sizing the latch and drawing the clock-gated C-element
 --------------------------------------------------------------------
@@ -432,8 +432,7 @@ router on ``dnu_cgcelem2_1`` or a Verilog simulation.
      - A second row, ``celem_hold0_heavy_load``, runs the held-0 copy. Two parallel stacks of
        0.72 um PMOS held a new 0 after 160 ps on the schematic, but that lower row can't be wired
        with the present column scheme and is not drawn
-     - Row ``celem_hold0_heavy_load`` (fails at the slow corner; pending
-       ``dnu:spec:celem_hold0_heavy_load``)
+     - Row ``celem_hold0_heavy_load``, met at both corners since the repair of finding 53
    * - 33
      - A strike on ``dn`` is not in the study
      - Hold, D equal to the stored value (the normal state), slow corner: a strike on ``dn`` drives it
@@ -445,7 +444,7 @@ router on ``dnu_cgcelem2_1`` or a Verilog simulation.
        each clock (60 of 60 runs recover at 45 fC on the chosen sizes), and ``dn`` with N4 and N6
        joins the spacing pairs
      - ``make clock-strikes`` (``doc/input_strikes_45fc.csv``), ``tests/test_strike.py``; the
-       spacing is pending (``plan:seu:spacing``)
+       spacing of ``dn`` with N4 and N6 in ``make spacing`` (``doc/spacing.csv``)
    * - 34
      - The README placed the clock-gated C-element's Metal2 0.48 um from the nearest pin
      - The ``CLK`` pin's Metal1 includes a short leg above the Metal2 wire, in the wire's own column
@@ -513,7 +512,7 @@ fast corner or any extracted netlist, and it measured nothing of the kit's GDS.
      - None: the row stays as defined, because a C-element must keep a new value after the overlap
        that the case names, whatever its load, and the cell fails it. The keeper fault planted for
        finding 25 is caught by the held-1 row
-     - Row ``celem_hold0_heavy_load`` (pending)
+     - Row ``celem_hold0_heavy_load``, met at both corners since the repair of finding 53
 
 The fourth sizing run and the margin of finding 37 came after that reading and have had no reading
 of their own.
