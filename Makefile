@@ -20,7 +20,7 @@ CHAR := $(wildcard dnu/char/*.py) dnu/spice.py dnu/nodes.py
 CHAR_WORKERS ?= 2
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all gds lef lib verilog views test pytest signoff write hold clean sizing clock-strikes margin place spacing
+.PHONY: all gds lef lib verilog views test pytest signoff write hold clean sizing clock-strikes margin place spacing hardening
 
 all: gds lef lib verilog
 
@@ -91,8 +91,17 @@ $(KIT_LATCH_NETLIST):
 pytest: all build/pylib/.installed build/extracted/dnu_cgcelem2_1.spice $(KIT_LATCH_NETLIST)
 	$(PYTHON) -m pytest -v -s tests
 
-signoff: all
+signoff: all $(KIT_LATCH_NETLIST)
 	signoff run signoff/dnu.toml
+
+# hardening bench on the extracted latch at both corners, as the sign-off runs it, and the
+# strikes at 100 fC; the report writes their tables into the hardening document
+hardening: build/extracted/dnu_dlhq_1.spice $(KIT_LATCH_NETLIST) | build/pylib/.installed
+	for corner in $(CORNERS); do \
+		$(PYTHON) -m dnu.seu.bench --corner $$corner --workers $(WORKERS) || exit 1; \
+		$(PYTHON) -m dnu.seu.bench --corner $$corner --workers $(WORKERS) --charge 100 || exit 1; \
+	done
+	$(PYTHON) -m dnu.seu.report
 
 # strike runs on the latch's schematic, outside make test
 sizing: build/pylib/.installed
@@ -117,4 +126,4 @@ hold: build/extracted/dnu_cgcelem2_1.spice | build/pylib/.installed
 	$(PYTHON) -m dnu.char.hold
 
 clean:
-	rm -rf build/gds build/lef build/lib build/char build/verilog build/signoff build/extracted build/spacing
+	rm -rf build/gds build/lef build/lib build/char build/verilog build/signoff build/extracted build/spacing build/seu

@@ -36,9 +36,16 @@ def pair_name(nodes):
     return "_".join(report_name(node) for node in key(nodes))
 
 
-def fixed_strikes(typical):
-    """Single and double strikes at the test pulse, and at the typical corner also at the paper's."""
-    pulses = (TEST, PAPER) if typical else (TEST,)
+def fixed_strikes(typical, charge=None):
+    """Single and double strikes at the test pulse, and at the typical corner also at the paper's.
+
+    With a charge, only the test pulse's shape at that charge, for a study
+    outside the sign-off.
+    """
+    if charge is not None:
+        pulses = (Pulse(charge, TEST.rise_ps, TEST.fall_ps),)
+    else:
+        pulses = (TEST, PAPER) if typical else (TEST,)
     return [Strike(stored, nodes, pulse) for pulse in pulses
             for nodes in [(node,) for node in NODES] + all_pairs() for stored in (0, 1)]
 
@@ -78,9 +85,10 @@ class Bench:
     """Every strike of one corner, run in rounds: the fixed strikes and the searches' first
     runs together, then one step of every open search a round."""
 
-    def __init__(self, netlists, header, vdd, root, workers, typical, progress=sys.stderr):
+    def __init__(self, netlists, header, vdd, root, workers, typical, charge=None, progress=sys.stderr):
         self.netlists, self.header, self.vdd = netlists, header, vdd
         self.root, self.workers, self.typical, self.progress = root, workers, typical, progress
+        self.charge = charge
         self.outcomes = []
         self.kinds = {}
 
@@ -95,8 +103,8 @@ class Bench:
 
     def run(self):
         started = time.time()
-        fixed = fixed_strikes(self.typical)
-        open_searches = searches(self.typical, KIT_LATCH.cell in self.netlists)
+        fixed = fixed_strikes(self.typical, self.charge)
+        open_searches = [] if self.charge is not None else searches(self.typical, KIT_LATCH.cell in self.netlists)
         self.searches = list(open_searches)
         round_number = 0
         while True:
@@ -108,6 +116,8 @@ class Bench:
             for latch in (DNU_LATCH, KIT_LATCH):
                 pairs = asked.get(latch.cell, [])
                 extra = fixed if first and latch is DNU_LATCH else []
+                if set(extra) & {strike for _, strike in pairs}:
+                    raise SpiceError("a search asked for a strike that the fixed runs make already")
                 wanted = list(dict.fromkeys(extra + [strike for _, strike in pairs]))
                 kinds = {strike: ("paper" if strike.pulse == PAPER else
                                   "snu" if len(strike.nodes) == 1 else "dnu") for strike in extra}
@@ -133,11 +143,15 @@ class Bench:
                 name = outcome.strike.nodes
                 misses.setdefault((kind, key(name)), 0)
                 misses[(kind, key(name))] += 0 if outcome.recovered else 1
-        lines = [("q_test_fc", TEST.charge_fc), ("tau_rise_ps", TEST.rise_ps), ("tau_fall_ps", TEST.fall_ps)]
+        charge = TEST.charge_fc if self.charge is None else self.charge
+        lines = [("q_test_fc", charge), ("tau_rise_ps", TEST.rise_ps), ("tau_fall_ps", TEST.fall_ps)]
         for node in NODES:
             lines.append((f"snu_{report_name(node)}", misses[("snu", (node,))]))
         for pair in all_pairs():
             lines.append((f"dnu_{pair_name(pair)}", misses[("dnu", pair)]))
+        if self.charge is not None:
+            lines.append(("runs", len(self.outcomes)))
+            return lines
         least = {}
         for search in self.searches:
             least.setdefault((search.kind, search.nodes), {})[search.stored] = search.bracket.result()
@@ -213,6 +227,8 @@ def settings(argv):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--kit-netlist", default=KIT_NETLIST)
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--charge", type=float,
+                        help="strike every node and pair at this charge only, with no searches (a study)")
     arguments = parser.parse_args(argv)
     if not arguments.corner:
         parser.error("no corner: give --corner or run under signoff")
@@ -233,7 +249,8 @@ def main(argv=None):
             raise SpiceError(f"unknown corner {arguments.corner}; known: {', '.join(CORNERS)}")
         corner = CORNERS[arguments.corner]
         header, vdd, typical = model_lines(corner), corner.vdd, corner.process == "tt"
-    root = os.path.abspath(arguments.dir or os.path.join("build", "seu", "bench", arguments.corner))
+    study = "bench" if arguments.charge is None else f"strikes_{arguments.charge:g}fc"
+    root = os.path.abspath(arguments.dir or os.path.join("build", "seu", study, arguments.corner))
     os.makedirs(root, exist_ok=True)
 
     # netlists of the latch and of the kit's latch
@@ -242,10 +259,11 @@ def main(argv=None):
     print(f"strike runs of {DNU_LATCH.cell} at {arguments.corner} on {arguments.netlist}, "
           f"{arguments.workers} workers", file=sys.stderr, flush=True)
 
-    bench = Bench(netlists, header, vdd, root, arguments.workers, typical)
+    bench = Bench(netlists, header, vdd, root, arguments.workers, typical, arguments.charge)
     bench.run()
     bench.write_runs(os.path.join(root, "seu_runs.csv"))
-    bench.write_searches(os.path.join(root, "seu_searches.csv"))
+    if arguments.charge is None:
+        bench.write_searches(os.path.join(root, "seu_searches.csv"))
     for name, value in bench.figures():
         print(f"{name} = {value:g}")
     return 0
