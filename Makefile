@@ -94,12 +94,16 @@ pytest: all build/pylib/.installed build/extracted/dnu_cgcelem2_1.spice $(KIT_LA
 signoff: all $(KIT_LATCH_NETLIST)
 	signoff run signoff/dnu.toml
 
-# hardening bench on the extracted latch at both corners, as the sign-off runs it, and the
-# strikes at 100 fC; the report writes their tables into the hardening document
+# hardening bench on the extracted latch at both corners, as the sign-off runs it, then
+# strikes at 100 fC and late judging at 45 and 100 fC; the report writes the bench's
+# tables into the hardening document
 hardening: build/extracted/dnu_dlhq_1.spice $(KIT_LATCH_NETLIST) | build/pylib/.installed
 	for corner in $(CORNERS); do \
 		$(PYTHON) -m dnu.seu.bench --corner $$corner --workers $(WORKERS) || exit 1; \
 		$(PYTHON) -m dnu.seu.bench --corner $$corner --workers $(WORKERS) --charge 100 || exit 1; \
+		for charge in 45 100; do \
+			$(PYTHON) -m dnu.seu.bench --corner $$corner --workers $(WORKERS) --charge $$charge --judge-after 3 || exit 1; \
+		done; \
 	done
 	$(PYTHON) -m dnu.seu.report
 

@@ -99,7 +99,7 @@ def judge(after, expected, vdd):
     return tuple(off)
 
 
-def deck(latch, netlist, header, vdd, strikes):
+def deck(latch, netlist, header, vdd, strikes, judge_after_ns=JUDGE_AFTER_NS):
     """One ngspice run of several strikes that share a stored value and a pulse shape.
 
     Every node struck in any of the strikes gets a current source of no
@@ -129,7 +129,7 @@ def deck(latch, netlist, header, vdd, strikes):
 
     # hold D at the opposite of the stored value, the worst case for a gate that opens
     initial = " ".join(f"v(x1.{node.lower()})={value * vdd:g}" for node, value in expected.items() if node != "Q")
-    window = STRIKE_AT_NS + JUDGE_AFTER_NS
+    window = STRIKE_AT_NS + judge_after_ns
     lines = [f"* strike runs of {latch.cell}, stored {stored}, {rise:g} ps rise, {fall:g} ps fall"]
     lines += header
     lines += [cell,
@@ -191,7 +191,7 @@ def batches(strikes, workers):
     return [group[start:start + size] for group in groups.values() for start in range(0, len(group), size)]
 
 
-def campaign(latch, netlist, header, vdd, strikes, root, workers):
+def campaign(latch, netlist, header, vdd, strikes, root, workers, judge_after_ns=JUDGE_AFTER_NS):
     """Every strike, in batches of one ngspice run each, up to workers at once.
 
     Every batch that fails is collected and the campaign then fails with all of
@@ -208,7 +208,7 @@ def campaign(latch, netlist, header, vdd, strikes, root, workers):
     def one(numbered):
         number, group = numbered
         folder = os.path.join(root, f"batch{start + number:04d}")
-        figures = run(deck(latch, netlist, header, vdd, group), folder, measured_names(latch, group))
+        figures = run(deck(latch, netlist, header, vdd, group, judge_after_ns), folder, measured_names(latch, group))
         return outcomes(latch, group, figures, vdd, folder)
 
     results, failures = {}, []

@@ -10,7 +10,7 @@ from dnu import cli
 from dnu.nodes import BINDING_PAIRS, NODES, all_pairs, key, report_name
 from dnu.seu.batch import DNU_LATCH, KIT_LATCH, Strike, campaign
 from dnu.seu.search import Bracket, worse
-from dnu.seu.strike import Pulse
+from dnu.seu.strike import JUDGE_AFTER_NS, Pulse
 from dnu.spice import CORNERS, SpiceError, model_lines
 
 GENERATOR = "python -m dnu.seu.bench"
@@ -85,10 +85,11 @@ class Bench:
     """Every strike of one corner, run in rounds: the fixed strikes and the searches' first
     runs together, then one step of every open search a round."""
 
-    def __init__(self, netlists, header, vdd, root, workers, typical, charge=None, progress=sys.stderr):
+    def __init__(self, netlists, header, vdd, root, workers, typical, charge=None, judge_after_ns=JUDGE_AFTER_NS,
+                 progress=sys.stderr):
         self.netlists, self.header, self.vdd = netlists, header, vdd
         self.root, self.workers, self.typical, self.progress = root, workers, typical, progress
-        self.charge = charge
+        self.charge, self.judge_after_ns = charge, judge_after_ns
         self.outcomes = []
         self.kinds = {}
 
@@ -96,7 +97,7 @@ class Bench:
         if not strikes:
             return []
         found = campaign(latch, self.netlists[latch.cell], self.header, self.vdd, strikes,
-                         os.path.join(self.root, latch.cell), self.workers)
+                         os.path.join(self.root, latch.cell), self.workers, self.judge_after_ns)
         for outcome in found:
             self.outcomes.append((kind_of(outcome.strike), latch.cell, outcome))
         return found
@@ -229,6 +230,8 @@ def settings(argv):
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--charge", type=float,
                         help="strike every node and pair at this charge only, with no searches (a study)")
+    parser.add_argument("--judge-after", type=float, default=JUDGE_AFTER_NS, metavar="NS",
+                        help="judge recovery this long after the strike, for a study with --charge")
     arguments = parser.parse_args(argv)
     if not arguments.corner:
         parser.error("no corner: give --corner or run under signoff")
@@ -250,6 +253,8 @@ def main(argv=None):
         corner = CORNERS[arguments.corner]
         header, vdd, typical = model_lines(corner), corner.vdd, corner.process == "tt"
     study = "bench" if arguments.charge is None else f"strikes_{arguments.charge:g}fc"
+    if arguments.judge_after != JUDGE_AFTER_NS:
+        study += f"_{arguments.judge_after:g}ns"
     root = os.path.abspath(arguments.dir or os.path.join("build", "seu", study, arguments.corner))
     os.makedirs(root, exist_ok=True)
 
@@ -259,7 +264,9 @@ def main(argv=None):
     print(f"strike runs of {DNU_LATCH.cell} at {arguments.corner} on {arguments.netlist}, "
           f"{arguments.workers} workers", file=sys.stderr, flush=True)
 
-    bench = Bench(netlists, header, vdd, root, arguments.workers, typical, arguments.charge)
+    if arguments.judge_after != JUDGE_AFTER_NS and arguments.charge is None:
+        raise SpiceError("the sign-off judges 2 ns after the strike; another time needs --charge")
+    bench = Bench(netlists, header, vdd, root, arguments.workers, typical, arguments.charge, arguments.judge_after)
     bench.run()
     bench.write_runs(os.path.join(root, "seu_runs.csv"))
     if arguments.charge is None:
