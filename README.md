@@ -40,6 +40,7 @@ The runs below are not part of `make test`. `WORKERS` (default 2) sets how many 
 | `make sizing` | sizing of `dnu_dlhq_1` by strike runs on its schematic, which writes the chosen sizes into `cells/dnu_dlhq_1.spice` | [Hardening of the latch](doc/hardening.md) |
 | `make clock-strikes`, `make margin` | strikes on the latch's inverted clocks and on `dn`, and the least failing charge of its binding node pairs | [Hardening of the latch](doc/hardening.md) |
 | `make write` | write margin and write time of the latch's schematic at both library corners | [Hardening of the latch](doc/hardening.md) |
+| `make hardening` | the `seu` bench on the extracted latch at both corners, strikes at 100 fC and late judging, and the tables they give | [Hardening of the latch](doc/hardening.md) |
 | `make place`, `make spacing` | column-order search of the latch, into `cells/dnu_dlhq_1.order`, and the drain spacing of its node pairs (`python -m dnu.layout.spacing`) | [Layout of the latch](doc/latch_layout.md) |
 | `make hold` | hold time of the clock-gated C-element's floating output | [Hold time of the clock-gated C-element](doc/cgcelem_hold.md) |
 
@@ -129,7 +130,17 @@ its 10 nodes, on any of the 45 pairs and on an inverted clock (200 strikes). Wit
 stored value, it also recovers from the 60 strikes on `dn`, the input inverter's output. A 1 ns clock
 pulse writes it (`make sizing`, `make clock-strikes`, `make write`). The pair N1 Q has the least
 margin. [Hardening of the latch](doc/hardening.md) gives the strike model, the sizes, every run and
-its figures, and the items still open. The same runs on the extracted latch are not made yet.
+its figures, and the items still open.
+
+The sign-off's `seu` bench strikes the extracted latch at both corners (`make hardening`, The seu
+bench in the same document). At the typical corner the latch recovers from every node and pair at
+45 fC and at 100 fC, and every binding pair still recovers at 200 fC. At the slow corner Q and 14 of
+the 27 binding pairs are not back within 10% of the rails 2 ns after a 45 fC strike, which the
+specification asks, and these rows stay on the pending list. None of them flips the latch, and every
+one is back 3 ns after the strike. While Q is off, Q_pin shows the wrong value for about 1.5 ns, so
+a block that samples Q_pin soon after a strike at the slow corner can take a wrong value. The least
+critical charge of one node is 9.4 fC at the typical corner and 6.3 fC at the slow corner, the same
+as the kit latch's `qint`.
 
 The interlocked nodes are written one after another through the C-elements, so the latch is slow to
 write. At the kit's fastest slews (18.6 ps) on `D` and `CLK`, the library's Liberty files (`make lib`)
@@ -247,7 +258,7 @@ after from `make gds lef lib verilog CHAR_WORKERS=6` on 2da4d2f.
 still run and printed, and a run in which everything that failed is listed ends with `SIGNOFF OPEN`
 instead of `SIGNOFF PASS`. A row under which nothing fails any more must be removed.
 Rows keyed `dnu:CHECK` or `dnu:CHECK:ITEM` name failing checks of `signoff/dnu.toml`, such as the
-strike rows that need the extracted latch.
+strike rows that the latch misses at the slow corner.
 Rows keyed `plan:` are the project's own items, which the sign-off does not judge: cells not drawn
 yet, block requirements, budgets, stretch rows and finds in the kit's files. `.ci/run` prints the
 whole file at the end of every run, whether the run passed or failed.

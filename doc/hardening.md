@@ -21,9 +21,9 @@ A struck inverted clock therefore opens one gate only. With one clock inverter f
 strike on a half's clock opened both of its gates, and 17 of the 92 clock strikes failed at 45 fC
 (Strikes on the inverted clocks).
 
-This report gives the strike runs and the write bench on the schematic that set the device sizes,
-and the results at the chosen sizes. The same runs on the extracted netlist follow once the latch is
-drawn.
+The device sizes were set by strike runs and a write bench on the schematic (Sizing at 45 fC). The
+drawn latch is judged by the sign-off bench `seu`, which makes the same kind of strike runs on the
+netlist that `signoff extract` writes, at both library corners (The seu bench).
 
 ## Strike model
 
@@ -84,6 +84,298 @@ those of the paper's four cases and N2 N7, the mirror of N1 Q (both inputs of CE
 
 The other 18 pairs (every pair with N3 or N5, and N8 N9) are stretch pairs, which are run and
 listed but don't decide the sizes. The 10 single nodes bind as well.
+
+## The seu bench
+
+The sign-off runs `python -m dnu.seu.bench` once at each corner as the `command` bench `seu` of
+`signoff/dnu.toml`, on the extracted netlist of `dnu_dlhq_1` and with the sign-off's own model
+header. It prints every figure that the specification's rows name, and the run counts.
+
+| Figure | Runs at a corner | Meaning |
+|---|---|---|
+| `q_test_fc`, `tau_rise_ps`, `tau_fall_ps` | | the test pulse, 45 fC with 5 ps rise and 50 ps fall |
+| `snu_NODE` | 20 | runs not recovered after the test pulse on NODE, of 2 (both stored values) |
+| `dnu_A_B` | 90 | runs not recovered after the test pulse on A and B at once, of 2 |
+| `qcrit_NODE_fc` | 140 | least charge (5 ps rise, 50 ps fall) that takes NODE past half the supply, the lower of the two stored values |
+| `dnuq_A_B_fc` | 54 at the typical corner | least equal charge on both nodes of a binding pair that breaks recovery, the lower of the two stored values; `dnuq_A_B_above_fc = 200` where 200 fC still recovers |
+| `paper_snu_NODE`, `paper_dnu_A_B` | 110 at the typical corner | as `snu` and `dnu`, with the paper's pulse of 45 fC, 0.1 ps rise and 3 ps fall |
+| `kit_qcrit_qint_fc`, `kit_qcrit_qint_b_fc` | 28 | critical charge of the two storage nodes of the kit's `sg13g2_dlhq_1`, on its netlist from `signoff extract` |
+| `runs_KIND`, `runs` | | strike runs of each kind, and in all |
+
+A critical-charge or threshold search first strikes 200 fC. Where that crosses, it bisects six times
+from 0 to 200 fC, so the figure is the upper end of a bracket 3.125 fC wide. A bracket still wider
+after six steps fails the bench. The threshold search assumes that a pair which recovers at some
+charge also recovers at every lower one. A pair that recovers at 200 fC is therefore reported as
+above 200 fC from that one run. The kit latch holds its value on `qint` through a clocked feedback
+stage and on `qint_b` through a plain inverter, and its strikes follow the same rules with `GATE = 0`
+and D opposite to the stored value.
+
+Strikes that share a stored value and a pulse shape share one ngspice run. The deck holds a current
+source of no amplitude on every node that any of its strikes needs, and a `.control` loop sets the
+sources of one strike, runs the 3 ns transient and measures, and then clears them again. The models
+load once for up to 16 strikes. The largest time step is 60 ps, a fiftieth of the window, and the
+breakpoint source of Strike model holds the step to the rise time while the strike lasts. In probes
+at the typical corner, a test-pulse strike on its own with a 10 ps step took 1.4 to 2.0 s, and one of
+16 in a shared run with the 60 ps step took 0.56 s of CPU. A strike with the paper's pulse took
+1.24 s, because its breakpoints are 0.1 ps apart. Every run that fails in ngspice fails the bench.
+
+You rerun the bench at both corners, with the strikes at 100 fC and the late judging below, with
+
+    make hardening WORKERS=6
+
+which also writes the tables of Results on the extracted latch with `python -m dnu.seu.report`.
+`signoff sim signoff/dnu.toml seu --corner typ_1p20V_25C` runs the bench as the sign-off does.
+
+### Hand check of the critical charge
+
+With the paper's 3 ps pulse the restoring C-element has almost no time to act, so the charge that
+takes a node to half the supply is close to C VDD / 2. The test `test_critical_charge_by_hand`
+measures the capacitance of N1 (stored 0, so N1 = 1) in the extracted netlist at the typical corner
+from a 1 GHz AC run at the held operating point, 10.99 fF, which gives 6.60 fC. The bench's deck
+and search, with the paper's pulse and a bracket of 0.1 fC, find 7.40 fC, 1.12 times the hand
+figure. The test passes between 0.8 and 1.6 times, so a charge off by a factor of 2 fails it, and a
+strike of the wrong polarity never crosses and fails the search.
+
+### Planted fault
+
+The fault `ce7_cut` of `signoff/dnu.toml` cuts the output of CE7 from N1 in the schematic and in
+the layout recipe (`tests/cases/faults/ce7_cut.patch`), so that nothing restores N1 in hold. The
+committed column order does not route the cut netlist, so the patch also carries an order that the
+placer chose for it with seed 5. The row `dnu_N1_N2` must then fail. In a probe of the cut latch's
+extracted netlist, 16 of 56 runs of N1 alone and of the 27 binding pairs were not recovered at the
+typical corner, each of them with N1 struck, and N1 N2 failed at both stored values.
+
+## Results on the extracted latch
+
+At the typical corner the extracted latch recovers from every node and every one of the 45 pairs
+at 45 fC, with the test pulse and with the paper's pulse, at both stored values. Every binding pair
+also recovers at 200 fC. On the schematic N1 Q had failed from 78.9 fC (Margin of the binding
+pairs on the schematic). The extracted netlist adds the wiring capacitance of every node, and the
+cause of the difference was not traced further.
+
+At the slow corner 20 of the 110 runs at 45 fC are not within 10% of the rails 2 ns after the
+strike: the node Q alone, 14 binding pairs and the stretch pairs N3 Q and N5 Q. None of them has
+flipped the latch. Judged 3 ns after the strike (`--charge 45 --judge-after 3`, part of `make
+hardening`), every node and pair recovers at both corners. The nodes still off at 2 ns are Q or N7,
+the outputs of the clock-gated C-elements, or the nodes that Q and N7 drive (N4, N6, N8 and N9).
+In a probe outside the bench (Q alone at stored 0, an 8 ns window), Q stood at 0.83 V of 1.08 V
+2 ns after the strike and at 1.06 V 3 ns after it. While Q is off, the output inverter drives Q_pin
+to the wrong value, and in the same probe Q_pin stood near 1.08 V for about 1.5 ns before it
+returned to 0. A
+block that samples Q_pin within about 3 ns of a strike at the slow corner can therefore take a
+wrong value, although the latch keeps its own.
+
+| Charge | Corner | Runs not within 10% 2 ns after the strike | 3 ns after the strike |
+|---|---|---|---|
+| 45 fC | `typ_1p20V_25C` | 0 of 110 | 0 of 110 |
+| 45 fC | `slow_1p08V_125C` | 20 of 110 | 0 of 110 |
+| 100 fC | `typ_1p20V_25C` | 0 of 110 | 0 of 110 |
+| 100 fC | `slow_1p08V_125C` | 25 of 110 | 0 of 110 |
+
+The figures come from `make hardening WORKERS=6` on 49ddc07 (`--charge 100` with and without
+`--judge-after 3`). The misses at 100 fC include the plan's N1 Q and N2 N7 at the slow corner, and
+every one of the 25 runs is back 3 ns after the strike.
+
+The critical charge of a single node lies between 9.4 and 31.3 fC at the typical corner and between
+6.3 and 21.9 fC at the slow corner. The kit latch's `qint` needs 9.4 fC and 6.3 fC, about the same as
+the latch's weakest nodes (N3, N5, N8 and N9), so the latch does not resist a strike by holding
+more charge. It resists by restoring every node from the others.
+
+<!-- extracted tables: generated by python -m dnu.seu.report -->
+The critical charges below were written by `python -m dnu.seu.report` from the searches of the hardening bench (`python -m dnu.seu.bench`) in `build/seu/bench` at `typ_1p20V_25C` (Typ) and `slow_1p08V_125C` (Slow).
+
+| Node | Typ stored 0 (fC) | Typ stored 1 (fC) | Slow stored 0 (fC) | Slow stored 1 (fC) | Typ worse (fC) | Slow worse (fC) |
+|---|---|---|---|---|---|---|
+| N1 | 25 | 31.25 | 18.75 | 21.875 | 25 | 18.75 |
+| N2 | 25 | 31.25 | 18.75 | 21.875 | 25 | 18.75 |
+| N3 | 12.5 | 9.375 | 9.375 | 6.25 | 9.375 | 6.25 |
+| N4 | 15.625 | 12.5 | 12.5 | 9.375 | 12.5 | 9.375 |
+| N5 | 12.5 | 9.375 | 9.375 | 6.25 | 9.375 | 6.25 |
+| N6 | 15.625 | 12.5 | 12.5 | 9.375 | 12.5 | 9.375 |
+| N7 | 12.5 | 12.5 | 9.375 | 9.375 | 12.5 | 9.375 |
+| N8 | 12.5 | 9.375 | 9.375 | 9.375 | 9.375 | 9.375 |
+| N9 | 12.5 | 9.375 | 9.375 | 6.25 | 9.375 | 6.25 |
+| Q | 12.5 | 15.625 | 9.375 | 12.5 | 12.5 | 9.375 |
+| sg13g2_dlhq_1 qint | 12.5 | 9.375 | 9.375 | 6.25 | 9.375 | 6.25 |
+| sg13g2_dlhq_1 qint_b | 21.875 | 28.125 | 15.625 | 18.75 | 21.875 | 15.625 |
+
+The outcomes below were written by `python -m dnu.seu.report` from the bench's strikes in `build/seu/bench` at 45 fC with a 5 ps rise and a 50 ps fall.
+
+| Strike | Binding | Typ stored 0 | Typ stored 1 | Slow stored 0 | Slow stored 1 |
+|---|---|---|---|---|---|
+| N1 | - | recovers | recovers | recovers | recovers |
+| N2 | - | recovers | recovers | recovers | recovers |
+| N3 | - | recovers | recovers | recovers | recovers |
+| N4 | - | recovers | recovers | recovers | recovers |
+| N5 | - | recovers | recovers | recovers | recovers |
+| N6 | - | recovers | recovers | recovers | recovers |
+| N7 | - | recovers | recovers | recovers | recovers |
+| N8 | - | recovers | recovers | recovers | recovers |
+| N9 | - | recovers | recovers | recovers | recovers |
+| Q | - | recovers | recovers | fails (off: Q) | recovers |
+| N1 N2 | yes | recovers | recovers | recovers | recovers |
+| N1 Q | yes | recovers | recovers | fails (off: N4 Q) | recovers |
+| N1 N4 | yes | recovers | recovers | recovers | recovers |
+| N1 N6 | yes | recovers | recovers | recovers | recovers |
+| N1 N7 | yes | recovers | recovers | recovers | recovers |
+| N1 N8 | yes | recovers | recovers | recovers | recovers |
+| N1 N9 | yes | recovers | recovers | recovers | recovers |
+| N2 N4 | yes | recovers | recovers | recovers | recovers |
+| N2 N6 | yes | recovers | recovers | fails (off: Q) | recovers |
+| N2 Q | yes | recovers | recovers | fails (off: Q) | recovers |
+| N2 N8 | yes | recovers | recovers | recovers | recovers |
+| N2 N9 | yes | recovers | recovers | recovers | recovers |
+| N2 N7 | yes | recovers | recovers | fails (off: N7) | recovers |
+| N4 N7 | yes | recovers | recovers | fails (off: N7) | fails (off: N7) |
+| N4 Q | yes | recovers | recovers | fails (off: N4 Q) | fails (off: N4) |
+| N4 N6 | yes | recovers | recovers | recovers | recovers |
+| N6 N7 | yes | recovers | recovers | fails (off: N6 N7) | fails (off: N6) |
+| N6 Q | yes | recovers | recovers | fails (off: Q Q_pin) | fails (off: Q) |
+| N7 N8 | yes | recovers | recovers | fails (off: N7 N8) | recovers |
+| N7 N9 | yes | recovers | recovers | fails (off: N7 N9) | recovers |
+| Q N8 | yes | recovers | recovers | fails (off: N8 Q) | recovers |
+| Q N9 | yes | recovers | recovers | fails (off: N9 Q) | recovers |
+| N4 N8 | yes | recovers | recovers | recovers | recovers |
+| N4 N9 | yes | recovers | recovers | recovers | recovers |
+| N6 N8 | yes | recovers | recovers | recovers | recovers |
+| N6 N9 | yes | recovers | recovers | recovers | recovers |
+| N7 Q | yes | recovers | recovers | fails (off: N8 N9 Q) | recovers |
+| N1 N3 | no | recovers | recovers | recovers | recovers |
+| N1 N5 | no | recovers | recovers | recovers | recovers |
+| N2 N3 | no | recovers | recovers | recovers | recovers |
+| N2 N5 | no | recovers | recovers | recovers | recovers |
+| N3 N4 | no | recovers | recovers | recovers | recovers |
+| N3 N5 | no | recovers | recovers | recovers | recovers |
+| N3 N6 | no | recovers | recovers | recovers | recovers |
+| N3 N7 | no | recovers | recovers | recovers | recovers |
+| N3 N8 | no | recovers | recovers | recovers | recovers |
+| N3 N9 | no | recovers | recovers | recovers | recovers |
+| N3 Q | no | recovers | recovers | fails (off: Q) | recovers |
+| N4 N5 | no | recovers | recovers | recovers | recovers |
+| N5 N6 | no | recovers | recovers | recovers | recovers |
+| N5 N7 | no | recovers | recovers | recovers | recovers |
+| N5 N8 | no | recovers | recovers | recovers | recovers |
+| N5 N9 | no | recovers | recovers | recovers | recovers |
+| N5 Q | no | recovers | recovers | fails (off: Q) | recovers |
+| N8 N9 | no | recovers | recovers | recovers | recovers |
+
+The pair thresholds below were written by `python -m dnu.seu.report` from the bench's searches at `typ_1p20V_25C` in `build/seu/bench`, beside the drain spacing measure from `doc/spacing.csv`.
+
+| Pair | Stored 0 (fC) | Stored 1 (fC) | Worse (fC) | Measure (um) |
+|---|---|---|---|---|
+| N1 N2 | above 200 fC | above 200 fC | above 200 fC | 0.960 |
+| N1 Q | above 200 fC | above 200 fC | above 200 fC | 6.264 |
+| N1 N4 | above 200 fC | above 200 fC | above 200 fC | 4.231 |
+| N1 N6 | above 200 fC | above 200 fC | above 200 fC | 11.125 |
+| N1 N7 | above 200 fC | above 200 fC | above 200 fC | 0.860 |
+| N1 N8 | above 200 fC | above 200 fC | above 200 fC | 2.796 |
+| N1 N9 | above 200 fC | above 200 fC | above 200 fC | 3.588 |
+| N2 N4 | above 200 fC | above 200 fC | above 200 fC | 5.155 |
+| N2 N6 | above 200 fC | above 200 fC | above 200 fC | 2.484 |
+| N2 Q | above 200 fC | above 200 fC | above 200 fC | 0.860 |
+| N2 N8 | above 200 fC | above 200 fC | above 200 fC | 4.011 |
+| N2 N9 | above 200 fC | above 200 fC | above 200 fC | 2.332 |
+| N2 N7 | above 200 fC | above 200 fC | above 200 fC | 1.628 |
+| N4 N7 | above 200 fC | above 200 fC | above 200 fC | 8.032 |
+| N4 Q | above 200 fC | above 200 fC | above 200 fC | 13.505 |
+| N4 N6 | above 200 fC | above 200 fC | above 200 fC | 17.476 |
+| N6 N7 | above 200 fC | above 200 fC | above 200 fC | 4.607 |
+| N6 Q | above 200 fC | above 200 fC | above 200 fC | 3.401 |
+| N7 N8 | above 200 fC | above 200 fC | above 200 fC | 6.393 |
+| N7 N9 | above 200 fC | above 200 fC | above 200 fC | 6.257 |
+| Q N8 | above 200 fC | above 200 fC | above 200 fC | 11.850 |
+| Q N9 | above 200 fC | above 200 fC | above 200 fC | 10.753 |
+| N4 N8 | above 200 fC | above 200 fC | above 200 fC | 1.380 |
+| N4 N9 | above 200 fC | above 200 fC | above 200 fC | 2.391 |
+| N6 N8 | above 200 fC | above 200 fC | above 200 fC | 15.759 |
+| N6 N9 | above 200 fC | above 200 fC | above 200 fC | 14.920 |
+| N7 Q | above 200 fC | above 200 fC | above 200 fC | 0.960 |
+
+The misses below were written by `python -m dnu.seu.report` from the bench's strikes at `typ_1p20V_25C` in `build/seu/bench`, with the specification's pulse (45 fC, 5 ps rise, 50 ps fall) and the paper's (45 fC, 0.1 ps rise, 3 ps fall).
+
+| Strike | Binding | Specification's pulse misses (of 2) | Paper's pulse misses (of 2) |
+|---|---|---|---|
+| N1 | - | 0 | 0 |
+| N2 | - | 0 | 0 |
+| N3 | - | 0 | 0 |
+| N4 | - | 0 | 0 |
+| N5 | - | 0 | 0 |
+| N6 | - | 0 | 0 |
+| N7 | - | 0 | 0 |
+| N8 | - | 0 | 0 |
+| N9 | - | 0 | 0 |
+| Q | - | 0 | 0 |
+| N1 N2 | yes | 0 | 0 |
+| N1 Q | yes | 0 | 0 |
+| N1 N4 | yes | 0 | 0 |
+| N1 N6 | yes | 0 | 0 |
+| N1 N7 | yes | 0 | 0 |
+| N1 N8 | yes | 0 | 0 |
+| N1 N9 | yes | 0 | 0 |
+| N2 N4 | yes | 0 | 0 |
+| N2 N6 | yes | 0 | 0 |
+| N2 Q | yes | 0 | 0 |
+| N2 N8 | yes | 0 | 0 |
+| N2 N9 | yes | 0 | 0 |
+| N2 N7 | yes | 0 | 0 |
+| N4 N7 | yes | 0 | 0 |
+| N4 Q | yes | 0 | 0 |
+| N4 N6 | yes | 0 | 0 |
+| N6 N7 | yes | 0 | 0 |
+| N6 Q | yes | 0 | 0 |
+| N7 N8 | yes | 0 | 0 |
+| N7 N9 | yes | 0 | 0 |
+| Q N8 | yes | 0 | 0 |
+| Q N9 | yes | 0 | 0 |
+| N4 N8 | yes | 0 | 0 |
+| N4 N9 | yes | 0 | 0 |
+| N6 N8 | yes | 0 | 0 |
+| N6 N9 | yes | 0 | 0 |
+| N7 Q | yes | 0 | 0 |
+| N1 N3 | no | 0 | 0 |
+| N1 N5 | no | 0 | 0 |
+| N2 N3 | no | 0 | 0 |
+| N2 N5 | no | 0 | 0 |
+| N3 N4 | no | 0 | 0 |
+| N3 N5 | no | 0 | 0 |
+| N3 N6 | no | 0 | 0 |
+| N3 N7 | no | 0 | 0 |
+| N3 N8 | no | 0 | 0 |
+| N3 N9 | no | 0 | 0 |
+| N3 Q | no | 0 | 0 |
+| N4 N5 | no | 0 | 0 |
+| N5 N6 | no | 0 | 0 |
+| N5 N7 | no | 0 | 0 |
+| N5 N8 | no | 0 | 0 |
+| N5 N9 | no | 0 | 0 |
+| N5 Q | no | 0 | 0 |
+| N8 N9 | no | 0 | 0 |
+
+The strikes below are every run at a fixed pulse in `build/seu/bench` that did not recover, as listed by `python -m dnu.seu.report`.
+
+| Strike | Pulse | Corner | Stored | Off |
+|---|---|---|---|---|
+| Q | specification | Slow | 0 | Q |
+| N1 Q | specification | Slow | 0 | N4 Q |
+| N2 N6 | specification | Slow | 0 | Q |
+| N2 Q | specification | Slow | 0 | Q |
+| N2 N7 | specification | Slow | 0 | N7 |
+| N4 N7 | specification | Slow | 0 | N7 |
+| N4 N7 | specification | Slow | 1 | N7 |
+| N4 Q | specification | Slow | 0 | N4 Q |
+| N4 Q | specification | Slow | 1 | N4 |
+| N6 N7 | specification | Slow | 0 | N6 N7 |
+| N6 N7 | specification | Slow | 1 | N6 |
+| N6 Q | specification | Slow | 0 | Q Q_pin |
+| N6 Q | specification | Slow | 1 | Q |
+| N7 N8 | specification | Slow | 0 | N7 N8 |
+| N7 N9 | specification | Slow | 0 | N7 N9 |
+| Q N8 | specification | Slow | 0 | N8 Q |
+| Q N9 | specification | Slow | 0 | N9 Q |
+| N7 Q | specification | Slow | 0 | N8 N9 Q |
+| N3 Q | specification | Slow | 0 | Q |
+| N5 Q | specification | Slow | 0 | Q |
+<!-- end of extracted tables -->
 
 ## Sizing at 45 fC
 
@@ -308,7 +600,7 @@ three fingers of 0.535 um.
 
 No stretch pair missed in either earlier run.
 
-## Strikes at 100 fC
+## Strikes at 100 fC on the schematic
 
 The chosen sizes were struck with 100 fC (5 ps rise, 50 ps fall) on the 10 nodes and 45 pairs by
 `make sizing WORKERS=7`, which writes `doc/strikes_100fc.csv`. One of the 220 runs fails.
@@ -322,7 +614,7 @@ The N1 Q run ends with every node on the other value, so the latch has flipped. 
 of N1 Q, recovers at 100 fC. On the third run's sizes N1 Q failed at 100 fC at both corners, stored
 0, and on the second run's sizes N2 N6 failed at the slow corner.
 
-## Margin of the binding pairs
+## Margin of the binding pairs on the schematic
 
 The least equal charge on both nodes of a binding pair that breaks recovery shows how far the
 chosen sizes are from 45 fC. You rerun it with
@@ -521,17 +813,23 @@ equal (pending `plan:seu:mirror_spacing`).
 
 ## Open items
 
-With the chosen sizes, no node, binding pair or stretch pair, no clock strike and no strike on `dn`
-fails at 45 fC on the schematic, no node or binding pair fails the margin runs, and the 1 ns pulse
-writes. The latch is drawn, but the same runs on its extracted netlist are not made yet (the `seu`
-bench). These stay open on the pending list:
+On the extracted latch at the typical corner, every node and pair recovers at 45 fC and at 100 fC,
+with the test pulse and with the paper's. At the slow corner the node Q, 14 binding pairs and two
+stretch pairs are not back within 10% of the rails 2 ns after a 45 fC strike, although every one of
+them is back 3 ns after it. These rows stay on the pending list with their figures. No remedy is
+chosen yet. Wider clock-gated C-elements (CE3 and CE4, three devices of 0.30 um in series) are the
+first candidate, and they would change the layout and the characterisation.
 
-| Item | Result |
-|---|---|
-| N1 Q at 100 fC | fails at the typical corner with stored 0, recovers otherwise |
-| N1 Q margin | fails from 78.9 fC at the typical corner and 115.2 fC at the slow corner, both stored 0 |
+The strikes on the inverted clocks and on `dn` were run on the schematic only, and the `seu` bench
+does not repeat them on the extracted latch.
 
 ## Run times
+
+The bench took 95 s at the typical corner (442 strike runs) and 58 s at the slow corner (278 runs)
+with 6 workers (`make hardening WORKERS=6` on 49ddc07), and 180 s and 97 s with 3 workers. With 8
+workers on 7bf51de, the same bench used 413 s of CPU at the typical corner and 203 s at the slow
+corner (`time python3 -m dnu.seu.bench`), so on two cores it takes about 5 minutes for both corners.
+Each study run of 110 strikes (`--charge`) took 18 to 22 s with 6 workers.
 
 The fourth sizing run, 5 size sets (each 716 strike runs and 8 write runs with 7 workers) and the
 chosen one at 100 fC (220 runs), took 764 s (`make sizing WORKERS=7`), about 2.4 minutes a size set.
