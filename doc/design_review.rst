@@ -32,13 +32,15 @@ Review of the plan
      - CE3, CE4, CE7 and CE8 start at twice the width; sizes are settled by a strike run on the
        schematic before the latch is drawn; spacing and sizing are separate goals
      - The sizing run on the schematic (``make sizing``, Hardening of the latch, Sizing at 45 fC),
-       then the ``seu`` bench rows ``dnu_N1_Q`` and ``dnu_N2_N7`` on the extracted latch (pending)
+       then the ``seu`` bench rows ``dnu_N1_Q`` and ``dnu_N2_N7`` on the extracted latch, which
+       recover at the typical corner and are pending at the slow corner, where one run of each is
+       back only 3 ns after the strike
    * - 2
      - N2 N7 missing from the binding pairs
      - N2 N7 are both inputs of CE2, the mirror of N1 Q, and fail the same way
      - blocks sign-off
      - N2 N7 binds, which makes 27 binding pairs
-     - Locked specification row ``dnu_N2_N7`` (pending until the ``seu`` bench exists)
+     - Locked specification row ``dnu_N2_N7`` of the ``seu`` bench (pending at the slow corner)
    * - 3
      - Starting widths don't fit inside guard rings in a 3.78 um row
      - With a contacted ring segment facing the NWell edge, one finger is at most 0.29 um (NMOS) and
@@ -70,7 +72,8 @@ Review of the plan
      - blocks sign-off (CI time)
      - 6-step critical-charge searches, SNU and DNU runs at the test charge, pair threshold search for
        binding pairs at the typical corner only, 3 ns windows
-     - Not built yet: the ``seu`` bench, which prints its run counts
+     - The ``seu`` bench, which prints its run counts: 442 at the typical corner and 278 at the
+       slow corner (Hardening of the latch, The seu bench)
    * - 7
      - No check puts kit cells beside the library's cells
      - A p+ ring segment at the cell's side next to ``sg13g2_o21ai_1``, whose n+ Activ is 0.11 um
@@ -321,8 +324,8 @@ corner named.
        so that a clock strike writes one node and a clock with a node acts like a pair of nodes.
        With them, on the same sizes, 200 of 200 clock runs (each clock, each pair of clocks, each
        clock with each node) and 220 of 220 node runs recovered at 45 fC on the schematic
-     - ``make clock-strikes`` (Hardening of the latch, Strikes on the inverted clocks); the ``seu``
-       bench on the extracted latch is not built yet (pending)
+     - ``make clock-strikes`` (Hardening of the latch, Strikes on the inverted clocks), on the
+       schematic only; the ``seu`` bench strikes nodes and pairs, not the clocks
    * - 25
      - The C-element's keeper was fed from the output pin
      - Extracted 8-device ``dnu_celem2_1``, 300 fF on Y, A and B high for 300 ps, then B low: Y

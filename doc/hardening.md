@@ -141,9 +141,10 @@ strike of the wrong polarity never crosses and fails the search.
 The fault `ce7_cut` of `signoff/dnu.toml` cuts the output of CE7 from N1 in the schematic and in
 the layout recipe (`tests/cases/faults/ce7_cut.patch`), so that nothing restores N1 in hold. The
 committed column order does not route the cut netlist, so the patch also carries an order that the
-placer chose for it with seed 5. The row `dnu_N1_N2` must then fail. In a probe of the cut latch's
-extracted netlist, 16 of 56 runs of N1 alone and of the 27 binding pairs were not recovered at the
-typical corner, each of them with N1 struck, and N1 N2 failed at both stored values.
+placer chose for it with seed 5. The row `dnu_N1_N2` must then fail. `signoff run signoff/dnu.toml --only faults`
+on 04d129d caught it, with `dnu_N1_N2` at 2 runs of 2 at both corners. In a probe of the cut
+latch's extracted netlist, 16 of 56 runs of N1 alone and of the 27 binding pairs were not recovered
+at the typical corner, each of them with N1 struck.
 
 ## Results on the extracted latch
 
