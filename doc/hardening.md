@@ -47,7 +47,8 @@ from a lone 100 fF node, and both are within 1% of 45 fC.
 
 ## Strike run
 
-Each run simulates the schematic in hold mode for 3 ns with the kit's models at one corner.
+Each run simulates the latch in hold mode for 3 ns with the kit's models at one corner, on the
+schematic in the sizing runs and on the extracted netlist in the `seu` bench.
 
 | Step | Setting |
 |---|---|
@@ -67,8 +68,9 @@ N7 and Q are at 0 and the others at 1, and D is 0.
 | `typ_1p20V_25C` | tt | 1.20 | 25 |
 | `slow_1p08V_125C` | ss | 1.08 | 125 |
 
-Every run has its own folder under `build/seu/` with the kit's `.spiceinit` and one ngspice thread,
-and up to `--workers` runs go at once. A run whose ngspice exits with an error, prints an error line
+Every run of the schematic studies has its own folder under `build/seu/` with the kit's `.spiceinit`
+and one ngspice thread, and up to `--workers` runs go at once. The bench shares one run among
+several strikes (The seu bench). A run whose ngspice exits with an error, prints an error line
 or misses a measure fails the whole campaign, which lists every failed run. Such a run is never
 counted as a recovery.
 
@@ -83,7 +85,8 @@ those of the paper's four cases and N2 N7, the mirror of N1 Q (both inputs of CE
 | 4 | N4 N8, N4 N9, N6 N8, N6 N9, N7 Q |
 
 The other 18 pairs (every pair with N3 or N5, and N8 N9) are stretch pairs, which are run and
-listed but don't decide the sizes. The 10 single nodes bind as well.
+listed but don't decide the sizes, and whose specification rows are stretch rows. The 10 single
+nodes bind as well.
 
 ## The seu bench
 
