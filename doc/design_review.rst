@@ -828,3 +828,69 @@ for the keeper NMOS, netlists match), the kit's DRC on narrow NMOS and PMOS fing
 neighbours in both rows, at both ends of a strip and as two fingers of one device, the least
 overlap at the fast corner and at the skewed sections, 30 mismatch samples at the slow corner, and
 both inputs swapped at once while they disagree, which moved ``X`` by at most 0.118 V.
+
+Hardening bench on the extracted latch
+--------------------------------------
+
+The ``seu`` bench strikes the extracted latch as the plan's Hardening study asks. It had a reading of
+the same kind at 04d129d, given the issue's requirements, the plan's section and the change, which
+found 58 to 61 with cases that were run. The fixes are in the same change and had no reading of their
+own. The review cases stay in ``tests/test_seu_review.py``: one builds a finished bench without
+ngspice, and two plant a deliberate test bug in a copy (``tests/cases/review/``) and run the bench's
+tests on it, which must fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 16 24 8 24 25
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 58
+     - ``dnuq_A_B_fc`` was not printed for a pair that recovers at 200 fC
+     - A typical-corner bench where every binding pair recovers at 200 fC printed 0 of the 27
+       ``dnuq_A_B_fc`` figures, and ``dnuq_A_B_above_fc = 200`` instead; the real run at the
+       typical corner is such a case
+     - wrong figure
+     - Every pair prints ``dnuq_A_B_fc``, the top of the bracket where it still recovers there,
+       and ``dnuq_A_B_above`` (1 or 0) beside it
+     - ``tests/test_seu_review.py``, ``test_printed_pair_threshold_and_its_flag``
+   * - 59
+     - The hand check of the critical charge did not pass through the bench's figures
+     - A copy whose bench prints half of every ``qcrit_NODE_fc`` passed every test of the bench and
+       its report
+     - weak test
+     - The hand check runs the bench itself, limited to N1 with the paper's pulse and a 0.1 fC
+       bracket, and reads its printed figure; the figures of a finished bench are also tested
+       without ngspice
+     - ``tests/test_seu_review.py`` (the halving copy now fails)
+   * - 60
+     - The worse of the two stored values was tested on its helper only
+     - A copy whose bench prints the stored-1 critical charge passed every test; on the real runs it
+       would print 15.625 instead of 12.5 fC for Q at the typical corner
+     - weak test
+     - The printed critical charge is tested with the lower charge at each stored value in turn
+     - ``tests/test_seu_review.py`` (the stored-1 copy now fails),
+       ``test_printed_critical_charge_is_the_worse_stored_value``
+   * - 61
+     - Counts and claims in the documents
+     - The guide and the hardening document counted 14 binding pairs missed at the slow corner, not
+       13; a comment called the 60 ps largest step ngspice's default, which is 10 ps here; N8 is
+       not among the weakest nodes at the slow corner
+     - cosmetic
+     - Counts, comment and text corrected
+     - None in CI
+
+The reading also ran, without a failure: the strike polarity and charge of the deck; every device of
+the extracted netlist against the schematic by name, type, nets and width; the stored levels of both
+latches; 16 strikes in one ngspice run against one strike a run (the same judged voltages) and
+against one strike a deck with a 10 ps step (at most 0.0028 of VDD apart, no outcome changed); the
+whole slow-corner bench with a 10 ps largest step (the same figures) and the 220 fixed strikes at the
+typical corner (the same outcomes); a missing strike source and a failed measure, which fail the
+bench; the typical corner's nodes and pairs at 60 to 175 fC, which all recover, in support of the
+threshold search's assumption; the CE7 cut on a copy (``dnu_N1_N2 = 2`` at both corners); the bench
+under the sign-off's variables and header; and the report generator on fresh runs, which gives the
+committed tables.

@@ -261,6 +261,49 @@ def bench_main(argv):
     return cli.run(lambda: bench.main(argv), "hardening bench", SpiceError)
 
 
+# figures of a finished bench
+
+def figures_of(searched_charges, typical=False):
+    """Figures of a bench whose searches end at the given charges, without ngspice."""
+    held = bench.Bench({}, [], TYP.vdd, "unused", 1, typical, progress=None, scope=bench.Scope(fixed=False))
+    held.searches = bench.searches(typical, False)
+    for search in held.searches:
+        limit = searched_charges.get((search.kind, search.nodes, search.stored), 20.0)
+        while not search.bracket.done:
+            charge = search.bracket.next_charge()
+            search.bracket.record(charge, limit is not None and charge >= limit)
+    return dict(held.figures())
+
+
+@pytest.mark.parametrize("lower", [0, 1])
+def test_printed_critical_charge_is_the_worse_stored_value(lower):
+    print(f"N1 crosses from 30 fC at stored {lower} and from 60 fC at the other")
+    charges = {("qcrit", ("N1",), lower): 30.0, ("qcrit", ("N1",), 1 - lower): 60.0}
+    figures = figures_of(charges)
+    assert 30.0 <= figures["qcrit_N1_fc"] <= 30.0 + bench.RESOLUTION_FC
+    assert figures["qcrit_N2_fc"] == 21.875
+
+
+def test_printed_pair_threshold_and_its_flag():
+    pair = ("N1", "nq")
+    figures = figures_of({("dnuq", pair, 0): 100.0, ("dnuq", pair, 1): None,
+                          ("dnuq", ("N1", "N2"), 0): None, ("dnuq", ("N1", "N2"), 1): None}, typical=True)
+    assert 100.0 <= figures["dnuq_N1_Q_fc"] <= 100.0 + bench.RESOLUTION_FC
+    assert figures["dnuq_N1_Q_above"] == 0
+    assert figures["dnuq_N1_N2_fc"] == bench.HIGH_FC and figures["dnuq_N1_N2_above"] == 1
+
+
+def test_node_that_never_crosses_fails_the_figures():
+    with pytest.raises(SpiceError, match="did not cross"):
+        figures_of({("qcrit", ("N3",), 0): None, ("qcrit", ("N3",), 1): None})
+
+
+def test_kit_latch_levels():
+    assert KIT_LATCH.expected(1) == {"qint": 1, "qint_b": 0, "Q": 1}
+    with pytest.raises(SpiceError):
+        KIT_LATCH.expected(2)
+
+
 # hand check
 
 def node_capacitance(folder, node, stored):
@@ -281,24 +324,19 @@ def node_capacitance(folder, node, stored):
 def test_critical_charge_by_hand(tmp_path):
     """With the paper's 3 ps pulse the restoring C-element has no time to act, so
     the charge that takes N1 to half the supply is about C VDD / 2."""
-    node, stored = "N1", 0
-    capacitance = node_capacitance(str(tmp_path / "ac"), node, stored)
-    hand = capacitance * TYP.vdd / 2 * 1e15
-    print(f"N1 holds {capacitance * 1e15:.2f} fF, so C VDD / 2 = {hand:.2f} fC")
+    node = "N1"
+    hands = []
+    for stored in (0, 1):
+        capacitance = node_capacitance(str(tmp_path / f"ac{stored}"), node, stored)
+        hands.append(capacitance * TYP.vdd / 2 * 1e15)
+        print(f"N1 holds {capacitance * 1e15:.2f} fF at stored {stored}, so C VDD / 2 = {hands[-1]:.2f} fC")
+    hand = min(hands)
 
-    bracket = Bracket(0, 25.6, 8, 0.1)
-    while not bracket.done:
-        charge = bracket.next_charge()
-        outcome = campaign(DNU_LATCH, extracted(), model_lines(TYP), TYP.vdd,
-                           [Strike(stored, (node,), Pulse(charge, bench.PAPER.rise_ps, bench.PAPER.fall_ps))],
-                           str(tmp_path / "strikes"), 1)[0]
-        bracket.record(charge, outcome.crossed(node))
-    found = bracket.result()
-    print(f"the bench's search with the paper's pulse gives {found:.2f} fC, {found / hand:.2f} times the hand figure")
+    # the bench's own searches and figures, with the paper's pulse and a fine bracket
+    scope = bench.Scope(fixed=False, nodes=(node,), shape=bench.PAPER, high_fc=25.6, steps=8, resolution_fc=0.1)
+    held = bench.Bench({DNU_LATCH.cell: extracted()}, model_lines(TYP), TYP.vdd, str(tmp_path / "bench"), 2,
+                       False, scope=scope)
+    held.run()
+    found = dict(held.figures())[f"qcrit_{node}_fc"]
+    print(f"the bench prints qcrit_N1_fc = {found:.2f} fC, {found / hand:.2f} times the lower hand figure")
     assert 0.8 <= found / hand <= 1.6
-
-
-def test_kit_latch_levels():
-    assert KIT_LATCH.expected(1) == {"qint": 1, "qint_b": 0, "Q": 1}
-    with pytest.raises(SpiceError):
-        KIT_LATCH.expected(2)

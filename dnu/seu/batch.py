@@ -8,8 +8,8 @@ from dnu.nodes import CELL, levels
 from dnu.seu.strike import JUDGE_AFTER_NS, RAIL_SHARE, SETTLED_AT_NS, STRIKE_AT_NS, Pulse, breakpoints
 from dnu.spice import SpiceError, run
 
-# largest time step, ngspice's own default of a fiftieth of the window; the
-# breakpoints hold the step to the rise time while the strike lasts
+# largest time step, a fiftieth of the 3 ns window; the breakpoints hold the step
+# to the rise time while the strike lasts
 LARGEST_STEP_PS = 60
 
 # transients in one ngspice run, so that the models load once for many strikes

@@ -5,6 +5,7 @@ import csv
 import os
 import sys
 import time
+from dataclasses import dataclass
 
 from dnu import cli
 from dnu.nodes import BINDING_PAIRS, NODES, all_pairs, key, report_name
@@ -50,18 +51,31 @@ def fixed_strikes(typical, charge=None):
             for nodes in [(node,) for node in NODES] + all_pairs() for stored in (0, 1)]
 
 
+@dataclass(frozen=True)
+class Scope:
+    """What a bench strikes: the fixed strikes, the nodes searched for their critical charge, the
+    pulse shape of the searches and their bracket."""
+    fixed: bool = True
+    nodes: tuple = NODES
+    shape: Pulse = TEST
+    high_fc: float = HIGH_FC
+    steps: int = STEPS
+    resolution_fc: float = RESOLUTION_FC
+
+
 class Search:
     """A bracket on one node or pair at one stored value, and what counts as crossing."""
 
-    def __init__(self, kind, latch, stored, nodes):
+    def __init__(self, kind, latch, stored, nodes, scope=Scope()):
         self.kind, self.latch, self.stored, self.nodes = kind, latch, stored, nodes
-        self.bracket = Bracket(0.0, HIGH_FC, STEPS, RESOLUTION_FC)
+        self.shape = scope.shape
+        self.bracket = Bracket(0.0, scope.high_fc, scope.steps, scope.resolution_fc)
 
     def next_strike(self):
         charge = self.bracket.next_charge()
         if charge is None:
             return None
-        return Strike(self.stored, self.nodes, Pulse(charge, TEST.rise_ps, TEST.fall_ps))
+        return Strike(self.stored, self.nodes, Pulse(charge, self.shape.rise_ps, self.shape.fall_ps))
 
     def crossed(self, outcome):
         if self.kind == "dnuq":
@@ -72,12 +86,14 @@ class Search:
         self.bracket.record(outcome.strike.pulse.charge_fc, self.crossed(outcome))
 
 
-def searches(typical, kit):
-    found = [Search("qcrit", DNU_LATCH, stored, (node,)) for node in NODES for stored in (0, 1)]
+def searches(typical, kit, scope=Scope()):
+    found = [Search("qcrit", DNU_LATCH, stored, (node,), scope) for node in scope.nodes for stored in (0, 1)]
     if typical:
-        found += [Search("dnuq", DNU_LATCH, stored, key(pair)) for pair in BINDING_PAIRS for stored in (0, 1)]
+        found += [Search("dnuq", DNU_LATCH, stored, key(pair), scope) for pair in BINDING_PAIRS
+                  for stored in (0, 1)]
     if kit:
-        found += [Search("kit_qcrit", KIT_LATCH, stored, (node,)) for node in KIT_NODES for stored in (0, 1)]
+        found += [Search("kit_qcrit", KIT_LATCH, stored, (node,), scope) for node in KIT_NODES
+                  for stored in (0, 1)]
     return found
 
 
@@ -86,12 +102,12 @@ class Bench:
     runs together, then one step of every open search a round."""
 
     def __init__(self, netlists, header, vdd, root, workers, typical, charge=None, judge_after_ns=JUDGE_AFTER_NS,
-                 progress=sys.stderr):
+                 progress=sys.stderr, scope=Scope()):
         self.netlists, self.header, self.vdd = netlists, header, vdd
         self.root, self.workers, self.typical, self.progress = root, workers, typical, progress
-        self.charge, self.judge_after_ns = charge, judge_after_ns
+        self.charge, self.judge_after_ns, self.scope = charge, judge_after_ns, scope
         self.outcomes = []
-        self.kinds = {}
+        self.searches = []
 
     def strike(self, latch, strikes, kind_of):
         if not strikes:
@@ -104,8 +120,9 @@ class Bench:
 
     def run(self):
         started = time.time()
-        fixed = fixed_strikes(self.typical, self.charge)
-        open_searches = [] if self.charge is not None else searches(self.typical, KIT_LATCH.cell in self.netlists)
+        fixed = fixed_strikes(self.typical, self.charge) if self.scope.fixed else []
+        open_searches = [] if self.charge is not None else searches(self.typical, KIT_LATCH.cell in self.netlists,
+                                                                    self.scope)
         self.searches = list(open_searches)
         round_number = 0
         while True:
@@ -133,11 +150,15 @@ class Bench:
             if not open_searches:
                 return
             round_number += 1
-            if round_number > STEPS + 1:
-                raise SpiceError(f"searches still open after {STEPS + 1} rounds")
+            if round_number > self.scope.steps + 1:
+                raise SpiceError(f"searches still open after {self.scope.steps + 1} rounds")
 
     def figures(self):
-        """Figures in the specification's names, with the run counts."""
+        """Figures in the specification's names, with the run counts.
+
+        A threshold search that still recovers at the top of its bracket
+        prints the top with the flag dnuq_A_B_above = 1.
+        """
         misses = {}
         for kind, cell, outcome in self.outcomes:
             if kind in ("snu", "dnu", "paper"):
@@ -146,26 +167,29 @@ class Bench:
                 misses[(kind, key(name))] += 0 if outcome.recovered else 1
         charge = TEST.charge_fc if self.charge is None else self.charge
         lines = [("q_test_fc", charge), ("tau_rise_ps", TEST.rise_ps), ("tau_fall_ps", TEST.fall_ps)]
-        for node in NODES:
-            lines.append((f"snu_{report_name(node)}", misses[("snu", (node,))]))
-        for pair in all_pairs():
-            lines.append((f"dnu_{pair_name(pair)}", misses[("dnu", pair)]))
+        if self.scope.fixed:
+            for node in NODES:
+                lines.append((f"snu_{report_name(node)}", misses[("snu", (node,))]))
+            for pair in all_pairs():
+                lines.append((f"dnu_{pair_name(pair)}", misses[("dnu", pair)]))
         if self.charge is not None:
             lines.append(("runs", len(self.outcomes)))
             return lines
         least = {}
         for search in self.searches:
             least.setdefault((search.kind, search.nodes), {})[search.stored] = search.bracket.result()
-        for node in NODES:
+        for node in self.scope.nodes:
             charge = worse(least[("qcrit", (node,))])
             if charge is None:
-                raise SpiceError(f"{node} did not cross half the supply at {HIGH_FC:g} fC")
+                raise SpiceError(f"{node} did not cross half the supply at {self.scope.high_fc:g} fC")
             lines.append((f"qcrit_{report_name(node)}_fc", charge))
         if self.typical:
             for pair in BINDING_PAIRS:
                 charge = worse(least[("dnuq", key(pair))])
                 name = pair_name(pair)
-                lines.append((f"dnuq_{name}_fc", charge) if charge is not None else (f"dnuq_{name}_above_fc", HIGH_FC))
+                lines.append((f"dnuq_{name}_fc", self.scope.high_fc if charge is None else charge))
+                lines.append((f"dnuq_{name}_above", int(charge is None)))
+        if self.typical and self.scope.fixed:
             for node in NODES:
                 lines.append((f"paper_snu_{report_name(node)}", misses[("paper", (node,))]))
             for pair in all_pairs():
@@ -174,7 +198,7 @@ class Bench:
             for node in KIT_NODES:
                 charge = worse(least[("kit_qcrit", (node,))])
                 if charge is None:
-                    raise SpiceError(f"kit node {node} did not cross half the supply at {HIGH_FC:g} fC")
+                    raise SpiceError(f"kit node {node} did not cross half the supply at {self.scope.high_fc:g} fC")
                 lines.append((f"kit_qcrit_{node}_fc", charge))
         counts = {}
         for kind, _, _ in self.outcomes:

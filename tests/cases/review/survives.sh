@@ -16,7 +16,7 @@ echo "planted $(basename "$patch_file") in $copy"
 
 # run the tests of the bench and its report
 cd "$copy"
-if PYTHONPATH=".:$root/build/pylib" "${PYTHON_EXE:-python3}" -m pytest -q -p no:cacheprovider \
+if PYTHONPATH=".:$root/build/pylib" "${PYTHON_EXE:-python3}" -m pytest -q -x -p no:cacheprovider \
         tests/test_seu_bench.py tests/test_seu_report.py; then
     echo "SURVIVED: every test passes with $(basename "$patch_file")"
     exit 1

@@ -134,7 +134,7 @@ its figures, and the items still open.
 
 The sign-off's `seu` bench strikes the extracted latch at both corners (`make hardening`, The seu
 bench in the same document). At the typical corner the latch recovers from every node and pair at
-45 fC and at 100 fC, and every binding pair still recovers at 200 fC. At the slow corner Q and 14 of
+45 fC and at 100 fC, and every binding pair still recovers at 200 fC. At the slow corner Q and 13 of
 the 27 binding pairs are not back within 10% of the rails 2 ns after a 45 fC strike, which the
 specification asks, and these rows stay on the pending list. None of them flips the latch, and every
 one is back 3 ns after the strike. While Q is off, Q_pin shows the wrong value for about 1.5 ns, so

@@ -100,7 +100,7 @@ header. It prints every figure that the specification's rows name, and the run c
 | `snu_NODE` | 20 | runs not recovered after the test pulse on NODE, of 2 (both stored values) |
 | `dnu_A_B` | 90 | runs not recovered after the test pulse on A and B at once, of 2 |
 | `qcrit_NODE_fc` | 140 | least charge (5 ps rise, 50 ps fall) that takes NODE past half the supply, the lower of the two stored values |
-| `dnuq_A_B_fc` | 54 at the typical corner | least equal charge on both nodes of a binding pair that breaks recovery, the lower of the two stored values; `dnuq_A_B_above_fc = 200` where 200 fC still recovers |
+| `dnuq_A_B_fc` | 54 at the typical corner | least equal charge on both nodes of a binding pair that breaks recovery, the lower of the two stored values; 200 with `dnuq_A_B_above = 1` where 200 fC still recovers |
 | `paper_snu_NODE`, `paper_dnu_A_B` | 110 at the typical corner | as `snu` and `dnu`, with the paper's pulse of 45 fC, 0.1 ps rise and 3 ps fall |
 | `kit_qcrit_qint_fc`, `kit_qcrit_qint_b_fc` | 28 | critical charge of the two storage nodes of the kit's `sg13g2_dlhq_1`, on its netlist from `signoff extract` |
 | `runs_KIND`, `runs` | | strike runs of each kind, and in all |
@@ -117,8 +117,9 @@ Strikes that share a stored value and a pulse shape share one ngspice run. The d
 source of no amplitude on every node that any of its strikes needs, and a `.control` loop sets the
 sources of one strike, runs the 3 ns transient and measures, and then clears them again. The models
 load once for up to 16 strikes. The largest time step is 60 ps, a fiftieth of the window, and the
-breakpoint source of Strike model holds the step to the rise time while the strike lasts. In probes
-at the typical corner, a test-pulse strike on its own with a 10 ps step took 1.4 to 2.0 s, and one of
+breakpoint source of Strike model holds the step to the rise time while the strike lasts. An independent reading ran the whole slow-corner bench with a 10 ps largest step and
+got the same figures, and at the typical corner the same outcome for each of the 220 fixed strikes.
+In probes at the typical corner, a test-pulse strike on its own with a 10 ps step took 1.4 to 2.0 s, and one of
 16 in a shared run with the 60 ps step took 0.56 s of CPU. A strike with the paper's pulse took
 1.24 s, because its breakpoints are 0.1 ps apart. Every run that fails in ngspice fails the bench.
 
@@ -133,10 +134,10 @@ which also writes the tables of Results on the extracted latch with `python -m d
 
 With the paper's 3 ps pulse the restoring C-element has almost no time to act, so the charge that
 takes a node to half the supply is close to C VDD / 2. The test `test_critical_charge_by_hand`
-measures the capacitance of N1 (stored 0, so N1 = 1) in the extracted netlist at the typical corner
-from a 1 GHz AC run at the held operating point, 10.99 fF, which gives 6.60 fC. The bench's deck
-and search, with the paper's pulse and a bracket of 0.1 fC, find 7.40 fC, 1.12 times the hand
-figure. The test passes between 0.8 and 1.6 times, so a charge off by a factor of 2 fails it, and a
+measures the capacitance of N1 in the extracted netlist at the typical corner from a 1 GHz AC run at
+the held operating point, 10.99 fF with N1 at 1 (stored 0) and 10.55 fF with N1 at 0 (stored 1),
+which give 6.60 fC and 6.33 fC. The bench itself, with its searches limited to N1, the paper's pulse
+and a bracket of 0.1 fC, prints `qcrit_N1_fc = 7.40`, 1.17 times the lower hand figure. The test passes between 0.8 and 1.6 times, so a charge off by a factor of 2 fails it, and a
 strike of the wrong polarity never crosses and fails the search.
 
 ### Planted fault
@@ -158,7 +159,7 @@ pairs on the schematic). The extracted netlist adds the wiring capacitance of ev
 cause of the difference was not traced further.
 
 At the slow corner 20 of the 110 runs at 45 fC are not within 10% of the rails 2 ns after the
-strike: the node Q alone, 14 binding pairs and the stretch pairs N3 Q and N5 Q. None of them has
+strike: the node Q alone, 13 binding pairs and the stretch pairs N3 Q and N5 Q. None of them has
 flipped the latch. Judged 3 ns after the strike (`--charge 45 --judge-after 3`, part of `make
 hardening`), every node and pair recovers at both corners. The nodes still off at 2 ns are Q or N7,
 the outputs of the clock-gated C-elements, or the nodes that Q and N7 drive (N4, N6, N8 and N9).
@@ -181,8 +182,9 @@ The figures come from `make hardening WORKERS=6` on 49ddc07 (`--charge 100` with
 every one of the 25 runs is back 3 ns after the strike.
 
 The critical charge of a single node lies between 9.4 and 31.3 fC at the typical corner and between
-6.3 and 21.9 fC at the slow corner. The kit latch's `qint` needs 9.4 fC and 6.3 fC, about the same as
-the latch's weakest nodes (N3, N5, N8 and N9), so the latch does not resist a strike by holding
+6.3 and 21.9 fC at the slow corner. The kit latch's `qint` needs 9.4 fC and 6.3 fC, the same as
+the latch's weakest nodes (N3, N5, N8 and N9 at the typical corner, N3, N5 and N9 at the slow
+corner), so the latch does not resist a strike by holding
 more charge. It resists by restoring every node from the others.
 
 The tables below come from `make hardening WORKERS=6` on 49ddc07.
@@ -820,7 +822,7 @@ equal (pending `plan:seu:mirror_spacing`).
 ## Open items
 
 On the extracted latch at the typical corner, every node and pair recovers at 45 fC and at 100 fC,
-with the test pulse and with the paper's. At the slow corner the node Q, 14 binding pairs and two
+with the test pulse and with the paper's. At the slow corner the node Q, 13 binding pairs and two
 stretch pairs are not back within 10% of the rails 2 ns after a 45 fC strike, although every one of
 them is back 3 ns after it. These rows stay on the pending list with their figures. No remedy is
 chosen yet. Wider clock-gated C-elements (CE3 and CE4, three devices of 0.30 um in series) are the
