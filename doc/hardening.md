@@ -838,6 +838,10 @@ with 6 workers (`make hardening WORKERS=6` on 49ddc07), and 180 s and 97 s with 
 workers on 7bf51de, the same bench used 413 s of CPU at the typical corner and 203 s at the slow
 corner (`time python3 -m dnu.seu.bench`), so on two cores it takes about 5 minutes for both corners.
 Each study run of 110 strikes (`--charge`) took 18 to 22 s with 6 workers.
+In `.ci/run` pinned to two cores on a clean clone of aee9ab2, the sign-off's bench took 522 s at the
+typical corner and 289 s at the slow corner, while the drc and arcs checks shared the cores, and the
+faults check ran it once more at each corner under the CE7 cut (266 s and 203 s). That whole run took
+2920 s, of which 1539 s were `make test`.
 
 The fourth sizing run, 5 size sets (each 716 strike runs and 8 write runs with 7 workers) and the
 chosen one at 100 fC (220 runs), took 764 s (`make sizing WORKERS=7`), about 2.4 minutes a size set.
