@@ -277,3 +277,5 @@ After `make build/pylib/.installed`, you can run one file of tests from the repo
 the machine, and `make test`. It ends with the pending list and the wall time of each step, of the
 sign-off's abutment check and of each cell's characterisation at each corner (beside the CPU time
 of its ngspice runs, whose sum over two estimates the time on two cores).
+Pinned to two cores with `taskset`, `.ci/run` took 2920 s on a clean clone of aee9ab2, 1376 s of
+it in `make` and 1539 s in `make test`.
