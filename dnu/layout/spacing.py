@@ -10,7 +10,7 @@ import time
 
 import klayout.db as db
 
-from dnu import cli
+from dnu import cli, document
 from dnu.nodes import BINDING_PAIRS, CELL, INPUT, STORED_ONE, all_pairs, key, report_name
 
 GENERATOR = "python -m dnu.layout.spacing"
@@ -297,23 +297,12 @@ def markdown(table, command, gds):
 
 def split_report(path):
     """Text of the report before and after the spacing table."""
-    if not os.path.isfile(path):
-        raise SpacingError(f"report {path} is missing")
-    with open(path) as handle:
-        content = handle.read()
-    if content.count(TABLE_START) != 1 or content.count(TABLE_END) != 1:
-        raise SpacingError(f"report {path} must hold each spacing table marker exactly once")
-    head, rest = content.split(TABLE_START)
-    if TABLE_END in head:
-        raise SpacingError(f"report {path} has the spacing table's end marker before its start")
-    return head, rest.split(TABLE_END)[1]
+    return document.split(path, TABLE_START, TABLE_END, SpacingError)
 
 
 def write_table(path, text):
     """Replace the text between the spacing table's markers, and nothing else."""
-    head, tail = split_report(path)
-    with open(path, "w") as handle:
-        handle.write(f"{head}{TABLE_START}\n{text}\n{TABLE_END}{tail}")
+    document.replace(path, TABLE_START, TABLE_END, text, SpacingError)
 
 
 def main(argv=None):

@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass
 from typing import Optional
 
-from dnu import cli
+from dnu import cli, document
 from dnu.nodes import BINDING_PAIRS, INPUT, NODES, all_pairs, key, report_name
 from dnu.seu.batch import DNU_LATCH, KIT_LATCH
 from dnu.seu.bench import GENERATOR as BENCH, KIT_NODES, PAPER, TEST
@@ -346,42 +346,19 @@ def tables(runs_root, spacing_path):
     return "\n\n".join("\n".join(part) for part in parts)
 
 
-# the document
-def split_document(path):
-    """Text of the document before and after the extracted tables."""
-    if not os.path.isfile(path):
-        raise ReportError(f"document {path} is missing")
-    with open(path) as handle:
-        content = handle.read()
-    if content.count(TABLES_START) != 1 or content.count(TABLES_END) != 1:
-        raise ReportError(f"document {path} must hold each of the markers {TABLES_START} and {TABLES_END} "
-                          f"exactly once, not {content.count(TABLES_START)} and {content.count(TABLES_END)} times")
-    head, rest = content.split(TABLES_START)
-    if TABLES_END in head:
-        raise ReportError(f"document {path} has the end marker of the extracted tables before their start")
-    return head, rest.split(TABLES_END)[1]
-
-
-def write_tables(path, text):
-    """Replace the text between the markers, and nothing else."""
-    head, tail = split_document(path)
-    with open(path, "w") as handle:
-        handle.write(f"{head}{TABLES_START}\n{text}\n{TABLES_END}{tail}")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR, description="Hardening tables from the bench's CSV files")
     parser.add_argument("--runs", default=RUNS, help="folder of the bench's corner folders")
     parser.add_argument("--doc", default=DOC, help=f"folder of {SPACING} and {REPORT}")
     arguments = parser.parse_args(sys.argv[1:] if argv is None else list(argv))
-    document = os.path.join(arguments.doc, REPORT)
+    path = os.path.join(arguments.doc, REPORT)
 
     # check the markers, then read everything before writing
-    split_document(document)
+    document.split(path, TABLES_START, TABLES_END, ReportError)
     text = tables(arguments.runs, os.path.join(arguments.doc, SPACING))
     print(text)
-    write_tables(document, text)
-    print(f"wrote the extracted tables into {document}")
+    document.replace(path, TABLES_START, TABLES_END, text, ReportError)
+    print(f"wrote the extracted tables into {path}")
     return 0
 
 
