@@ -256,6 +256,26 @@ def test_unknown_corner_fails(tmp_path, capsys):
     assert "unknown corner" in capsys.readouterr().err
 
 
+def test_header_without_a_known_supply_fails(tmp_path, capsys, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    status = bench_main(["--corner", "nokit_corner", "--header", str(header), "--dir", str(tmp_path)])
+    assert status == 1
+    assert "unknown corner" in capsys.readouterr().err
+
+
+def test_garbled_supply_fails(tmp_path, capsys, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2V")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    status = bench_main(["--corner", "nokit_corner", "--header", str(header), "--dir", str(tmp_path)])
+    assert status == 1
+    assert "not a number" in capsys.readouterr().err
+
+
 def bench_main(argv):
     from dnu import cli
     return cli.run(lambda: bench.main(argv), "hardening bench", SpiceError)

@@ -259,6 +259,8 @@ def settings(argv):
     arguments = parser.parse_args(argv)
     if not arguments.corner:
         parser.error("no corner: give --corner or run under signoff")
+    if arguments.judge_after != JUDGE_AFTER_NS and arguments.charge is None:
+        parser.error("the sign-off judges 2 ns after the strike; another time needs --charge")
     return arguments
 
 
@@ -266,16 +268,20 @@ def main(argv=None):
     arguments = settings(argv)
 
     # corner and model lines
+    known = CORNERS.get(arguments.corner)
+    vdd_text, process = os.environ.get("SIGNOFF_VDD"), os.environ.get("SIGNOFF_PROCESS")
+    if (not arguments.header or vdd_text is None or process is None) and known is None:
+        raise SpiceError(f"unknown corner {arguments.corner}; known: {', '.join(CORNERS)}")
     if arguments.header:
         read(arguments.header, "model header")
         header = [f'.include "{os.path.abspath(arguments.header)}"']
-        vdd = float(os.environ.get("SIGNOFF_VDD", CORNERS.get(arguments.corner, CORNERS["typ_1p20V_25C"]).vdd))
-        typical = os.environ.get("SIGNOFF_PROCESS", "tt" if arguments.corner.startswith("typ") else "") == "tt"
+        try:
+            vdd = known.vdd if vdd_text is None else float(vdd_text)
+        except ValueError:
+            raise SpiceError(f"SIGNOFF_VDD {vdd_text!r} is not a number")
+        typical = (known.process if process is None else process) == "tt"
     else:
-        if arguments.corner not in CORNERS:
-            raise SpiceError(f"unknown corner {arguments.corner}; known: {', '.join(CORNERS)}")
-        corner = CORNERS[arguments.corner]
-        header, vdd, typical = model_lines(corner), corner.vdd, corner.process == "tt"
+        header, vdd, typical = model_lines(known), known.vdd, known.process == "tt"
     study = "bench" if arguments.charge is None else f"strikes_{arguments.charge:g}fc"
     if arguments.judge_after != JUDGE_AFTER_NS:
         study += f"_{arguments.judge_after:g}ns"
@@ -288,8 +294,6 @@ def main(argv=None):
     print(f"strike runs of {DNU_LATCH.cell} at {arguments.corner} on {arguments.netlist}, "
           f"{arguments.workers} workers", file=sys.stderr, flush=True)
 
-    if arguments.judge_after != JUDGE_AFTER_NS and arguments.charge is None:
-        raise SpiceError("the sign-off judges 2 ns after the strike; another time needs --charge")
     bench = Bench(netlists, header, vdd, root, arguments.workers, typical, arguments.charge, arguments.judge_after)
     bench.run()
     bench.write_runs(os.path.join(root, "seu_runs.csv"))
