@@ -42,5 +42,13 @@ def key(nodes):
     return tuple(sorted(nodes, key=lambda node: NODES.index(node) if node in NODES else len(NODES)))
 
 
+def case_order(nodes):
+    """A binding pair in the order of its case, as the specification names it; any other strike as given."""
+    for pair in BINDING_PAIRS:
+        if key(pair) == key(nodes):
+            return pair
+    return tuple(nodes)
+
+
 def all_pairs():
     return [key(pair) for pair in itertools.combinations(NODES, 2)]

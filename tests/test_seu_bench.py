@@ -7,9 +7,9 @@ import pytest
 
 from dnu.nodes import BINDING_PAIRS, NODES, all_pairs, levels
 from dnu.seu import bench
-from dnu.seu.batch import DNU_LATCH, KIT_LATCH, Outcome, Strike, batches, campaign, deck, judge, outcomes
+from dnu.seu.batch import DNU_LATCH, KIT_LATCH, Outcome, Strike, batches, campaign, deck, outcomes
 from dnu.seu.search import Bracket, worse
-from dnu.seu.strike import Pulse
+from dnu.seu.strike import Pulse, judge
 from dnu.spice import CORNERS, SpiceError, model_lines, run
 
 HERE = os.path.dirname(__file__)
@@ -24,13 +24,6 @@ def crossing_at(limit):
     return lambda charge: charge >= limit
 
 
-def searched(bracket, crosses):
-    while not bracket.done:
-        charge = bracket.next_charge()
-        bracket.record(charge, crosses(charge))
-    return bracket.result()
-
-
 def extracted():
     if not os.path.exists(LATCH):
         pytest.fail(f"{LATCH} is missing; make build/extracted/dnu_dlhq_1.spice writes it")
@@ -42,14 +35,14 @@ def extracted():
 
 def test_search_finds_least_crossing_within_resolution():
     print("bisection of a crossing at 37 fC")
-    found = searched(Bracket(0, 200, 6, 3.125), crossing_at(37.0))
+    found = Bracket(0, 200, 6, 3.125).run(crossing_at(37.0))
     assert 37.0 <= found <= 37.0 + 3.125
 
 
 def test_search_at_its_resolution_passes():
     print("six halvings of 200 fC meet a resolution of 3.125 fC exactly")
     bracket = Bracket(0, 200, 6, 3.125)
-    searched(bracket, crossing_at(37.0))
+    bracket.run(crossing_at(37.0))
     assert bracket.taken == 6
 
 
@@ -57,18 +50,18 @@ def test_search_count_bound_hit_fails():
     print("five halvings can't reach 3.125 fC, so the search is undecided")
     bracket = Bracket(0, 200, 5, 3.125)
     with pytest.raises(SpiceError, match="undecided"):
-        searched(bracket, crossing_at(37.0))
+        bracket.run(crossing_at(37.0))
 
 
 def test_search_just_past_resolution_fails():
     print("a resolution just under 200/64 fC is not met in six halvings")
     with pytest.raises(SpiceError, match="undecided"):
-        searched(Bracket(0, 200, 6, 3.12), crossing_at(37.0))
+        Bracket(0, 200, 6, 3.12).run(crossing_at(37.0))
 
 
 def test_search_high_end_not_crossing_ends_above():
     bracket = Bracket(0, 200, 6, 3.125)
-    assert searched(bracket, crossing_at(250.0)) is None
+    assert bracket.run(crossing_at(250.0)) is None
     assert bracket.taken == 0
 
 
@@ -112,12 +105,12 @@ def test_worse_needs_both_stored_values():
 
 @pytest.mark.parametrize("value", [0.1201, 1.0799])
 def test_judge_just_past_rail_share_is_off(value):
-    assert judge({"N1": value}, {"N1": 0 if value < 0.6 else 1}, 1.2) == ("N1",)
+    assert judge({"N1": value}, {"N1": 0 if value < 0.6 else 1}, 1.2)[0] == ("N1",)
 
 
 @pytest.mark.parametrize("value", [0.1199, 1.0801])
 def test_judge_just_inside_rail_share_is_on(value):
-    assert judge({"N1": value}, {"N1": 0 if value < 0.6 else 1}, 1.2) == ()
+    assert judge({"N1": value}, {"N1": 0 if value < 0.6 else 1}, 1.2)[0] == ()
 
 
 def test_judge_missing_node_fails():
@@ -289,9 +282,7 @@ def figures_of(searched_charges, typical=False):
     held.searches = bench.searches(typical, False)
     for search in held.searches:
         limit = searched_charges.get((search.kind, search.nodes, search.stored), 20.0)
-        while not search.bracket.done:
-            charge = search.bracket.next_charge()
-            search.bracket.record(charge, limit is not None and charge >= limit)
+        search.bracket.run(lambda charge: limit is not None and charge >= limit)
     return dict(held.figures())
 
 

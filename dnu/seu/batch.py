@@ -5,7 +5,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 from dnu.nodes import CELL, levels
-from dnu.seu.strike import JUDGE_AFTER_NS, RAIL_SHARE, SETTLED_AT_NS, STRIKE_AT_NS, Pulse, breakpoints
+from dnu.seu.strike import (JUDGE_AFTER_NS, SETTLED_AT_NS, STRIKE_AT_NS, Pulse, breakpoints, ends, judge,
+                             peak_amps, probe, shape)
 from dnu.spice import SpiceError, run
 
 # largest time step, a fiftieth of the 3 ns window; the breakpoints hold the step
@@ -69,34 +70,8 @@ class Outcome:
         return self.excursion[node] >= 0.5
 
 
-def probe(node):
-    return "v(q)" if node == "Q" else f"v(x1.{node.lower()})"
-
-
 def source_name(node):
     return f"istrike_{node.lower()}"
-
-
-def peak_amps(pulse):
-    if pulse.fall_ps <= pulse.rise_ps:
-        raise SpiceError(f"fall time {pulse.fall_ps} ps must exceed rise time {pulse.rise_ps} ps")
-    return pulse.charge_fc * 1e-15 / ((pulse.fall_ps - pulse.rise_ps) * 1e-12)
-
-
-def shape(peak, pulse):
-    delay = f"{STRIKE_AT_NS:g}n"
-    return f"0 {peak:.6e} {delay} {pulse.rise_ps:g}p {delay} {pulse.fall_ps:g}p"
-
-
-def judge(after, expected, vdd):
-    """Nodes more than the rail share off their rail."""
-    off = []
-    for node, value in expected.items():
-        if node not in after:
-            raise SpiceError(f"no voltage was measured on node {node}")
-        if abs(after[node] - value * vdd) / vdd > RAIL_SHARE:
-            off.append(node)
-    return tuple(off)
 
 
 def deck(latch, netlist, header, vdd, strikes, judge_after_ns=JUDGE_AFTER_NS):
@@ -123,8 +98,7 @@ def deck(latch, netlist, header, vdd, strikes, judge_after_ns=JUDGE_AFTER_NS):
     pulse = strikes[0].pulse
     sources = []
     for node in struck:
-        ends = f"{node} VSS" if expected[node] else f"VDD {node}"
-        sources.append(f"{source_name(node)} {ends} EXP({shape(0, pulse)})")
+        sources.append(f"{source_name(node)} {ends(node, expected[node])} EXP({shape(0, pulse, STRIKE_AT_NS)})")
     cell = head + "\n".join(sources) + "\n" + separator + tail
 
     # hold D at the opposite of the stored value, the worst case for a gate that opens
@@ -142,7 +116,7 @@ def deck(latch, netlist, header, vdd, strikes, judge_after_ns=JUDGE_AFTER_NS):
     lines += [f".ic {initial}", ".control"]
     for index, item in enumerate(strikes):
         peak = peak_amps(item.pulse)
-        lines += [f"alter @i.x1.{source_name(node)}[exp] = [ {shape(peak, item.pulse)} ]" for node in item.nodes]
+        lines += [f"alter @i.x1.{source_name(node)}[exp] = [ {shape(peak, item.pulse, STRIKE_AT_NS)} ]" for node in item.nodes]
         lines.append(f"tran 10p {window:g}n 0 {LARGEST_STEP_PS}p")
         for node in latch.judged:
             lines.append(f"meas tran r{index}_before_{node.lower()} find {probe(node)} at={SETTLED_AT_NS:g}n")
@@ -151,7 +125,7 @@ def deck(latch, netlist, header, vdd, strikes, judge_after_ns=JUDGE_AFTER_NS):
             extreme = "min" if expected[node] else "max"
             lines.append(f"meas tran r{index}_peak_{node.lower()} {extreme} {probe(node)} "
                          f"from={STRIKE_AT_NS:g}n to={window:g}n")
-        lines += [f"alter @i.x1.{source_name(node)}[exp] = [ {shape(0, item.pulse)} ]" for node in item.nodes]
+        lines += [f"alter @i.x1.{source_name(node)}[exp] = [ {shape(0, item.pulse, STRIKE_AT_NS)} ]" for node in item.nodes]
         lines.append("destroy all")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -171,14 +145,14 @@ def outcomes(latch, strikes, figures, vdd, folder):
     for index, item in enumerate(strikes):
         expected = latch.expected(item.stored)
         before = {node: figures[f"r{index}_before_{node.lower()}"] for node in latch.judged}
-        unsettled = judge(before, expected, vdd)
+        unsettled, _ = judge(before, expected, vdd)
         if unsettled:
             raise SpiceError(f"{os.path.basename(folder)}, {item.name}: {', '.join(unsettled)} "
                              "off the rail before the strike")
         after = {node: figures[f"r{index}_after_{node.lower()}"] for node in latch.judged}
         excursion = {node: abs(figures[f"r{index}_peak_{node.lower()}"] - expected[node] * vdd) / vdd
                      for node in item.nodes}
-        found.append(Outcome(item, after, judge(after, expected, vdd), excursion))
+        found.append(Outcome(item, after, judge(after, expected, vdd)[0], excursion))
     return found
 
 

@@ -8,7 +8,7 @@ import time
 from dataclasses import dataclass
 
 from dnu import cli
-from dnu.nodes import BINDING_PAIRS, NODES, all_pairs, key, report_name
+from dnu.nodes import BINDING_PAIRS, NODES, all_pairs, case_order, key, report_name
 from dnu.seu.batch import DNU_LATCH, KIT_LATCH, Strike, campaign
 from dnu.seu.search import Bracket, worse
 from dnu.seu.strike import JUDGE_AFTER_NS, Pulse
@@ -31,10 +31,7 @@ KIT_NODES = ("qint", "qint_b")
 
 def pair_name(nodes):
     """Name of a pair as the specification spells it: binding pairs in the order of their case."""
-    for pair in BINDING_PAIRS:
-        if key(pair) == key(nodes):
-            return "_".join(report_name(node) for node in pair)
-    return "_".join(report_name(node) for node in key(nodes))
+    return "_".join(report_name(node) for node in case_order(key(nodes)))
 
 
 def fixed_strikes(typical, charge=None):

@@ -1,5 +1,6 @@
 """Critical charge by bisection"""
 
+from dnu.seu.search import Bracket
 from dnu.spice import SpiceError
 
 
@@ -12,30 +13,18 @@ def bisect(crosses, low, high, steps, resolution):
     """
     if crosses(low):
         raise SpiceError(f"the bracket holds no crossing: {low:g} fC already crosses")
-    if not crosses(high):
+    found = Bracket(low, high, steps, resolution).run(crosses)
+    if found is None:
         raise SpiceError(f"the bracket holds no crossing: {high:g} fC does not cross")
-    for _ in range(steps):
-        if high - low <= resolution:
-            break
-        middle = (low + high) / 2
-        if crosses(middle):
-            high = middle
-        else:
-            low = middle
-    if high - low > resolution:
-        raise SpiceError(f"bisection undecided after {steps} steps: {low:g} to {high:g} fC")
-    return high
+    return found
 
 
 def least_failing(fails, low, high, steps, resolution):
     """Least charge that fails, or None when the high end still recovers; the low end must recover."""
-    seen = {}
-
-    def judged(charge):
-        if charge not in seen:
-            seen[charge] = fails(charge)
-        return seen[charge]
-
-    if not judged(high):
+    bracket = Bracket(low, high, steps, resolution)
+    bracket.record(high, fails(high))
+    if bracket.above:
         return None
-    return bisect(judged, low, high, steps, resolution)
+    if fails(low):
+        raise SpiceError(f"the bracket holds no crossing: {low:g} fC already crosses")
+    return bracket.run(fails)

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from typing import Optional
 
 from dnu import cli, document
-from dnu.nodes import BINDING_PAIRS, INPUT, NODES, all_pairs, key, report_name
+from dnu.nodes import BINDING_PAIRS, INPUT, NODES, all_pairs, case_order, key, report_name
 from dnu.seu.batch import DNU_LATCH, KIT_LATCH
 from dnu.seu.bench import GENERATOR as BENCH, KIT_NODES, PAPER, TEST
 from dnu.seu.search import worse
@@ -44,9 +44,8 @@ SEARCH_KINDS = ("qcrit", "dnuq", "kit_qcrit")
 FIXED_KINDS = ("snu", "dnu", "paper")
 PULSE_NAMES = {"snu": "specification", "dnu": "specification", "paper": "paper"}
 
-SPEC_ORDER = {key(pair): pair for pair in BINDING_PAIRS}
 BINDING = tuple(key(pair) for pair in BINDING_PAIRS)
-STRETCH = tuple(pair for pair in all_pairs() if pair not in SPEC_ORDER)
+STRETCH = tuple(pair for pair in all_pairs() if pair not in BINDING)
 STRIKES = tuple((node,) for node in NODES) + BINDING + STRETCH
 
 
@@ -68,7 +67,7 @@ class Search:
 
 def strike_name(nodes):
     """Report name of a node or pair; binding pairs in the order of their case."""
-    return " ".join(report_name(node) for node in SPEC_ORDER.get(key(nodes), nodes))
+    return " ".join(report_name(node) for node in case_order(nodes))
 
 
 def charge_text(charge, ceiling):
@@ -263,7 +262,7 @@ def outcome(run):
 def binding_cell(nodes):
     if len(nodes) == 1:
         return "-"
-    return "yes" if nodes in SPEC_ORDER else "no"
+    return "yes" if nodes in BINDING else "no"
 
 
 def charge_table(corners, source):

@@ -55,6 +55,13 @@ class Bracket:
         else:
             self.low = charge
 
+    def run(self, crosses):
+        """Run the search to its end, with crosses(charge) judging each step, and give its result."""
+        while not self.done:
+            charge = self.next_charge()
+            self.record(charge, crosses(charge))
+        return self.result()
+
     def result(self):
         """Least crossing charge found, or None when the high end did not cross."""
         if not self.high_judged:

@@ -70,18 +70,31 @@ def node_value(stored, node, data_equal=False):
     raise SpiceError(f"no stored value is known for node {node}")
 
 
-def source(name, node, value, pulse, delay_ns):
-    """Strike current source: out of a node at 1 into VSS, into a node at 0 from VDD."""
+def peak_amps(pulse):
+    """Peak of the double exponential whose integral is the pulse's charge."""
     if pulse.fall_ps <= pulse.rise_ps:
         raise SpiceError(f"fall time {pulse.fall_ps} ps must exceed rise time {pulse.rise_ps} ps")
-    peak = pulse.charge_fc * 1e-15 / ((pulse.fall_ps - pulse.rise_ps) * 1e-12)
+    return pulse.charge_fc * 1e-15 / ((pulse.fall_ps - pulse.rise_ps) * 1e-12)
+
+
+def shape(peak, pulse, delay_ns):
+    """Arguments of the ngspice EXP source, with its two delays equal."""
     delay = f"{delay_ns:g}n"
-    shape = f"EXP(0 {peak:.6e} {delay} {pulse.rise_ps:g}p {delay} {pulse.fall_ps:g}p)"
+    return f"0 {peak:.6e} {delay} {pulse.rise_ps:g}p {delay} {pulse.fall_ps:g}p"
+
+
+def ends(node, value):
+    """Terminals of a strike source: out of a node at 1 into VSS, into a node at 0 from VDD."""
     if value == 1:
-        return f"{name} {node} VSS {shape}"
+        return f"{node} VSS"
     if value == 0:
-        return f"{name} VDD {node} {shape}"
+        return f"VDD {node}"
     raise SpiceError(f"node {node} has no logic value to strike from")
+
+
+def source(name, node, value, pulse, delay_ns):
+    """Strike current source on a node that holds value."""
+    return f"{name} {ends(node, value)} EXP({shape(peak_amps(pulse), pulse, delay_ns)})"
 
 
 def breakpoints(pulse, delay_ns):
