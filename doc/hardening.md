@@ -119,7 +119,7 @@ sources of one strike, runs the 3 ns transient and measures, and then clears the
 load once for up to 16 strikes. The largest time step is 60 ps, a fiftieth of the window, and the
 breakpoint source of Strike model holds the step to the rise time while the strike lasts. An independent reading ran the whole slow-corner bench with a 10 ps largest step and
 got the same figures, and at the typical corner the same outcome for each of the 220 fixed strikes.
-In probes at the typical corner, a test-pulse strike on its own with a 10 ps step took 1.4 to 2.0 s, and one of
+In probes outside the repository at 7bf51de, at the typical corner, a test-pulse strike on its own with a 10 ps step took 1.4 to 2.0 s, and one of
 16 in a shared run with the 60 ps step took 0.56 s of CPU. A strike with the paper's pulse took
 1.24 s, because its breakpoints are 0.1 ps apart. Every run that fails in ngspice fails the bench.
 
@@ -137,7 +137,8 @@ takes a node to half the supply is close to C VDD / 2. The test `test_critical_c
 measures the capacitance of N1 in the extracted netlist at the typical corner from a 1 GHz AC run at
 the held operating point, 10.99 fF with N1 at 1 (stored 0) and 10.55 fF with N1 at 0 (stored 1),
 which give 6.60 fC and 6.33 fC. The bench itself, with its searches limited to N1, the paper's pulse
-and a bracket of 0.1 fC, prints `qcrit_N1_fc = 7.40`, 1.17 times the lower hand figure. The test passes between 0.8 and 1.6 times, so a charge off by a factor of 2 fails it, and a
+and a bracket of 0.1 fC, prints `qcrit_N1_fc = 7.40`, 1.17 times the lower hand figure (the
+test's run in `.ci/run` on 99f436f). The test passes between 0.8 and 1.6 times, so a charge off by a factor of 2 fails it, and a
 strike of the wrong polarity never crosses and fails the search.
 
 ### Planted fault
@@ -146,8 +147,8 @@ The fault `ce7_cut` of `signoff/dnu.toml` cuts the output of CE7 from N1 in the 
 the layout recipe (`tests/cases/faults/ce7_cut.patch`), so that nothing restores N1 in hold. The
 committed column order does not route the cut netlist, so the patch also carries an order that the
 placer chose for it with seed 5. The row `dnu_N1_N2` must then fail. `signoff run signoff/dnu.toml --only faults`
-on 04d129d caught it, with `dnu_N1_N2` at 2 runs of 2 at both corners. In a probe of the cut
-latch's extracted netlist, 16 of 56 runs of N1 alone and of the 27 binding pairs were not recovered
+on 49ddc07 caught it, with `dnu_N1_N2` at 2 runs of 2 at both corners. In a probe script outside
+the repository, run on the cut latch's extracted netlist (06f96f7 with the patch), 16 of 56 runs of N1 alone and of the 27 binding pairs were not recovered
 at the typical corner, each of them with N1 struck.
 
 ## Results on the extracted latch
@@ -163,7 +164,8 @@ strike: the node Q alone, 13 binding pairs and the stretch pairs N3 Q and N5 Q. 
 flipped the latch. Judged 3 ns after the strike (`--charge 45 --judge-after 3`, part of `make
 hardening`), every node and pair recovers at both corners. The nodes still off at 2 ns are Q or N7,
 the outputs of the clock-gated C-elements, or the nodes that Q and N7 drive (N4, N6, N8 and N9).
-In a probe outside the bench (Q alone at stored 0, an 8 ns window), Q stood at 0.83 V of 1.08 V
+In a probe script outside the repository (Q alone at stored 0, an 8 ns window, on the netlist of
+99f436f), Q stood at 0.83 V of 1.08 V
 2 ns after the strike and at 1.06 V 3 ns after it. While Q is off, the output inverter drives Q_pin
 to the wrong value, and in the same probe Q_pin stood near 1.08 V for about 1.5 ns before it
 returned to 0. A
