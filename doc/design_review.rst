@@ -883,6 +883,13 @@ tests on it, which must fail.
      - cosmetic
      - Counts, comment and text corrected
      - None in CI
+   * - 62
+     - Documents overstated the runs
+     - Critical charges quoted as values, not bracket tops, a 315 ns hold valid for 50 ps edges only,
+       no Q_pin hazard at typical, no word on writes outside the constraints
+     - cosmetic
+     - Wording corrected
+     - None in CI
 
 The reading also ran, without a failure: the strike polarity and charge of the deck; every device of
 the extracted netlist against the schematic by name, type, nets and width; the stored levels of both

@@ -103,9 +103,11 @@ impedance, so that another driver can write the node. In both cases `Y` keeps it
 charge on the node, and because the cell has no keeper, the charge lasts only for a limited hold time.
 
 The datasheet's hold time of `dnu_cgcelem2_1` is 315 ns at `slow_1p08V_125C` with no load on `Y`,
-the shortest case of `make hold` on the extracted netlist. Fast corners outside the library hold for
-much less, so plan on tens of nanoseconds on a hot fast die ([Hold time of the clock-gated
-C-element](doc/cgcelem_hold.md) gives every case and corner).
+on the extracted netlist. It is the shortest case of `make hold`, whose inputs switch in 50 ps.
+Slower input edges, up to the Liberty's slowest, shorten the hold of a 0, so 315 ns is no bound for
+them. Fast corners outside the library hold for much less, so plan on tens of nanoseconds on a hot
+fast die ([Hold time of the clock-gated C-element](doc/cgcelem_hold.md) gives every case and
+corner).
 
 The Verilog model drives `Y` only while `CLK = 0` and `A = B` and leaves it at `z` otherwise, because
 the cell does not drive the node then. In a gate-level simulation you therefore see `z` where the
@@ -137,10 +139,11 @@ bench in the same document). At the typical corner the latch recovers from every
 45 fC and at 100 fC, and every binding pair still recovers at 200 fC. At the slow corner Q and 13 of
 the 27 binding pairs are not back within 10% of the rails 2 ns after a 45 fC strike, which the
 specification asks, and these rows stay on the pending list. None of them flips the latch, and every
-one is back 3 ns after the strike. While Q is off, Q_pin shows the wrong value for about 1.5 ns, so
-a block that samples Q_pin soon after a strike at the slow corner can take a wrong value. The least
-critical charge of one node is 9.4 fC at the typical corner and 6.3 fC at the slow corner, the same
-as the kit latch's `qint`.
+one is back 3 ns after the strike. A strike that takes Q past half the supply turns Q_pin to the
+wrong value until Q is back, at both corners, which takes up to 2 ns at the typical corner and up to
+3 ns at the slow corner. A block that samples Q_pin within that time of a strike can take a wrong
+value. The least critical charge of one node lies between 6.3 and 9.4 fC at the typical corner and
+between 3.1 and 6.3 fC at the slow corner, in the same 3.125 fC brackets as the kit latch's `qint`.
 
 The interlocked nodes are written one after another through the C-elements, so the latch is slow to
 write. At the kit's fastest slews (18.6 ps) on `D` and `CLK`, the library's Liberty files (`make lib`)
@@ -151,6 +154,12 @@ and the kit's typical Liberty give:
 | setup of `D` rising / falling before `CLK` falls | 473 / 520 | 787 / 852 | 103 / 46 |
 | hold of `D` rising / falling after `CLK` falls | -107 / -125 | -177 / -211 | -95 / -37 |
 | least high pulse on `CLK` | 528 | 865 | 80 |
+
+Note that D moving inside the setup time, or a CLK pulse shorter than the least high pulse, can
+leave the latch split between the old and the new value with several C-element outputs undriven. No
+keeper resolves this state, so it lasts until leakage settles it, and the latch is not hardened
+meanwhile. Keep D and CLK within the Liberty's setup, hold and pulse width, and don't use the latch
+to sample asynchronous signals.
 
 ## Placing the cells in a block
 

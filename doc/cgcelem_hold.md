@@ -38,7 +38,9 @@ The figure of a mode and held value is the shortest of its starts:
 | enabled, `A != B` | 1 | unbounded, `Y` settles 2.4% of VDD below VDD | driven, `00` then `10` |
 | enabled, `A != B` | 0 | 315 ns | precharged, `00` then `11` then `10` |
 
-The datasheet's hold time of `dnu_cgcelem2_1` at the slow corner is therefore 315 ns.
+The datasheet's hold time of `dnu_cgcelem2_1` at the slow corner is therefore 315 ns, the shortest
+case of `make hold`, whose inputs switch in 50 ps. Slower input edges, up to the Liberty's slowest,
+shorten the hold of a 0, so 315 ns is no bound for them.
 
 ## Hand check
 

@@ -169,8 +169,8 @@ In a probe script outside the repository (Q alone at stored 0, an 8 ns window, o
 2 ns after the strike and at 1.06 V 3 ns after it. While Q is off, the output inverter drives Q_pin
 to the wrong value, and in the same probe Q_pin stood near 1.08 V for about 1.5 ns before it
 returned to 0. A
-block that samples Q_pin within about 3 ns of a strike at the slow corner can therefore take a
-wrong value, although the latch keeps its own.
+block that samples Q_pin within about 3 ns of a strike at the slow corner, or within 2 ns of one at
+the typical corner, can therefore take a wrong value, although the latch keeps its own.
 
 | Charge | Corner | Runs not within 10% 2 ns after the strike | 3 ns after the strike |
 |---|---|---|---|
@@ -183,11 +183,12 @@ The figures come from `make hardening WORKERS=6` on 49ddc07 (`--charge 100` with
 `--judge-after 3`). The misses at 100 fC include the plan's N1 Q and N2 N7 at the slow corner, and
 every one of the 25 runs is back 3 ns after the strike.
 
-The critical charge of a single node lies between 9.4 and 31.3 fC at the typical corner and between
-6.3 and 21.9 fC at the slow corner. The kit latch's `qint` needs 9.4 fC and 6.3 fC, the same as
-the latch's weakest nodes (N3, N5, N8 and N9 at the typical corner, N3, N5 and N9 at the slow
-corner), so the latch does not resist a strike by holding
-more charge. It resists by restoring every node from the others.
+Each critical charge in the node table is the upper end of its search's 3.125 fC bracket, so a node
+can be upset by up to 3.125 fC less. The upper ends of a single node lie between 9.4 and 31.3 fC at
+the typical corner and between 6.3 and 21.9 fC at the slow corner. The kit latch's `qint` lies in
+the same bracket as the latch's weakest nodes (N3, N5, N8 and N9 at the typical corner, N3, N5 and
+N9 at the slow corner), so the latch does not resist a strike by holding more charge. It resists by
+restoring every node from the others.
 
 The tables below come from `make hardening WORKERS=6` on 49ddc07.
 
