@@ -134,9 +134,10 @@ pulse writes it (`make sizing`, `make clock-strikes`, `make write`). The pair N1
 margin. [Hardening of the latch](doc/hardening.md) gives the strike model, the sizes, every run and
 its figures, and the items still open.
 
-The sign-off's `seu` bench strikes the extracted latch at both corners (`make hardening`, The seu
-bench in the same document). At the typical corner the latch recovers from every node and pair at
-45 fC and at 100 fC, and every binding pair still recovers at 200 fC. At the slow corner Q and 13 of
+The sign-off's `seu` bench strikes the extracted latch at both corners (The seu bench in the same
+document), and the figures of this paragraph come from `make hardening WORKERS=6` on 49ddc07. At
+the typical corner the latch recovers from every node and pair at 45 fC and at 100 fC, and every
+binding pair still recovers at 200 fC. At the slow corner Q and 13 of
 the 27 binding pairs are not back within 10% of the rails 2 ns after a 45 fC strike, which the
 specification asks, and these rows stay on the pending list. None of them flips the latch, and every
 one is back 3 ns after the strike. A strike that takes Q past half the supply turns Q_pin to the

@@ -184,7 +184,7 @@ The figures come from `make hardening WORKERS=6` on 49ddc07 (`--charge 100` with
 every one of the 25 runs is back 3 ns after the strike.
 
 Each critical charge in the node table is the upper end of its search's 3.125 fC bracket, so a node
-can be upset by up to 3.125 fC less. The upper ends of a single node lie between 9.4 and 31.3 fC at
+can be upset by up to 3.125 fC less. For single nodes these upper ends lie between 9.4 and 31.3 fC at
 the typical corner and between 6.3 and 21.9 fC at the slow corner. The kit latch's `qint` lies in
 the same bracket as the latch's weakest nodes (N3, N5, N8 and N9 at the typical corner, N3, N5 and
 N9 at the slow corner), so the latch does not resist a strike by holding more charge. It resists by
